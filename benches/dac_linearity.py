@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Endpoint DNL and INL of a 5-bit current DAC from the output current at each code.
+
+Reads the two-column file that the bench writes with wrdata (code, current in A) and prints
+dnl_lsb, inl_lsb, lsb_ua and fs_ma. Exits non-zero on a missing, short or garbled file.
+"""
+import math
+import os
+import sys
+
+CODES = 32
+
+
+class Garbled(ValueError):
+    pass
+
+
+def read(path):
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise Garbled(f"{path}:{number}: expected code and current, got {line.strip()!r}")
+            try:
+                code, current = float(words[0]), float(words[1])
+            except ValueError:
+                raise Garbled(f"{path}:{number}: not a number: {line.strip()!r}") from None
+            if not (math.isfinite(code) and math.isfinite(current)):
+                raise Garbled(f"{path}:{number}: not finite: {line.strip()!r}")
+            rows.append((code, current))
+    if [round(code) for code, _ in rows] != list(range(CODES)) or any(abs(code - round(code)) > 1e-6 for code, _ in rows):
+        raise Garbled(f"{path}: expected codes 0 to {CODES - 1} in order, got {len(rows)} rows")
+    return [current for _, current in rows]
+
+
+def linearity(currents):
+    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
+    if not lsb > 0:
+        raise Garbled(f"the output falls or stays flat from code 0 to code {len(currents) - 1}")
+    dnl = [(currents[code] - currents[code - 1]) / lsb - 1 for code in range(1, len(currents))]
+    inl = [(currents[code] - currents[0] - code * lsb) / lsb for code in range(len(currents))]
+    return {
+        "dnl_lsb": max(abs(value) for value in dnl),
+        "inl_lsb": max(abs(value) for value in inl),
+        "lsb_ua": lsb * 1e6,
+        "fs_ma": currents[-1] * 1e3,
+        "worst_dnl_code": 1 + max(range(len(dnl)), key=lambda index: abs(dnl[index])),
+    }
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dac_codes.txt")
+    try:
+        figures = linearity(read(path))
+    except (OSError, Garbled) as error:
+        print(f"dac_linearity: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,29 @@
+* lld_biasdac: VDDA to OUT transconductance at 1 MHz, code 31
+.param vdd=3.3
+
+vdda vdda 0 dc {vdd} ac 1
+vlas vlas 0 {vdd}
+iref vdda iref 50u
+
+dlaser vlas lk laser
+rlaser lk out 8
+cpad out 0 1p
+.model laser d is=1e-10 n=2
+
+vb4 b4 0 {vdd}
+vb3 b3 0 {vdd}
+vb2 b2 0 {vdd}
+vb1 b1 0 {vdd}
+vb0 b0 0 {vdd}
+
+xdut iref b4 b3 b2 b1 b0 out vdda 0 lld_biasdac
+
+.control
+ac lin 1 1meg 1meg
+let g_vdda_us = 1e6*mag(i(vlas))
+print g_vdda_us
+ac lin 1 1k 1k
+let g_vdda_1k_us = 1e6*mag(i(vlas))
+print g_vdda_1k_us
+.endc
+.end

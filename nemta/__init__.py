@@ -1,0 +1,1 @@
+"""Sizing, netlists, schematics and layout of the linear laser-driver channel."""

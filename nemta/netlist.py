@@ -1,0 +1,27 @@
+from . import kits
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def device_line(kit, device):
+    entry = kit["device"][device.kind]
+    nets = " ".join(device.nets)
+    if device.kind in ("nfet", "pfet"):
+        return f"X{device.name} {nets} {entry['model']} L={_number(device.l)} W={_number(device.w)} nf={device.nf}"
+    if device.kind == "res_filter":
+        return f"X{device.name} {nets} {entry['model']} L={_number(device.l)}"
+    if device.kind == "cap_filter":
+        return f"X{device.name} {nets} {entry['model']} W={_number(device.w)} L={_number(device.l)}"
+    raise ValueError(f"no netlist form for {device.kind}")
+
+
+def subcircuit(cell, generator="nemta"):
+    cell.check()
+    kit = kits.load(cell.kit)
+    lines = [f"* {cell.name} for {cell.kit}, written by {generator}; do not edit",
+             f".subckt {cell.name} {' '.join(cell.ports)}"]
+    lines += [device_line(kit, device) for device in cell.devices]
+    lines += [f".ends {cell.name}", ""]
+    return "\n".join(lines)
