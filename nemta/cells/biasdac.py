@@ -16,14 +16,14 @@ SIZES = {
     "swlevel_sink": (40.0, 2.0, 4),
     "cas_diode": (10.0, 4.0, 1),
     "nbias_cascode": (20.0, 0.5, 2),
-    "sink": (80.0, 0.5, 8),
-    "sink_cascode": (80.0, 0.5, 8),
+    "sink": (160.0, 0.5, 16),
+    "sink_cascode": (160.0, 0.5, 16),
     "logic_n": (1.0, 0.5, 1),
     "logic_p": (2.0, 0.5, 1),
     "filter_res": (0.69, 100.0, 1),
     "filter_cap": (30.0, 30.0, 1),
 }
-SINK_FINGERS = 4
+SINK_FINGERS = 2
 FILTER_CAPS = 8
 FILTER_RES = 4
 LEVEL_CAPS = 2
