@@ -8,7 +8,7 @@ RATIO = 10
 SIZES = {
     "unit": (40.0, 2.0, 2),
     "nbias": (40.0, 2.0, 4),
-    "switch": (20.0, 0.5, 2),
+    "switch": (10.0, 0.5, 1),
     "cascode": (20.0, 0.5, 2),
     "level_diode": (10.0, 2.0, 1),
     "level_res": (0.69, 4.0, 1),
@@ -26,7 +26,8 @@ SIZES = {
 SINK_FINGERS = 2
 FILTER_CAPS = 8
 FILTER_RES = 4
-LEVEL_CAPS = 2
+LEVEL_CAPS = 4
+SWITCH_CAPS = 4
 
 # Unit array, four rows of eight. Every group but the LSB sits on point-symmetric pairs, and the LSB and a
 # spare unit share the centre pair. The key is the bit, and "s" is the spare.
@@ -76,7 +77,10 @@ def build(sizes=SIZES, kit="sky130"):
     # switch on-level, one diode and a resistor drop below VDDA
     add("MPSW", "pfet", ["VSP", "VSP", "VDDA", "VDDA"], "swlevel_diode", "level")
     add("RLVL", "res_filter", ["VSP", "VSWL", "VDDA"], "level_res", "level")
-    add("MNSW", "nfet", ["VSWL", "IREF", "VSS", "VSS"], "swlevel_sink", "nbias")
+    add("MNSWC", "nfet", ["VSWL", "VCASN", "NSW", "VSS"], "nbias_cascode", "nbias")
+    add("MNSW", "nfet", ["NSW", "IREF", "VSS", "VSS"], "swlevel_sink", "nbias")
+    for index in range(SWITCH_CAPS):
+        add(f"CSW{index}", "cap_filter", ["VSWL", "VDDA"], "filter_cap", "level_cap")
 
     # cascode bias of the sink
     add("MPCAS", "pfet", ["VCASN", "VPD", "VDDA", "VDDA"], "unit", "level")
