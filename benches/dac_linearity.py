@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Endpoint DNL and INL of a 5-bit current DAC from the output current at each code.
-
-Reads the two-column file that the bench writes with wrdata (code, current in A) and prints
-dnl_lsb, inl_lsb, lsb_ua and fs_ma. Exits non-zero on a missing, short or garbled file.
-"""
 import math
 import os
 import sys

@@ -316,7 +316,7 @@ def main(arguments=None):
     parser.add_argument("cell")
     parser.add_argument("outdir")
     options = parser.parse_args(arguments)
-    command = f"python3 -m nemta.xschem {options.kit} {options.cell} {options.outdir}"
+    command = f"python3 -m nemta.xschem {options.kit} {options.cell} DIR"
     try:
         cell = find_cell(options.cell, options.kit)
         path, target = write(cell, options.outdir, command)

@@ -68,7 +68,7 @@ def test_netlist_header(generated, cell):
     text = (generated / "lld_biasdac.spice").read_text()
     assert text.startswith("* written by xschem from lld_biasdac.sch, the schematic that python3 -m nemta.xschem ")
     assert "sch_path" not in text
-    command = f"python3 -m nemta.xschem sky130 lld_biasdac {generated}"
+    command = "python3 -m nemta.xschem sky130 lld_biasdac DIR"
     assert (generated / "lld_biasdac.sch").read_text() == xschem.schematic(cell, command=command)
 
 
