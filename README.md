@@ -1,0 +1,44 @@
+# NEMTA
+
+NEMTA sizes, draws and checks one linear laser-driver channel for optical read-out links on two
+open PDKs, SKY130 and SG13G2, from a single 3.3 V topology: a fully differential transconductor
+that turns +-400 mV into a 5 mA unipolar modulation current, and a DC laser bias from a 5-bit
+binary-weighted current DAC with a mirror gain of ten. The tool builds gm/ID, noise and mismatch
+tables from batch ngspice sweeps, sizes the channel, predicts gain, INL, noise and DNL, writes
+xschem schematics and ngspice benches, and generates the layout (Magic device generators on
+SKY130, SG13_dev PCells on SG13G2, placed and wired with klayout.db).
+
+What stands today is the bias DAC of the channel on SKY130 (`lld_biasdac`, see
+[doc/biasdac.rst](doc/biasdac.rst)). Everything not built yet is listed in `signoff/pending`.
+
+## Commands
+
+    make          # netlists, xschem schematics and layouts from the cell descriptions
+    make check    # unit tests, then `signoff run` on every configuration, then the open items
+
+`make design` copies the freshly written schematic and netlist into `design/` after a change of a
+cell; the sign-off compares the committed copies with the built ones.
+
+## Sign-off
+
+`signoff` is the project's sign-off command and a tool the project needs. `make check` runs
+`signoff run signoff/lld_sky130.toml`, which checks the lock, DRC, LVS, extraction, every row of
+the specification over corners and mismatch on the extracted netlist, the rebuilt views and the
+planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure is a row of `signoff/pending`.
+
+The locked limits in `signoff/*.limits.toml` are copies of the shared lock and are never edited.
+
+## Tools
+
+| tool | used for | where it comes from |
+|---|---|---|
+| signoff | sign-off: DRC, LVS, extraction, specification, faults | installed on the design machines (`/opt/signoff`) |
+| ngspice 45 | benches and characterisation | installed on the design machines |
+| xschem | schematics and the netlist that LVS compares | installed on the design machines |
+| Magic 8.3 | SKY130 device generators, extraction inside signoff | installed on the design machines |
+| netgen, KLayout | LVS and DRC inside signoff | installed on the design machines |
+| SKY130 and SG13G2 PDKs | models, symbols, generators, rules | `$PDK_ROOT` (`/opt/pdk`) |
+| Python 3.11 with numpy, klayout and pytest | the tool, layout assembly, tests | PyPI, installed by `.ci/run` |
+
+Every package named in the plan is served on the design machines, so none is replaced.
