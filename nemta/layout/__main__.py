@@ -1,0 +1,146 @@
+import argparse
+import importlib
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kits
+from . import devices, magic, place
+from .geometry import RouteError
+from .place import Placed
+from .route import Router
+from .rules import RuleError, Rules
+
+CELLS = {"lld_biasdac": ("nemta.cells.biasdac", "nemta.layout.biasdac")}
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def strap_widths(rules, router_width, current, device, terminals):
+    return {terminal: router_width(current(device, terminal)) for terminal in terminals}
+
+
+def build(kit_name, cell_name, folder):
+    if cell_name not in CELLS:
+        raise BuildError(f"no layout generator for {cell_name} (known: {', '.join(CELLS)})")
+    circuit, plan = (importlib.import_module(name) for name in CELLS[cell_name])
+    kit = kits.load(kit_name)
+    rules = Rules.load(kit_name)
+    cell = circuit.build(kit=kit_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # device generation
+    variants = {device.name: magic.variant(rules, kit, device) for device in cell.devices}
+    unique = sorted(set(variants.values()), key=lambda item: item.name)
+    paths = magic.generate(rules, unique, folder / "devices")
+
+    # footprints and rows
+    current, totals = plan.currents(cell)
+    per_ma = rules.dbu_of(rules.get("route.um_per_ma"))
+    footprints = {}
+    wanted = set()
+    rows = []
+    for line in plan.floorplan(cell):
+        items = []
+        for name, orientation in line:
+            if name in wanted:
+                raise BuildError(f"{name} is placed twice")
+            wanted.add(name)
+            device = cell.device(name)
+            variant = variants[name]
+            terminals = kit["device"][device.kind]["terminals"]
+            widths = {terminal: rules.snap(int(round(current(device, terminal) * per_ma)), up=True)
+                      for terminal in terminals}
+            key = (variant.name, tuple(sorted(widths.items())))
+            if key not in footprints:
+                footprints[key] = devices.footprint(rules, device.kind, paths[variant.name], variant.name,
+                                                    device.nf, widths)
+            items.append(Placed(device, variant, footprints[key], orientation, len(rows)))
+        rows.append(items)
+    if missing := [device.name for device in cell.devices if device.name not in wanted]:
+        raise BuildError(f"the floorplan leaves out {', '.join(missing[:8])}")
+
+    # rows, channels and wires
+    place.lay_rows(rules, kit, rows)
+    router = Router(rules, kit, rows, current, totals)
+    router.collect()
+    router.size_channels()
+    heights = [max(item.outline.height() for item in items) if items else 0 for items in rows]
+    channel_bases, row_bases, cursor = [], [], 0
+    for index, channel in enumerate(router.channels):
+        channel_bases.append(cursor)
+        cursor += channel.height
+        if index < len(rows):
+            row_bases.append(cursor)
+            cursor += heights[index]
+    place.raise_rows(rules, rows, heights, row_bases)
+    router.place_channels(channel_bases)
+    for items in rows:
+        for item in items:
+            for terminal, layer, area in item.footprint.obstacles:
+                router.occupancy.add(layer, area.transformed(item.trans), item.net(terminal, kit))
+            for layer, area, terminal in item.footprint.shapes:
+                if layer in rules.get("metal"):
+                    router.occupancy.add(layer, area.transformed(item.trans), item.net(terminal, kit))
+    left = min(item.outline.left for items in rows for item in items)
+    router.route(cell.ports, left)
+    labels = router.labels(cell.ports)
+
+    marks = []
+    place.markers(rules, kit, rows, marks, lambda item, layer: layer in item.footprint.layers)
+
+    # assembly
+    layout = db.Layout()
+    layout.dbu = rules.dbu
+    for variant in unique:
+        layout.read(str(paths[variant.name]))
+    top = layout.create_cell(cell.name)
+    layer_index = {}
+
+    def index_of(name):
+        if name not in layer_index:
+            layer_index[name] = layout.layer(*rules.layer(name))
+        return layer_index[name]
+
+    for items in rows:
+        for item in items:
+            top.insert(db.CellInstArray(layout.cell(item.variant.name).cell_index(), item.trans))
+            for layer, area, _ in item.footprint.shapes:
+                top.shapes(index_of(layer)).insert(area.transformed(item.trans))
+    for layer, area in router.shapes + marks:
+        top.shapes(index_of(layer)).insert(area)
+    for layer, area, text in labels:
+        names = rules.get(f"labels.{layer}")
+        text_layer = layout.layer(*names["text"])
+        pin_layer = layout.layer(*names["pin"])
+        top.shapes(pin_layer).insert(area)
+        top.shapes(text_layer).insert(db.Text(text, db.Trans(area.center().x, area.center().y)))
+    output = folder / f"{cell.name}.gds"
+    layout.write(str(output))
+    return output, top.dbbox()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nemta.layout")
+    parser.add_argument("kit")
+    parser.add_argument("cell")
+    parser.add_argument("folder")
+    arguments = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        output, extent = build(arguments.kit, arguments.cell, arguments.folder)
+    except (BuildError, RuleError, RouteError, magic.GeneratorError, devices.DeviceError, place.PlaceError,
+            kits.KitError, KeyError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    print(f"{output}: {extent.width():.3f} x {extent.height():.3f} um in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

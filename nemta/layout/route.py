@@ -1,0 +1,251 @@
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .geometry import RouteError, box, via_stack
+
+
+@dataclass
+class Connection:
+    net: str
+    owner: str
+    terminal: str
+    layer: str
+    land: db.Box
+    side: str
+    current: float
+    channel: int = -1
+    row: int = -1
+    riser: db.Box = None
+    item: object = None
+    pin: object = None
+
+    def relocate(self):
+        self.land = self.pin.land.transformed(self.item.trans)
+
+
+@dataclass
+class Channel:
+    index: int
+    base: int = 0
+    height: int = 0
+    tracks: dict = field(default_factory=dict)
+
+
+class Occupancy:
+    """Shapes by layer and net, on a coarse grid, to keep other nets at their spacing."""
+
+    def __init__(self, size=20000):
+        self.size = size
+        self.buckets = defaultdict(list)
+
+    def _keys(self, layer, area):
+        for column in range(area.left // self.size, area.right // self.size + 1):
+            for row in range(area.bottom // self.size, area.top // self.size + 1):
+                yield layer, column, row
+
+    def add(self, layer, area, net):
+        for key in self._keys(layer, area):
+            self.buckets[key].append((area, net))
+
+    def clear(self, layer, area, net, space):
+        grown = area.enlarged(space - 1, space - 1)
+        for key in self._keys(layer, grown):
+            for other, owner in self.buckets.get(key, ()):
+                if owner != net and other.overlaps(grown):
+                    return False
+        return True
+
+
+def side_of(land, outline, share=0.2):
+    offset = (land.center().y - outline.center().y) / max(outline.height(), 1)
+    if offset > share:
+        return "up"
+    if offset < -share:
+        return "down"
+    return ""
+
+
+class Router:
+    def __init__(self, rules, kit, rows, current, totals):
+        self.rules = rules
+        self.kit = kit
+        self.rows = rows
+        self.current = current
+        self.totals = totals
+        self.shapes = []
+        self.occupancy = Occupancy()
+        self.connections = []
+        self.channels = [Channel(index) for index in range(len(rows) + 1)]
+        self.trunks = {}
+        self.names = {}
+        self.per_ma = rules.dbu_of(rules.get("route.um_per_ma"))
+
+    def width(self, current, key):
+        least = self.rules.length(key)
+        return max(least, self.rules.snap(int(round(current * self.per_ma)), up=True))
+
+    def collect(self):
+        """Every pin of every placed device, with the channel it is wired to."""
+        free = []
+        for index, items in enumerate(self.rows):
+            for item in items:
+                outline = item.outline
+                for pin in item.footprint.pins:
+                    land = pin.land.transformed(item.trans)
+                    net = item.net(pin.terminal, self.kit)
+                    amps = self.current(item.device, pin.terminal)
+                    link = Connection(net, item.device.name, pin.terminal, pin.layer, land,
+                                      side_of(land, outline), amps, row=index, item=item, pin=pin)
+                    if link.side == "up":
+                        link.channel = index + 1
+                    elif link.side == "down":
+                        link.channel = index
+                    else:
+                        free.append((index, outline, link))
+                    self.connections.append(link)
+        present = defaultdict(set)
+        for link in self.connections:
+            if link.channel >= 0:
+                present[link.net].add(link.channel)
+        for index, outline, link in free:
+            above, below = index + 1 in present[link.net], index in present[link.net]
+            if above != below:
+                link.channel = index + 1 if above else index
+            else:
+                link.channel = index + 1 if link.land.center().y >= outline.center().y else index
+            present[link.net].add(link.channel)
+
+    def size_channels(self):
+        """Tracks of each channel, those fed from below lowest: heights only."""
+        margin = self.rules.length("route.channel_margin")
+        space = self.rules.length("route.track_space")
+        least = self.rules.length("route.channel_min")
+        by_channel = defaultdict(lambda: defaultdict(list))
+        for link in self.connections:
+            by_channel[link.channel][link.net].append(link)
+        for channel in self.channels:
+            nets = by_channel.get(channel.index, {})
+            order = sorted(nets, key=lambda net: (sum(1 if link.row == channel.index else -1 for link in nets[net]), net))
+            height = margin
+            for net in order:
+                amps = sum(link.current for link in nets[net])
+                if net in self.totals:
+                    amps = min(amps, self.totals[net])
+                width = self.width(amps, "route.track_width")
+                channel.tracks[net] = [height, width, None, None]
+                height += width + space
+            channel.height = max(least, self.rules.snap(height - space + margin, up=True) if nets else least)
+
+    def place_channels(self, bases):
+        for link in self.connections:
+            link.relocate()
+        for channel, base in zip(self.channels, bases):
+            channel.base = base
+            for net, track in channel.tracks.items():
+                track[0] += base
+
+    def riser(self, link):
+        rules = self.rules
+        channel = self.channels[link.channel]
+        bottom, width = channel.tracks[link.net][:2]
+        top = bottom + width
+        layer = rules.get("route.riser")
+        track_layer = rules.get("route.track")
+        space = rules.length("route.riser_space")
+        step = rules.length("route.riser_step")
+        wide = self.width(link.current, "route.riser_width")
+        land = link.land
+        going_up = channel.base >= land.top
+        if going_up:
+            low, high = land.bottom, top
+        else:
+            low, high = bottom, land.top
+        span = land.width() - wide
+        if span < 0:
+            raise RouteError(f"{link.owner}.{link.terminal} ({link.net}): its pin is narrower than a riser")
+        middle = rules.snap(span // 2)
+        offsets = sorted(range(0, span + 1, step), key=lambda value: (abs(value - middle), value))
+        for offset in offsets:
+            left = land.left + offset
+            column = box(left, low, left + wide, high)
+            if not self.occupancy.clear(layer, column, link.net, space):
+                continue
+            start = via_stack(rules, link.layer, layer, box(left, land.bottom, left + wide, land.top)) \
+                if link.layer != layer else []
+            if any(not self.occupancy.clear(name, area, link.net, rules.metal(name)["space"])
+                   for name, area in start if name in rules.get("metal") and name not in (link.layer, layer)):
+                continue
+            end = via_stack(rules, layer, track_layer, box(left, bottom, left + wide, top))
+            link.riser = column
+            self.add(layer, column, link.net)
+            for name, area in start + end:
+                self.add(name, area, link.net)
+            return
+        raise RouteError(f"{link.owner}.{link.terminal} ({link.net}) cannot reach channel {link.channel}")
+
+    def add(self, layer, area, net):
+        self.shapes.append((layer, area))
+        if layer in self.rules.get("metal"):
+            self.occupancy.add(layer, area, net)
+
+    def route(self, ports, left_edge):
+        rules = self.rules
+        for link in sorted(self.connections, key=lambda link: (-link.current, link.land.left, link.land.bottom)):
+            self.riser(link)
+        extents = defaultdict(db.Box)
+        for link in self.connections:
+            extents[(link.channel, link.net)] += link.riser
+        channels_of = defaultdict(set)
+        for channel, net in extents:
+            channels_of[net].add(channel)
+
+        trunk_layer = rules.get("route.trunk")
+        space = rules.metal(trunk_layer)["space"] + rules.length("route.track_space")
+        cursor = left_edge - rules.length("route.trunk_margin")
+        for net in sorted(channels_of, key=lambda net: (-self.totals.get(net, 0), net)):
+            if len(channels_of[net]) < 2:
+                continue
+            amps = self.totals.get(net, 0.0)
+            if net in ports and channels_of[net]:
+                amps = max(0.0, amps - max(self._channel_current(channel, net) for channel in channels_of[net]))
+            wide = self.width(amps, "route.trunk_width")
+            tracks = [self.channels[channel].tracks[net] for channel in channels_of[net]]
+            low = min(track[0] for track in tracks)
+            high = max(track[0] + track[1] for track in tracks)
+            trunk = box(cursor - wide, low, cursor, high)
+            cursor -= wide + space
+            self.trunks[net] = trunk
+            self.add(trunk_layer, trunk, net)
+            for channel in channels_of[net]:
+                extents[(channel, net)] += box(trunk.left, trunk.bottom, trunk.right, trunk.bottom)
+
+        track_layer = rules.get("route.track")
+        self.tracks = {}
+        for (channel, net), extent in extents.items():
+            bottom, width = self.channels[channel].tracks[net][:2]
+            track = box(extent.left, bottom, extent.right, bottom + width)
+            self.tracks[(channel, net)] = track
+            self.add(track_layer, track, net)
+            if net in self.trunks:
+                trunk = self.trunks[net]
+                for name, area in via_stack(rules, trunk_layer, track_layer, trunk & track):
+                    self.add(name, area, net)
+        return cursor
+
+    def _channel_current(self, channel, net):
+        return sum(link.current for link in self.connections if link.channel == channel and link.net == net)
+
+    def labels(self, ports):
+        """Each port's text over its trunk, or over its widest track."""
+        found = []
+        for port in ports:
+            if port in self.trunks:
+                found.append((self.rules.get("route.trunk"), self.trunks[port], port))
+                continue
+            tracks = [track for (channel, net), track in self.tracks.items() if net == port]
+            if not tracks:
+                raise RouteError(f"port {port} reaches no wire")
+            found.append((self.rules.get("route.track"), max(tracks, key=lambda track: track.height()), port))
+        return found
