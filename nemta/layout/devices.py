@@ -83,6 +83,13 @@ def mos_footprint(rules, name, outline, shapes, nf, widths):
     space = rules.metal(strap)["space"]
     pad = max(pad_size(rules, device, strap), pad_size(rules, strap, rules.get("route.riser")))
     height = {terminal: max(pad, widths.get(terminal, 0)) for terminal in "dsgb"}
+
+    # a narrow device is widened so that each of its four straps can take a riser of its own
+    pitch = rules.length("route.riser_width") + rules.length("route.riser_space")
+    short = 4 * pitch + 2 * margin - outline.width()
+    if short > 0:
+        grow = rules.snap(short // 2, up=True)
+        outline = box(outline.left - grow, outline.bottom, outline.right + grow, outline.top)
     left, right = outline.left + margin, outline.right - margin
     footprint = Footprint(name, outline)
 
@@ -142,7 +149,7 @@ def resistor_footprint(rules, name, outline, shapes):
     return footprint
 
 
-def capacitor_footprint(rules, name, outline, shapes, stub):
+def capacitor_footprint(rules, name, outline, shapes, stub, clearance):
     plates = shapes["met3"]
     tops = touching(shapes["met4"], shapes["capm"])
     if not plates or not tops or not shapes["capm"]:
@@ -155,6 +162,7 @@ def capacitor_footprint(rules, name, outline, shapes, stub):
     pad = max(pad_size(rules, riser, track), rules.metal(riser)["width"])
     width = max(pad, plate.width() // 4) // rules.grid * rules.grid
     reach = plate.top + stub
+    space = max(space, clearance)
     if stub < space + pad:
         raise DeviceError(f"{name}: a stub of {stub * rules.dbu} um is too short")
     footprint = Footprint(name, outline + box(outline.left, outline.bottom, outline.right, reach))
@@ -178,7 +186,8 @@ def footprint(rules, kind, path, name, nf=1, widths=None):
     elif style == "resistor":
         found = resistor_footprint(rules, name, outline, shapes)
     elif style == "capacitor":
-        found = capacitor_footprint(rules, name, outline, shapes, rules.length(f"device.{kind}.stub"))
+        found = capacitor_footprint(rules, name, outline, shapes, rules.length(f"device.{kind}.stub"),
+                                    rules.length(f"device.{kind}.clearance"))
     else:
         raise DeviceError(f"{name}: unknown device class {style}")
     found.layers = {layer for layer, items in shapes.items() if items}

@@ -34,7 +34,7 @@ class Channel:
 
 
 class Occupancy:
-    """Shapes by layer and net, on a coarse grid, to keep other nets at their spacing."""
+    """Shapes by layer and net, on a coarse grid. A shape of the same net must overlap or keep the spacing too."""
 
     def __init__(self, size=20000):
         self.size = size
@@ -45,6 +45,14 @@ class Occupancy:
             for row in range(area.bottom // self.size, area.top // self.size + 1):
                 yield layer, column, row
 
+    def fits(self, name, area, net, own):
+        """Cuts keep their spacing to every other cut, and pads to other nets' metal."""
+        if name in self.rules.get("via"):
+            return self.occupancy.clear(name, area, None, self.rules.via(name)["space"])
+        if name in own:
+            return True
+        return self.occupancy.clear(name, area, net, self.rules.metal(name)["space"])
+
     def add(self, layer, area, net):
         for key in self._keys(layer, area):
             self.buckets[key].append((area, net))
@@ -53,8 +61,11 @@ class Occupancy:
         grown = area.enlarged(space - 1, space - 1)
         for key in self._keys(layer, grown):
             for other, owner in self.buckets.get(key, ()):
-                if owner != net and other.overlaps(grown):
-                    return False
+                if not other.overlaps(grown):
+                    continue
+                if net is not None and owner == net and (other.overlaps(area) or other.touches(area)):
+                    continue
+                return False
         return True
 
 
@@ -128,7 +139,7 @@ class Router:
         for channel in self.channels:
             nets = by_channel.get(channel.index, {})
             order = sorted(nets, key=lambda net: (sum(1 if link.row == channel.index else -1 for link in nets[net]), net))
-            height = margin
+            height = max([margin] + self.clearance(channel.index - 1))
             for net in order:
                 amps = sum(link.current for link in nets[net])
                 if net in self.totals:
@@ -136,7 +147,14 @@ class Router:
                 width = self.width(amps, "route.track_width")
                 channel.tracks[net] = [height, width, None, None]
                 height += width + space
-            channel.height = max(least, self.rules.snap(height - space + margin, up=True) if nets else least)
+            top = max([margin] + self.clearance(channel.index))
+            channel.height = max(least, self.rules.snap(height - space + top, up=True) if nets else least)
+
+    def clearance(self, row):
+        if not 0 <= row < len(self.rows):
+            return []
+        return [self.rules.length(f"device.{item.device.kind}.clearance") for item in self.rows[row]
+                if self.rules.get(f"device.{item.device.kind}.clearance", None) is not None]
 
     def place_channels(self, bases):
         for link in self.connections:
@@ -174,10 +192,9 @@ class Router:
                 continue
             start = via_stack(rules, link.layer, layer, box(left, land.bottom, left + wide, land.top)) \
                 if link.layer != layer else []
-            if any(not self.occupancy.clear(name, area, link.net, rules.metal(name)["space"])
-                   for name, area in start if name in rules.get("metal") and name not in (link.layer, layer)):
-                continue
             end = via_stack(rules, layer, track_layer, box(left, bottom, left + wide, top))
+            if not all(self.fits(name, area, link.net, (link.layer, layer)) for name, area in start + end):
+                continue
             link.riser = column
             self.add(layer, column, link.net)
             for name, area in start + end:
@@ -185,9 +202,17 @@ class Router:
             return
         raise RouteError(f"{link.owner}.{link.terminal} ({link.net}) cannot reach channel {link.channel}")
 
+    def fits(self, name, area, net, own):
+        """Cuts keep their spacing to every other cut, and pads to other nets' metal."""
+        if name in self.rules.get("via"):
+            return self.occupancy.clear(name, area, None, self.rules.via(name)["space"])
+        if name in own:
+            return True
+        return self.occupancy.clear(name, area, net, self.rules.metal(name)["space"])
+
     def add(self, layer, area, net):
         self.shapes.append((layer, area))
-        if layer in self.rules.get("metal"):
+        if layer in self.rules.get("metal") or layer in self.rules.get("via"):
             self.occupancy.add(layer, area, net)
 
     def route(self, ports, left_edge):
