@@ -20,8 +20,16 @@ class BuildError(RuntimeError):
     pass
 
 
-def strap_widths(rules, router_width, current, device, terminals):
-    return {terminal: router_width(current(device, terminal)) for terminal in terminals}
+def check_plan(cell, rows):
+    """Every device of the cell exactly once in the rows, and nothing else."""
+    placed = [name for line in rows for name in line]
+    known = {device.name for device in cell.devices}
+    if twice := sorted({name for name in placed if placed.count(name) > 1}):
+        raise BuildError(f"the floorplan places {', '.join(twice[:8])} twice")
+    if unknown := [name for name in placed if name not in known]:
+        raise BuildError(f"the floorplan places {', '.join(unknown[:8])}, which the cell lacks")
+    if missing := sorted(known - set(placed)):
+        raise BuildError(f"the floorplan leaves out {', '.join(missing[:8])}")
 
 
 def build(kit_name, cell_name, folder):
@@ -42,15 +50,13 @@ def build(kit_name, cell_name, folder):
     # footprints and rows
     current, totals = plan.currents(cell)
     per_ma = rules.dbu_of(rules.get("route.um_per_ma"))
+    lines = plan.floorplan(cell)
+    check_plan(cell, [[name for name, _ in line] for line in lines])
     footprints = {}
-    wanted = set()
     rows = []
-    for line in plan.floorplan(cell):
+    for line in lines:
         items = []
         for name, orientation in line:
-            if name in wanted:
-                raise BuildError(f"{name} is placed twice")
-            wanted.add(name)
             device = cell.device(name)
             variant = variants[name]
             terminals = kit["device"][device.kind]["terminals"]
@@ -62,8 +68,6 @@ def build(kit_name, cell_name, folder):
                                                     device.nf, widths)
             items.append(Placed(device, variant, footprints[key], orientation, len(rows)))
         rows.append(items)
-    if missing := [device.name for device in cell.devices if device.name not in wanted]:
-        raise BuildError(f"the floorplan leaves out {', '.join(missing[:8])}")
 
     # rows, channels and wires
     place.lay_rows(rules, kit, rows)
