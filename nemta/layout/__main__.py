@@ -32,6 +32,36 @@ def check_plan(cell, rows):
         raise BuildError(f"the floorplan leaves out {', '.join(missing[:8])}")
 
 
+def wire(rules, kit, cell, rows, current, totals, overrides):
+    """Channel heights, row heights and every wire; rows keep their x places."""
+    for items in rows:
+        for item in items:
+            item.trans = db.Trans(0, -item.outline.bottom) * item.trans
+    router = Router(rules, kit, rows, current, totals, overrides)
+    router.collect()
+    router.size_channels()
+    heights = [max(item.outline.height() for item in items) if items else 0 for items in rows]
+    channel_bases, row_bases, cursor = [], [], 0
+    for index, channel in enumerate(router.channels):
+        channel_bases.append(cursor)
+        cursor += channel.height
+        if index < len(rows):
+            row_bases.append(cursor)
+            cursor += heights[index]
+    place.raise_rows(rules, rows, heights, row_bases)
+    router.place_channels(channel_bases)
+    for items in rows:
+        for item in items:
+            for terminal, layer, area in item.footprint.obstacles:
+                router.occupancy.add(layer, area.transformed(item.trans), item.net(terminal, kit))
+            for layer, area, terminal in item.footprint.shapes:
+                if layer in rules.get("metal"):
+                    router.occupancy.add(layer, area.transformed(item.trans), item.net(terminal, kit))
+    left = min(item.outline.left for items in rows for item in items)
+    router.route(cell.ports, left)
+    return router, router.labels(cell.ports)
+
+
 def build(kit_name, cell_name, folder):
     if cell_name not in CELLS:
         raise BuildError(f"no layout generator for {cell_name} (known: {', '.join(CELLS)})")
@@ -69,31 +99,20 @@ def build(kit_name, cell_name, folder):
             items.append(Placed(device, variant, footprints[key], orientation, len(rows)))
         rows.append(items)
 
-    # rows, channels and wires
+    # rows, channels and wires, turning a pin that finds no way to the other channel
     place.lay_rows(rules, kit, rows)
-    router = Router(rules, kit, rows, current, totals)
-    router.collect()
-    router.size_channels()
-    heights = [max(item.outline.height() for item in items) if items else 0 for items in rows]
-    channel_bases, row_bases, cursor = [], [], 0
-    for index, channel in enumerate(router.channels):
-        channel_bases.append(cursor)
-        cursor += channel.height
-        if index < len(rows):
-            row_bases.append(cursor)
-            cursor += heights[index]
-    place.raise_rows(rules, rows, heights, row_bases)
-    router.place_channels(channel_bases)
-    for items in rows:
-        for item in items:
-            for terminal, layer, area in item.footprint.obstacles:
-                router.occupancy.add(layer, area.transformed(item.trans), item.net(terminal, kit))
-            for layer, area, terminal in item.footprint.shapes:
-                if layer in rules.get("metal"):
-                    router.occupancy.add(layer, area.transformed(item.trans), item.net(terminal, kit))
-    left = min(item.outline.left for items in rows for item in items)
-    router.route(cell.ports, left)
-    labels = router.labels(cell.ports)
+    overrides = {}
+    for attempt in range(rules.get("route.attempts")):
+        try:
+            router, labels = wire(rules, kit, cell, rows, current, totals, overrides)
+            break
+        except RouteError as error:
+            link = getattr(error, "link", None)
+            if link is None or (link.owner, link.terminal) in overrides:
+                raise
+            overrides[(link.owner, link.terminal)] = "down" if link.channel > link.row else "up"
+    else:
+        raise BuildError(f"no routing after {len(overrides)} turned pins")
 
     marks = []
     place.markers(rules, kit, rows, marks, lambda item, layer: layer in item.footprint.layers)

@@ -93,36 +93,44 @@ def mos_footprint(rules, name, outline, shapes, nf, widths):
     left, right = outline.left + margin, outline.right - margin
     footprint = Footprint(name, outline)
 
+    # d over the top of the stripes and s over their foot; a short single finger takes them side by side
     stripes = terminals["d"] + terminals["s"]
     low, high = stripes[0].bottom, stripes[0].top
-    if high - low < height["d"] + height["s"] + space:
+    straps = {}
+    if high - low >= height["d"] + height["s"] + space:
+        straps["d"] = box(left, high - height["d"], right, high)
+        straps["s"] = box(left, low, right, low + height["s"])
+    elif nf == 1 and high - low >= max(height["d"], height["s"]):
+        tall = max(height["d"], height["s"])
+        bottom = rules.snap((low + high - tall) // 2)
+        middle = rules.snap((terminals["d"][0].right + terminals["s"][0].left) // 2)
+        straps["d"] = box(left, bottom, middle - space // 2, bottom + tall)
+        straps["s"] = box(straps["d"].right + space, bottom, right, bottom + tall)
+    else:
         raise DeviceError(f"{name}: stripes of {(high - low) * rules.dbu:.3f} um leave no room for two straps")
-    rows = {"d": (high - height["d"], high), "s": (low, low + height["s"])}
 
     gates = terminals["g"]
     bar = bounds(gates)
     bar = box(bar.left, bar.bottom, bar.right, max(bar.top, bar.bottom + pad))
     footprint.shapes.append((device, bar, "g"))
-    rows["g"] = (bar.bottom, bar.bottom + height["g"])
+    straps["g"] = box(left, bar.bottom, right, bar.bottom + height["g"])
 
     ring = terminals["b"][0]
-    middle = (ring.bottom + ring.top) // 2 // rules.grid * rules.grid
-    rows["b"] = (middle - height["b"] // 2 // rules.grid * rules.grid, 0)
-    rows["b"] = (rows["b"][0], rows["b"][0] + height["b"])
+    bottom = rules.snap((ring.bottom + ring.top - height["b"]) // 2)
+    straps["b"] = box(left, bottom, right, bottom + height["b"])
 
-    ordered = sorted(rows.items(), key=lambda item: item[1][0])
-    for (_, lower), (_, upper) in zip(ordered, ordered[1:]):
-        if upper[0] - lower[1] < space:
-            raise DeviceError(f"{name}: straps {ordered} overlap")
+    for first in straps:
+        for second in straps:
+            if first < second and straps[first].enlarged(space - 1, space - 1).overlaps(straps[second]):
+                raise DeviceError(f"{name}: straps {first} and {second} overlap")
 
     sources = {"d": terminals["d"], "s": terminals["s"], "g": [bar], "b": [ring]}
-    for terminal, (bottom, top) in rows.items():
-        strap_box = box(left, bottom, right, top)
+    for terminal, strap_box in straps.items():
         footprint.shapes.append((strap, strap_box, terminal))
         for piece in sources[terminal]:
             middle = (piece.left + piece.right) // 2
-            land = box(min(piece.left, middle - pad // 2), bottom, max(piece.right, middle + pad // 2), top)
-            land = land & box(left, bottom, right, top)
+            land = box(min(piece.left, middle - pad // 2), strap_box.bottom, max(piece.right, middle + pad // 2), strap_box.top)
+            land = land & strap_box
             try:
                 footprint.shapes += [(layer, area, terminal) for layer, area in via_stack(rules, device, strap, land)]
             except RouteError as error:

@@ -45,6 +45,19 @@ class Occupancy:
             for row in range(area.bottom // self.size, area.top // self.size + 1):
                 yield layer, column, row
 
+    def candidates(self, link, layer, land, wide, span, step):
+        """Left edges for a riser: flush with a riser of the same net first, then on the step grid from the middle."""
+        found = []
+        reach = land.enlarged(wide, 0)
+        for area, net in self.occupancy.near(layer, reach):
+            if net == link.net and area.width() <= 4 * wide:
+                found += [area.left, area.right - wide, area.left - wide, area.right]
+        found = [left for left in found if land.left <= left <= land.left + span]
+        middle = land.left + span // 2
+        first = -(-land.left // step) * step
+        found += sorted(range(first, land.left + span + 1, step), key=lambda left: (abs(left - middle), left))
+        return list(dict.fromkeys(found))
+
     def fits(self, name, area, net, own):
         """Cuts keep their spacing to every other cut, and pads to other nets' metal."""
         if name in self.rules.get("via"):
@@ -57,6 +70,14 @@ class Occupancy:
         for key in self._keys(layer, area):
             self.buckets[key].append((area, net))
 
+    def near(self, layer, area):
+        seen = set()
+        for key in self._keys(layer, area):
+            for other, owner in self.buckets.get(key, ()):
+                if other.overlaps(area) and (other, owner) not in seen:
+                    seen.add((other, owner))
+                    yield other, owner
+
     def clear(self, layer, area, net, space):
         grown = area.enlarged(space - 1, space - 1)
         for key in self._keys(layer, grown):
@@ -64,6 +85,8 @@ class Occupancy:
                 if not other.overlaps(grown):
                     continue
                 if net is not None and owner == net and (other.overlaps(area) or other.touches(area)):
+                    continue
+                if net is None and other == area:
                     continue
                 return False
         return True
@@ -79,7 +102,7 @@ def side_of(land, outline, share=0.2):
 
 
 class Router:
-    def __init__(self, rules, kit, rows, current, totals):
+    def __init__(self, rules, kit, rows, current, totals, overrides=None):
         self.rules = rules
         self.kit = kit
         self.rows = rows
@@ -90,7 +113,7 @@ class Router:
         self.connections = []
         self.channels = [Channel(index) for index in range(len(rows) + 1)]
         self.trunks = {}
-        self.names = {}
+        self.overrides = overrides or {}
         self.per_ma = rules.dbu_of(rules.get("route.um_per_ma"))
 
     def width(self, current, key):
@@ -107,8 +130,9 @@ class Router:
                     land = pin.land.transformed(item.trans)
                     net = item.net(pin.terminal, self.kit)
                     amps = self.current(item.device, pin.terminal)
+                    side = self.overrides.get((item.device.name, pin.terminal)) or side_of(land, outline)
                     link = Connection(net, item.device.name, pin.terminal, pin.layer, land,
-                                      side_of(land, outline), amps, row=index, item=item, pin=pin)
+                                      side, amps, row=index, item=item, pin=pin)
                     if link.side == "up":
                         link.channel = index + 1
                     elif link.side == "down":
@@ -122,7 +146,7 @@ class Router:
                 present[link.net].add(link.channel)
         for index, outline, link in free:
             above, below = index + 1 in present[link.net], index in present[link.net]
-            if above != below:
+            if above != below and side_of(link.land, outline, 0.1) == "":
                 link.channel = index + 1 if above else index
             else:
                 link.channel = index + 1 if link.land.center().y >= outline.center().y else index
@@ -183,10 +207,7 @@ class Router:
         span = land.width() - wide
         if span < 0:
             raise RouteError(f"{link.owner}.{link.terminal} ({link.net}): its pin is narrower than a riser")
-        middle = rules.snap(span // 2)
-        offsets = sorted(range(0, span + 1, step), key=lambda value: (abs(value - middle), value))
-        for offset in offsets:
-            left = land.left + offset
+        for left in self.candidates(link, layer, land, wide, span, step):
             column = box(left, low, left + wide, high)
             if not self.occupancy.clear(layer, column, link.net, space):
                 continue
@@ -200,7 +221,22 @@ class Router:
             for name, area in start + end:
                 self.add(name, area, link.net)
             return
-        raise RouteError(f"{link.owner}.{link.terminal} ({link.net}) cannot reach channel {link.channel}")
+        error = RouteError(f"{link.owner}.{link.terminal} ({link.net}) cannot reach channel {link.channel}")
+        error.link = link
+        raise error
+
+    def candidates(self, link, layer, land, wide, span, step):
+        """Left edges for a riser: flush with a riser of the same net first, then on the step grid from the middle."""
+        found = []
+        reach = land.enlarged(wide, 0)
+        for area, net in self.occupancy.near(layer, reach):
+            if net == link.net and area.width() <= 4 * wide:
+                found += [area.left, area.right - wide, area.left - wide, area.right]
+        found = [left for left in found if land.left <= left <= land.left + span]
+        middle = land.left + span // 2
+        first = -(-land.left // step) * step
+        found += sorted(range(first, land.left + span + 1, step), key=lambda left: (abs(left - middle), left))
+        return list(dict.fromkeys(found))
 
     def fits(self, name, area, net, own):
         """Cuts keep their spacing to every other cut, and pads to other nets' metal."""
