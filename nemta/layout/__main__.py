@@ -80,24 +80,31 @@ def build(kit_name, cell_name, folder):
     # footprints and rows
     current, totals = plan.currents(cell)
     per_ma = rules.dbu_of(rules.get("route.um_per_ma"))
-    lines = plan.floorplan(cell)
+    footprints, placed = {}, {}
+    for device in cell.devices:
+        variant = variants[device.name]
+        terminals = kit["device"][device.kind]["terminals"]
+        widths = {terminal: rules.snap(int(round(current(device, terminal) * per_ma)), up=True)
+                  for terminal in terminals}
+        key = (variant.name, tuple(sorted(widths.items())))
+        if key not in footprints:
+            footprints[key] = devices.footprint(rules, device.kind, paths[variant.name], variant.name, device.nf, widths)
+        placed[device.name] = footprints[key]
+
+    def size(name, orientation):
+        if name not in placed:
+            raise BuildError(f"the floorplan places {name}, which the cell lacks")
+        outline = placed[name].outline.transformed(place.rotation(orientation))
+        return outline.width() * rules.dbu, outline.height() * rules.dbu
+
+    def spacing(left, right):
+        pair = [Placed(cell.device(name), variants[name], placed[name], "R0", 0) for name in (left, right)]
+        return place.gap(rules, kit, *pair) * rules.dbu
+
+    lines = plan.floorplan(cell, size, spacing)
     check_plan(cell, [[name for name, _ in line] for line in lines])
-    footprints = {}
-    rows = []
-    for line in lines:
-        items = []
-        for name, orientation in line:
-            device = cell.device(name)
-            variant = variants[name]
-            terminals = kit["device"][device.kind]["terminals"]
-            widths = {terminal: rules.snap(int(round(current(device, terminal) * per_ma)), up=True)
-                      for terminal in terminals}
-            key = (variant.name, tuple(sorted(widths.items())))
-            if key not in footprints:
-                footprints[key] = devices.footprint(rules, device.kind, paths[variant.name], variant.name,
-                                                    device.nf, widths)
-            items.append(Placed(device, variant, footprints[key], orientation, len(rows)))
-        rows.append(items)
+    rows = [[Placed(cell.device(name), variants[name], placed[name], orientation, index) for name, orientation in line]
+            for index, line in enumerate(lines)]
 
     # rows, channels and wires, turning a pin that finds no way to the other channel
     place.lay_rows(rules, kit, rows)

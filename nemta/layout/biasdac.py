@@ -41,53 +41,88 @@ def array_rows(cell):
     return placed
 
 
-def floorplan(cell):
-    """Rows of (device name, orientation), bottom row first."""
-    def names(devices):
-        return [device.name for device in devices]
+def _pack(blocks, limit, size, spacing):
+    """Blocks of (name, orientation) left to right in rows no wider than limit, a block kept whole where it fits."""
+    rows, used = [[]], 0.0
 
-    def row(devices, orientation="R0"):
-        return [(name, orientation) for name in devices]
+    for block in blocks:
+        if not block:
+            continue
+        if rows[-1] and _width(block, size, spacing) <= limit and \
+                used + spacing(rows[-1][-1][0], block[0][0]) + _width(block, size, spacing) > limit:
+            rows.append([])
+            used = 0.0
+        for entry in block:
+            extra = size(*entry)[0] + (spacing(rows[-1][-1][0], entry[0]) if rows[-1] else 0.0)
+            if rows[-1] and used + extra > limit:
+                rows.append([])
+                used, extra = 0.0, size(*entry)[0]
+            rows[-1].append(entry)
+            used += extra
+    return [row for row in rows if row]
 
+
+def _width(row, size, spacing):
+    return sum(size(*entry)[0] for entry in row) + sum(spacing(left[0], right[0]) for left, right in zip(row, row[1:]))
+
+
+def floorplan(cell, size, spacing):
+    """Rows of (device name, orientation), bottom row first. size(name, orientation) gives (width, height) and
+    spacing(left name, right name) the gap between neighbours, in um."""
+    def entries(devices, orientation="R0"):
+        return [(device.name, orientation) for device in devices]
+
+    def width(row):
+        return _width(row, size, spacing)
+
+    # cascoded sink: the output rows face each other across OUT, and each sink row faces its cascodes
     sink = cell.grouped("sink_out")
     reference = cell.grouped("sink_ref")
     low = [device for device in sink if device.nets[2] == "VSS"]
     high = [device for device in sink if device.nets[2] != "VSS"]
     reference_low = [device for device in reference if device.nets[2] == "VSS"]
     reference_high = [device for device in reference if device.nets[2] != "VSS"]
-    low_a, low_b = _halves(names(low))
-    high_a, high_b = _halves(names(high))
-    ref_low_a, ref_low_b = _halves(names(reference_low))
-    ref_high_a, ref_high_b = _halves(names(reference_high))
-    rows = [row(_centred(low_a, ref_low_a)), row(_centred(high_a, ref_high_a)),
-            row(_centred(high_b, ref_high_b), "MX"), row(_centred(low_b, ref_low_b), "MX")]
+    low_a, low_b = _halves(low)
+    high_a, high_b = _halves(high)
+    ref_low_a, ref_low_b = _halves(reference_low)
+    ref_high_a, ref_high_b = _halves(reference_high)
+    rows = [entries(_centred(low_a, ref_low_a)), entries(_centred(high_a, ref_high_a)),
+            entries(_centred(high_b, ref_high_b), "MX"), entries(_centred(low_b, ref_low_b), "MX")]
+
+    # unit array with the filter capacitors beside it
+    array = [[(name, "R0") for name in line] for line in reversed(array_rows(cell))]
+    capacitors = [device for device in cell.devices if device.kind == "cap_filter"]
+    capacitors.sort(key=lambda device: (device.group != "filter_cap", device.name))
+    cap_width = max((size(device.name, "R0")[0] for device in capacitors), default=0.0)
+    beside = -(-len(capacitors) // len(array))
+    step = cap_width + max((spacing(capacitors[0].name, line[0][0]) for line in array), default=0.0) if capacitors else 0.0
+    limit = max([width(row) for row in rows] + [width(line) + beside * step for line in array])
 
     logic = cell.grouped("logic")
     nbias = [device for device in cell.devices if device.kind == "nfet" and device.group in ("nbias", "level")]
-    rows.append(row(names(nbias) + names(device for device in logic if device.kind == "nfet")))
+    rows += _pack([entries(nbias), entries(device for device in logic if device.kind == "nfet")], limit, size, spacing)
 
-    switches = sorted(cell.grouped("switch"), key=lambda device: (_bit(device.nets[2]), device.name))
-    bits = sorted({_bit(device.nets[2]) for device in switches})
-    top_bit = [device for device in switches if _bit(device.nets[2]) == bits[-1]]
-    rest = [device for device in switches if _bit(device.nets[2]) != bits[-1]]
-    rows.append(row(names(rest)))
-    rows.append(row(names(top_bit)))
+    switches = cell.grouped("switch")
+    bits = sorted({_bit(device.nets[2]) for device in switches}, reverse=True)
+    rows += _pack([entries(sorted((device for device in switches if _bit(device.nets[2]) == bit),
+                                  key=lambda device: device.name)) for bit in bits], limit, size, spacing)
 
     cascodes = sorted(cell.grouped("cascode"), key=lambda device: device.name)
-    rows.append(row(names(cascodes) + names(device for device in logic if device.kind == "pfet")))
     level = [device for device in cell.devices if device.kind == "pfet" and device.group in ("pref", "level")]
-    rows.append(row(names(level)))
+    rows += _pack([entries(cascodes), entries(level)], limit, size, spacing)
 
-    for line in reversed(array_rows(cell)):
-        rows.append(row(line))
+    waiting = entries(capacitors)
+    for line in array:
+        room = int((limit - width(line) + 1e-6) // step) if step else 0
+        taken, waiting = waiting[:room], waiting[room:]
+        left = (len(taken) + 1) // 2
+        rows.append(taken[:left] + line + taken[left:])
+    rows += _pack([waiting], limit, size, spacing)
 
-    capacitors = [device.name for device in cell.devices if device.kind == "cap_filter"]
-    first, second = _halves(capacitors)
-    rows += [row(first), row(second)]
-
-    resistors = [device.name for device in cell.devices if device.kind == "res_filter"]
-    first, second = _halves(resistors)
-    rows += [row(first, "R90"), row(second, "R90")]
+    # filter resistors across, with the inverters' PMOS in the room they leave
+    resistors = [[entry] for entry in entries((device for device in cell.devices if device.kind == "res_filter"), "R90")]
+    rows += _pack(resistors[:1] + [entries(device for device in logic if device.kind == "pfet")] + resistors[1:],
+                  limit, size, spacing)
     return rows
 
 

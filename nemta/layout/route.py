@@ -263,14 +263,13 @@ class Router:
             channels_of[net].add(channel)
 
         trunk_layer = rules.get("route.trunk")
-        space = rules.metal(trunk_layer)["space"] + rules.length("route.track_space")
+        space = rules.length("route.trunk_space")
         cursor = left_edge - rules.length("route.trunk_margin")
         for net in sorted(channels_of, key=lambda net: (-self.totals.get(net, 0), net)):
             if len(channels_of[net]) < 2:
                 continue
-            amps = self.totals.get(net, 0.0)
-            if net in ports and channels_of[net]:
-                amps = max(0.0, amps - max(self._channel_current(channel, net) for channel in channels_of[net]))
+            amps = max(0.0, self.totals.get(net, 0.0) - max(self._channel_current(channel, net)
+                                                             for channel in channels_of[net]))
             wide = self.width(amps, "route.trunk_width")
             tracks = [self.channels[channel].tracks[net] for channel in channels_of[net]]
             low = min(track[0] for track in tracks)
@@ -296,7 +295,8 @@ class Router:
         return cursor
 
     def _channel_current(self, channel, net):
-        return sum(link.current for link in self.connections if link.channel == channel and link.net == net)
+        amps = sum(link.current for link in self.connections if link.channel == channel and link.net == net)
+        return min(amps, self.totals.get(net, amps))
 
     def labels(self, ports):
         """Each port's text over its trunk, or over its widest track."""
