@@ -5,10 +5,22 @@ from nemta.layout import biasdac as plan
 from nemta.layout.__main__ import BuildError, check_plan
 
 
+def size(name, orientation):
+    width = 30.0 if name.startswith("C") else 100.0 if name.startswith("R") else 5.0
+    return (3.0, width) if orientation == "R90" else (width, 12.0)
+
+
+def spacing(left, right):
+    return 1.0
+
+
+def names(cell):
+    return [[name for name, _ in line] for line in plan.floorplan(cell, size, spacing)]
+
+
 def test_floorplan_places_every_device_once():
     cell = biasdac.build()
-    rows = [[name for name, _ in line] for line in plan.floorplan(cell)]
-    check_plan(cell, rows)
+    check_plan(cell, names(cell))
 
 
 def test_array_follows_the_common_centroid_map():
@@ -25,7 +37,7 @@ def test_array_follows_the_common_centroid_map():
 
 def test_garbled_floorplan_fails():
     cell = biasdac.build()
-    rows = [[name for name, _ in line] for line in plan.floorplan(cell)]
+    rows = names(cell)
     with pytest.raises(BuildError):
         check_plan(cell, rows[:-1])
     with pytest.raises(BuildError):
@@ -41,3 +53,11 @@ def test_heavy_nets_carry_their_current():
     assert sum(current(device, "d") for device in sink) == pytest.approx(plan.FULL_SCALE_MA)
     assert totals["OUT"] == pytest.approx(plan.FULL_SCALE_MA)
     assert current(sink[0], "g") == 0.0
+
+
+def test_rows_keep_to_the_width():
+    blocks = [[(f"M{block}_{index}", "R0") for index in range(count)] for block, count in enumerate((3, 7, 2))]
+    rows = plan._pack(blocks, 40.0, size, spacing)
+    assert [len(row) for row in rows] == [6, 6]
+    assert all(plan._width(row, size, spacing) <= 40.0 for row in rows)
+    assert [entry for row in rows for entry in row] == [entry for block in blocks for entry in block]
