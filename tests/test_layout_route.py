@@ -1,5 +1,10 @@
-from nemta.layout.geometry import box
-from nemta.layout.route import Occupancy, side_of
+import pytest
+
+from nemta import kits
+from nemta.layout.__main__ import main
+from nemta.layout.geometry import RouteError, box
+from nemta.layout.route import Connection, Occupancy, Router, side_of
+from nemta.layout.rules import Rules
 
 
 def test_other_net_keeps_spacing():
@@ -30,3 +35,40 @@ def test_side_of_pin():
     assert side_of(box(0, 9000, 1000, 9500), outline) == "up"
     assert side_of(box(0, 500, 1000, 900), outline) == "down"
     assert side_of(box(0, 4800, 1000, 5200), outline) == ""
+
+
+def make_router():
+    rules = Rules.load("sky130")
+    router = Router(rules, kits.load("sky130"), [[]], lambda device, terminal: 0.0, {})
+    channel = router.channels[1]
+    channel.base, channel.height = 20000, 5000
+    channel.tracks["A"] = [21000, 500, None, None]
+    return router
+
+
+def link(router, land):
+    return Connection("A", "M1", "d", "met2", land, "up", 0.0, channel=1, row=0)
+
+
+def test_riser_reaches_its_track():
+    router = make_router()
+    found = link(router, box(0, 10000, 3000, 10400))
+    router.riser(found)
+    assert found.riser.bottom == 10000 and found.riser.top == 21500
+    assert {"via2", "via3", "met3"} <= {layer for layer, _ in router.shapes}
+
+
+def test_blocked_or_narrow_pin_fails():
+    router = make_router()
+    router.occupancy.add("met3", box(-1000, 0, 4000, 30000), "B")
+    blocked = link(router, box(0, 10000, 3000, 10400))
+    with pytest.raises(RouteError) as error:
+        router.riser(blocked)
+    assert error.value.link is blocked
+    with pytest.raises(RouteError):
+        make_router().riser(link(router, box(0, 10000, 200, 10400)))
+
+
+def test_build_fails_on_unknown_cell_or_kit(tmp_path):
+    assert main(["sky130", "lld_nothing", str(tmp_path)]) == 1
+    assert main(["nokit", "lld_biasdac", str(tmp_path)]) == 1
