@@ -42,7 +42,7 @@ def make_router():
     router = Router(rules, kits.load("sky130"), [[]], lambda device, terminal: 0.0, {})
     channel = router.channels[1]
     channel.base, channel.height = 20000, 5000
-    channel.tracks["A"] = [21000, 500, None, None]
+    channel.tracks["A"] = [21000, 500]
     return router
 
 

@@ -58,7 +58,7 @@ def wire(rules, kit, cell, rows, current, totals, overrides):
                 if layer in rules.get("metal"):
                     router.occupancy.add(layer, area.transformed(item.trans), item.net(terminal, kit))
     left = min(item.outline.left for items in rows for item in items)
-    router.route(cell.ports, left)
+    router.route(left)
     return router, router.labels(cell.ports)
 
 

@@ -14,7 +14,6 @@ class Pin:
     terminal: str
     layer: str
     land: db.Box
-    side: str = ""
 
 
 @dataclass

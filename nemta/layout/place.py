@@ -86,11 +86,11 @@ def raise_rows(rules, rows, heights, bases):
             item.trans = db.Trans(0, lift) * item.trans
 
 
-def markers(rules, kit, rows, shapes, layout_of):
+def markers(rules, kit, rows, shapes, has_layer):
     """One thick-oxide marker over each row's marked devices, and one well over each run of like wells."""
     marker, well = rules.get("place.marker"), rules.get("place.well")
     for items in rows:
-        marked = [item.outline for item in items if layout_of(item, marker)]
+        marked = [item.outline for item in items if has_layer(item, marker)]
         if marked:
             extent = db.Box()
             for outline in marked:
@@ -106,5 +106,5 @@ def markers(rules, kit, rows, shapes, layout_of):
                         extent += member.outline
                     shapes.append((well, extent))
                 run = []
-            if net is not None and layout_of(item, well):
+            if net is not None and has_layer(item, well):
                 run.append(item)

@@ -45,27 +45,6 @@ class Occupancy:
             for row in range(area.bottom // self.size, area.top // self.size + 1):
                 yield layer, column, row
 
-    def candidates(self, link, layer, land, wide, span, step):
-        """Left edges for a riser: flush with a riser of the same net first, then on the step grid from the middle."""
-        found = []
-        reach = land.enlarged(wide, 0)
-        for area, net in self.occupancy.near(layer, reach):
-            if net == link.net and area.width() <= 4 * wide:
-                found += [area.left, area.right - wide, area.left - wide, area.right]
-        found = [left for left in found if land.left <= left <= land.left + span]
-        middle = land.left + span // 2
-        first = -(-land.left // step) * step
-        found += sorted(range(first, land.left + span + 1, step), key=lambda left: (abs(left - middle), left))
-        return list(dict.fromkeys(found))
-
-    def fits(self, name, area, net, own):
-        """Cuts keep their spacing to every other cut, and pads to other nets' metal."""
-        if name in self.rules.get("via"):
-            return self.occupancy.clear(name, area, None, self.rules.via(name)["space"])
-        if name in own:
-            return True
-        return self.occupancy.clear(name, area, net, self.rules.metal(name)["space"])
-
     def add(self, layer, area, net):
         for key in self._keys(layer, area):
             self.buckets[key].append((area, net))
@@ -169,7 +148,7 @@ class Router:
                 if net in self.totals:
                     amps = min(amps, self.totals[net])
                 width = self.width(amps, "route.track_width")
-                channel.tracks[net] = [height, width, None, None]
+                channel.tracks[net] = [height, width]
                 height += width + space
             top = max([margin] + self.clearance(channel.index))
             channel.height = max(least, self.rules.snap(height - space + top, up=True) if nets else least)
@@ -185,13 +164,13 @@ class Router:
             link.relocate()
         for channel, base in zip(self.channels, bases):
             channel.base = base
-            for net, track in channel.tracks.items():
+            for track in channel.tracks.values():
                 track[0] += base
 
     def riser(self, link):
         rules = self.rules
         channel = self.channels[link.channel]
-        bottom, width = channel.tracks[link.net][:2]
+        bottom, width = channel.tracks[link.net]
         top = bottom + width
         layer = rules.get("route.riser")
         track_layer = rules.get("route.track")
@@ -251,7 +230,7 @@ class Router:
         if layer in self.rules.get("metal") or layer in self.rules.get("via"):
             self.occupancy.add(layer, area, net)
 
-    def route(self, ports, left_edge):
+    def route(self, left_edge):
         rules = self.rules
         for link in sorted(self.connections, key=lambda link: (-link.current, link.land.left, link.land.bottom)):
             self.riser(link)
@@ -284,7 +263,7 @@ class Router:
         track_layer = rules.get("route.track")
         self.tracks = {}
         for (channel, net), extent in extents.items():
-            bottom, width = self.channels[channel].tracks[net][:2]
+            bottom, width = self.channels[channel].tracks[net]
             track = box(extent.left, bottom, extent.right, bottom + width)
             self.tracks[(channel, net)] = track
             self.add(track_layer, track, net)
@@ -292,7 +271,6 @@ class Router:
                 trunk = self.trunks[net]
                 for name, area in via_stack(rules, trunk_layer, track_layer, trunk & track):
                     self.add(name, area, net)
-        return cursor
 
     def _channel_current(self, channel, net):
         amps = sum(link.current for link in self.connections if link.channel == channel and link.net == net)

@@ -1,0 +1,93 @@
+Layout generator
+================
+
+The layout of a cell is generated from its description in ``nemta/cells``. Every device is drawn by
+the kit's own generators, and the devices are then placed in rows and wired with ``klayout.db``.
+On SKY130 the generators are Magic's ``sky130::*_draw`` procedures, which a Tcl script written
+under ``build/`` calls in one batch run of Magic. Each distinct device (kind, size and finger
+count) is drawn once and written as its own GDS cell.
+
+::
+
+    python3 -m nemta.layout sky130 lld_biasdac build/layout/sky130
+
+The command writes ``build/layout/sky130/lld_biasdac.gds`` with the top cell ``lld_biasdac``, and
+the generator script, its log and the device cells under ``build/layout/sky130/devices``. It takes
+about two seconds. It exits with status 1 and a one-line reason when Magic fails or changes a
+requested size, when a device cell is missing or its terminals cannot be found, when a kind has no
+rules, or when a pin cannot be wired.
+
+Code
+----
+
+=================== =================================================================================
+module              contents
+=================== =================================================================================
+``rules.py``        the rule table of a kit, ``nemta/kits/<kit>_layout.toml``; a missing key is an error
+``magic.py``        one generator call per distinct device, the batch script and its checks
+``devices.py``      terminals of a generated device, found from its shapes, and the straps added to it
+``geometry.py``     boxes, cut arrays and via stacks between any two routing metals
+``place.py``        rows, gaps between neighbours, thick-oxide markers and merged wells
+``route.py``        channels, risers, tracks, trunks and port labels
+``biasdac.py``      floorplan and currents of ``lld_biasdac``
+``__main__.py``     the build, with one retry per pin that cannot reach its channel
+=================== =================================================================================
+
+All numbers that belong to the kit (layers, widths, spacings, via sizes and enclosures, generator
+options, gaps between device types) are in the rule table, so the placement and wiring code can
+serve SG13G2 with a table of its own.
+
+Devices and terminals
+---------------------
+
+MOS devices are drawn with a guard ring whose bottom side carries first metal, a gate contact on
+top of every finger and no contact below. The drain and source stripes alternate from the left.
+Four second-metal straps cross the whole device: the drain over the top of the stripes, the source
+over their foot, the gate over a first-metal bar that joins the gate contacts, and the body over
+the guard ring. A single finger too short for two straps gets its drain and source straps side by
+side. A device narrower than four risers is given a wider outline.
+
+Resistors are drawn with an n-well guard ring, so that the body is the well (VDDA in this cell),
+and are placed turned by 90 degrees. A MIM capacitor gets a fourth-metal stub above its top plate,
+and the top plate's riser starts on that stub 1.4 um clear of the bottom plate.
+
+Placement and wiring
+--------------------
+
+Rows are filled left to right and centred on the widest. Neighbours with the same well net abut,
+so that their wells merge. Wells of different nets are 2.1 um apart and NMOS devices 0.4 um.
+One thick-oxide marker covers all marked devices of a row, and one n-well covers each run of
+abutting devices with the same well net.
+
+A horizontal channel lies below and above every row. Each strap is joined by a vertical third-metal
+riser to a fourth-metal track of its net in the nearer channel. A net that appears in more than one
+channel gets a vertical third-metal trunk on the left of the rows. A riser keeps its spacing to the
+metal of other nets and either overlaps its own net's metal or keeps the spacing to it too. Cuts keep
+their spacing to every cut of any net. A pin that finds no room is turned to its other channel, and
+the wiring is repeated.
+
+Wire widths follow the current at full scale, 1 um per mA on every metal. Straps and risers carry
+the drain current of their device, a track carries the sum of its pins in that channel, and a
+trunk carries the net's total less the largest channel. Each port is labelled on the text and pin
+layers of its trunk, or of its widest track.
+
+Floorplan of lld_biasdac
+------------------------
+
+From the bottom:
+
+======================= ===========================================================================
+rows                    contents
+======================= ===========================================================================
+sink, four rows         MNOUT, MNOUTC, MNOUTC turned, MNOUT turned, with the summing pair in the
+                        middle of each row; the two output cascode rows face each other across OUT
+bias                    NMOS bias devices and the inverters' NMOS
+switches                grouped by bit, each group in a well of its own
+cascodes                unit cascodes, then the reference and level PMOS
+unit array              the map of ``biasdac.ARRAY`` inside its ring of dummies, with the MIM
+                        capacitors on both sides
+resistors               RF0 to RF3 and RLVL, with the inverters' PMOS
+======================= ===========================================================================
+
+The row width is that of the sink rows, or of an array row with its share of capacitors if that is
+wider. Sizes and device counts come from the cell description alone.
