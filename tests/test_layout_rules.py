@@ -1,6 +1,6 @@
 import pytest
 
-from nemta.layout.geometry import RouteError, box, cut_array, pad_size, via_stack
+from nemta.layout.geometry import RouteError, band, box, cut_array, cuts_across, pad_size, via_stack
 from nemta.layout.rules import RuleError, Rules
 
 
@@ -63,3 +63,16 @@ def test_stack_encloses_every_cut(rules):
 def test_stack_in_too_small_area_fails(rules):
     with pytest.raises(RouteError):
         via_stack(rules, "met2", "met3", box(0, 0, 300, 300))
+
+
+def test_heavy_current_gets_enough_cuts(rules):
+    assert cuts_across(rules, "met2", "met3", 775, 0.775) == 1580
+    assert cuts_across(rules, "met2", "met3", 775, 0.05) == 380
+    assert band(rules, "met1", "met2", 0.5) == 960
+
+
+def test_via_without_rating_fails(rules):
+    table = dict(rules.table, via=dict(rules.table["via"], via2={key: value for key, value in rules.table["via"]["via2"].items()
+                                                                if key != "cut_ma"}))
+    with pytest.raises(RuleError):
+        cuts_across(Rules(table), "met2", "met3", 775, 0.775)

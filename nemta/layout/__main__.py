@@ -79,16 +79,15 @@ def build(kit_name, cell_name, folder):
 
     # footprints and rows
     current, totals = plan.currents(cell)
-    per_ma = rules.dbu_of(rules.get("route.um_per_ma"))
     footprints, placed = {}, {}
     for device in cell.devices:
         variant = variants[device.name]
         terminals = kit["device"][device.kind]["terminals"]
-        widths = {terminal: rules.snap(int(round(current(device, terminal) * per_ma)), up=True)
-                  for terminal in terminals}
-        key = (variant.name, tuple(sorted(widths.items())))
+        currents = {terminal: current(device, terminal) for terminal in terminals}
+        key = (variant.name, tuple(sorted(currents.items())))
         if key not in footprints:
-            footprints[key] = devices.footprint(rules, device.kind, paths[variant.name], variant.name, device.nf, widths)
+            footprints[key] = devices.footprint(rules, device.kind, paths[variant.name], variant.name, device.nf,
+                                                currents)
         placed[device.name] = footprints[key]
 
     def size(name, orientation):

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .geometry import RouteError, bounds, box, pad_size, via_stack
+from .geometry import RouteError, band, bounds, box, pad_size, via_stack
 
 
 class DeviceError(RuntimeError):
@@ -74,14 +74,19 @@ def mos_terminals(shapes, nf):
     return {"d": stripes[0::2], "s": stripes[1::2], "g": gates, "b": [max(bulk, key=lambda item: item.width())]}
 
 
-def mos_footprint(rules, name, outline, shapes, nf, widths):
+def mos_footprint(rules, name, outline, shapes, nf, currents):
     """Straps over a MOS: d high and s low across the stripes, g over a bar on the gate contacts, b on the ring."""
     terminals = mos_terminals(shapes, nf)
     device, strap = rules.get("route.device"), rules.get("route.strap")
     margin = rules.length("route.strap_margin")
     space = rules.metal(strap)["space"]
     pad = max(pad_size(rules, device, strap), pad_size(rules, strap, rules.get("route.riser")))
-    height = {terminal: max(pad, widths.get(terminal, 0)) for terminal in "dsgb"}
+    per_ma = rules.dbu_of(rules.get("route.um_per_ma"))
+    height = {}
+    for terminal in "dsgb":
+        amps = currents.get(terminal, 0.0)
+        pieces = len(terminals[terminal]) if terminal in "ds" else 1
+        height[terminal] = rules.snap(max(pad, int(round(amps * per_ma)), band(rules, device, strap, amps / pieces)), up=True)
 
     # a narrow device is widened so that each of its four straps can take a riser of its own
     pitch = rules.length("route.riser_width") + rules.length("route.riser_space")
@@ -182,13 +187,13 @@ def capacitor_footprint(rules, name, outline, shapes, stub, clearance):
     return footprint
 
 
-def footprint(rules, kind, path, name, nf=1, widths=None):
+def footprint(rules, kind, path, name, nf=1, currents=None):
     """Terminal pins of one generated device, in its own frame."""
     style = rules.get(f"device.{kind}.class")
     layout, cell, shapes = read(rules, path, name)
     outline = cell.bbox()
     if style == "mos":
-        found = mos_footprint(rules, name, outline, shapes, nf, widths or {})
+        found = mos_footprint(rules, name, outline, shapes, nf, currents or {})
         found.well = bool(rules.get(f"device.{kind}.well", False))
     elif style == "resistor":
         found = resistor_footprint(rules, name, outline, shapes)

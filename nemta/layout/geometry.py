@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 
@@ -55,3 +57,30 @@ def pad_size(rules, lower, upper):
         return 0
     return max(rules.via(name)["size"] + 2 * max(rules.via(name)["enclose_below"], rules.via(name)["enclose_above"])
                for name in rules.stack(lower, upper))
+
+
+def cuts_across(rules, lower, upper, height, current):
+    """Width that holds enough cuts for current in a band of the given height, at every via between lower and upper."""
+    wide = 0
+    for name in rules.stack(lower, upper):
+        via = rules.via(name)
+        enclosure = max(via["enclose_below"], via["enclose_above"])
+        pitch = via["size"] + via["space"]
+        rows = max(1, (height - 2 * enclosure + via["space"]) // pitch)
+        columns = -(-cuts_for(rules, name, current) // rows)
+        wide = max(wide, columns * pitch - via["space"] + 2 * enclosure)
+    return rules.snap(wide, up=True)
+
+
+def band(rules, lower, upper, current):
+    """Height of a one-column via stack that carries current."""
+    tallest = 0
+    for name in rules.stack(lower, upper):
+        via = rules.via(name)
+        enclosure = max(via["enclose_below"], via["enclose_above"])
+        tallest = max(tallest, cuts_for(rules, name, current) * (via["size"] + via["space"]) - via["space"] + 2 * enclosure)
+    return tallest
+
+
+def cuts_for(rules, name, current):
+    return max(1, math.ceil(current / rules.get(f"via.{name}.cut_ma") - 1e-9))

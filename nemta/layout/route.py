@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .geometry import RouteError, box, via_stack
+from .geometry import RouteError, box, cuts_across, via_stack
 
 
 @dataclass
@@ -176,8 +176,9 @@ class Router:
         track_layer = rules.get("route.track")
         space = rules.length("route.riser_space")
         step = rules.length("route.riser_step")
-        wide = self.width(link.current, "route.riser_width")
         land = link.land
+        wide = max(self.width(link.current, "route.riser_width"),
+                   cuts_across(rules, link.layer, layer, land.height(), link.current))
         going_up = channel.base >= land.top
         if going_up:
             low, high = land.bottom, top
@@ -249,8 +250,10 @@ class Router:
                 continue
             amps = max(0.0, self.totals.get(net, 0.0) - max(self._channel_current(channel, net)
                                                              for channel in channels_of[net]))
-            wide = self.width(amps, "route.trunk_width")
             tracks = [self.channels[channel].tracks[net] for channel in channels_of[net]]
+            wide = max([self.width(amps, "route.trunk_width")] +
+                       [cuts_across(rules, trunk_layer, rules.get("route.track"), track[1], self._channel_current(channel, net))
+                        for channel, track in zip(channels_of[net], tracks)])
             low = min(track[0] for track in tracks)
             high = max(track[0] + track[1] for track in tracks)
             trunk = box(cursor - wide, low, cursor, high)
