@@ -66,7 +66,8 @@ metal of other nets and either overlaps its own net's metal or keeps the spacing
 their spacing to every cut of any net. A pin that finds no room is turned to its other channel, and
 the wiring is repeated.
 
-Wire widths follow the current at full scale, 1 um per mA on every metal. Straps and risers carry
+Wire widths follow the current at full scale, 1 um per mA on every metal, and a via array holds a
+cut for every 0.2 mA it carries (the project's margin, not the kit's limit). Straps and risers carry
 the drain current of their device, a track carries the sum of its pins in that channel, and a
 trunk carries the net's total less the largest channel. Each port is labelled on the text and pin
 layers of its trunk, or of its widest track.
