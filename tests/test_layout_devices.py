@@ -59,3 +59,10 @@ def test_generator_error_fails(rules, tmp_path):
     broken = magic.Variant("broken", "nfet", "sky130_fd_pr__nfet_none", (("w", 1.0), ("l", 0.5), ("nf", 1)))
     with pytest.raises(magic.GeneratorError):
         magic.generate(rules, [broken], tmp_path)
+
+
+def test_size_that_the_generator_changes_fails(rules, tmp_path):
+    kit = kits.load("sky130")
+    small = magic.variant(rules, kit, Device("MN", "nfet", ("D", "G", "S", "VSS"), 0.1, 0.5, 1))
+    with pytest.raises(magic.GeneratorError):
+        magic.generate(rules, [small], tmp_path)

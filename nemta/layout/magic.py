@@ -102,6 +102,9 @@ def generate(rules, variants, folder, timeout=100):
     (folder / "devices.log").write_text(text)
     if failed := re.findall(r"^FAILED (.*)$", text, re.M):
         raise GeneratorError("magic failed on " + "; ".join(failed))
+    # the generators report a size they cannot draw on stderr and go on
+    if complaints := [line for line in run.stderr.splitlines() if re.search(r"(?i)\berror\b|must be|cannot", line)]:
+        raise GeneratorError("magic: " + "; ".join(complaints[:4]))
     if "GENERATED ALL" not in text:
         raise GeneratorError(f"magic stopped early, see {folder / 'devices.log'}")
     checked = _checked(text)
