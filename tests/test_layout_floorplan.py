@@ -50,9 +50,12 @@ def test_heavy_nets_carry_their_current():
     cell = biasdac.build()
     current, totals = plan.currents(cell)
     sink = [device for device in cell.grouped("sink_out") if device.nets[0] == "OUT"]
-    assert sum(current(device, "d") for device in sink) == pytest.approx(plan.FULL_SCALE_MA)
+    assert sum(current(device, "d")[0] for device in sink) == pytest.approx(plan.FULL_SCALE_MA)
+    assert {current(device, "d")[1] for device in sink} == {-1}
     assert totals["OUT"] == pytest.approx(plan.FULL_SCALE_MA)
-    assert current(sink[0], "g") == 0.0
+    assert current(sink[0], "g") == (0.0, 0)
+    switch = cell.grouped("switch")[0]
+    assert current(switch, "s")[1] == 0
 
 
 def test_rows_keep_to_the_width():

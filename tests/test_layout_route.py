@@ -39,7 +39,7 @@ def test_side_of_pin():
 
 def make_router():
     rules = Rules.load("sky130")
-    router = Router(rules, kits.load("sky130"), [[]], lambda device, terminal: 0.0, {})
+    router = Router(rules, kits.load("sky130"), [[]], lambda device, terminal: (0.0, 0), {})
     channel = router.channels[1]
     channel.base, channel.height = 20000, 5000
     channel.tracks["A"] = [21000, 500]
@@ -47,7 +47,7 @@ def make_router():
 
 
 def link(router, land):
-    return Connection("A", "M1", "d", "met2", land, "up", 0.0, channel=1, row=0)
+    return Connection("A", "M1", "d", "met2", land, "up", 0.0, 0.0, channel=1, row=0)
 
 
 def test_riser_reaches_its_track():

@@ -37,7 +37,7 @@ def wire(rules, kit, cell, rows, current, totals, overrides):
     for items in rows:
         for item in items:
             item.trans = db.Trans(0, -item.outline.bottom) * item.trans
-    router = Router(rules, kit, rows, current, totals, overrides)
+    router = Router(rules, kit, rows, current, totals, cell.ports, overrides)
     router.collect()
     router.size_channels()
     heights = [max(item.outline.height() for item in items) if items else 0 for items in rows]
@@ -83,7 +83,7 @@ def build(kit_name, cell_name, folder):
     for device in cell.devices:
         variant = variants[device.name]
         terminals = kit["device"][device.kind]["terminals"]
-        currents = {terminal: current(device, terminal) for terminal in terminals}
+        currents = {terminal: current(device, terminal)[0] for terminal in terminals}
         key = (variant.name, tuple(sorted(currents.items())))
         if key not in footprints:
             footprints[key] = devices.footprint(rules, device.kind, paths[variant.name], variant.name, device.nf,

@@ -131,7 +131,8 @@ def unit_ma():
 
 
 def currents(cell):
-    """Drain current of each device at full scale, mA, and the largest current of each net."""
+    """Drain current of each device at full scale in mA with its sign into each net, and the largest current of
+    each net. A switch's current comes and goes with the code, so its direction is left open (sign 0)."""
     sink = cell.grouped("sink_out")
     reference = cell.grouped("sink_ref")
     per = {}
@@ -142,18 +143,22 @@ def currents(cell):
             per[device.name] = FULL_SCALE_MA / biasdac.RATIO / max(1, len(reference) // 2)
         elif device.group in ("unit", "cascode", "switch"):
             per[device.name] = unit_ma()
+        elif device.group == "dummy" or device.kind not in ("nfet", "pfet"):
+            per[device.name] = 0.0
         else:
-            per[device.name] = BIAS_MA if device.kind in ("nfet", "pfet") else 0.0
+            per[device.name] = BIAS_MA
     totals = {"OUT": FULL_SCALE_MA, "NOX": FULL_SCALE_MA,
               "SUM": FULL_SCALE_MA / biasdac.RATIO, "NSX": FULL_SCALE_MA / biasdac.RATIO,
               "VSS": FULL_SCALE_MA * (1 + 1 / biasdac.RATIO) + 1.0,
               "VDDA": FULL_SCALE_MA / biasdac.RATIO + 1.0}
     for bit in range(biasdac.BITS):
         totals[f"U{bit}"] = totals[f"D{bit}"] = unit_ma() * 2 ** bit
+    into = {"nfet": {"d": -1, "s": 1}, "pfet": {"d": 1, "s": -1}}
 
     def current(device, terminal):
-        if terminal in ("d", "s"):
-            return per.get(device.name, 0.0)
-        return 0.0
+        if terminal not in ("d", "s"):
+            return 0.0, 0
+        sign = 0 if device.group == "switch" else into.get(device.kind, {}).get(terminal, 0)
+        return per.get(device.name, 0.0), sign
 
     return current, totals

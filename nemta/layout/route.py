@@ -15,6 +15,7 @@ class Connection:
     land: db.Box
     side: str
     current: float
+    flow: float = None
     channel: int = -1
     row: int = -1
     riser: db.Box = None
@@ -81,12 +82,14 @@ def side_of(land, outline, share=0.2):
 
 
 class Router:
-    def __init__(self, rules, kit, rows, current, totals, overrides=None):
+    def __init__(self, rules, kit, rows, current, totals, ports=(), overrides=None):
         self.rules = rules
         self.kit = kit
         self.rows = rows
         self.current = current
         self.totals = totals
+        self.ports = set(ports)
+        self.label_at = {}
         self.shapes = []
         self.occupancy = Occupancy()
         self.connections = []
@@ -108,10 +111,10 @@ class Router:
                 for pin in item.footprint.pins:
                     land = pin.land.transformed(item.trans)
                     net = item.net(pin.terminal, self.kit)
-                    amps = self.current(item.device, pin.terminal)
+                    amps, sign = self.current(item.device, pin.terminal)
                     side = self.overrides.get((item.device.name, pin.terminal)) or side_of(land, outline)
-                    link = Connection(net, item.device.name, pin.terminal, pin.layer, land,
-                                      side, amps, row=index, item=item, pin=pin)
+                    link = Connection(net, item.device.name, pin.terminal, pin.layer, land, side, amps,
+                                      amps * sign if sign or not amps else None, row=index, item=item, pin=pin)
                     if link.side == "up":
                         link.channel = index + 1
                     elif link.side == "down":
@@ -144,14 +147,43 @@ class Router:
             order = sorted(nets, key=lambda net: (sum(1 if link.row == channel.index else -1 for link in nets[net]), net))
             height = max([margin] + self.clearance(channel.index - 1))
             for net in order:
-                amps = sum(link.current for link in nets[net])
-                if net in self.totals:
-                    amps = min(amps, self.totals[net])
-                width = self.width(amps, "route.track_width")
+                width = self.width(self.along(channel.index, net, nets[net]), "route.track_width")
                 channel.tracks[net] = [height, width]
                 height += width + space
             top = max([margin] + self.clearance(channel.index))
             channel.height = max(least, self.rules.snap(height - space + top, up=True) if nets else least)
+
+    def channels_of(self, net):
+        return {link.channel for link in self.connections if link.net == net}
+
+    def exact(self, net):
+        return all(link.flow is not None for link in self.connections if link.net == net)
+
+    def along(self, channel, net, links):
+        """Largest current along a track. A trunk joins it at its left end; a lone port's label sits where it halves
+        the flow. Nets whose directions are not all known take the sum of their pins, up to the net's total."""
+        if not self.exact(net):
+            amps = sum(link.current for link in links)
+            return min(amps, self.totals.get(net, amps))
+        flows = [link.flow for link in sorted(links, key=lambda link: link.land.center().x)]
+        places = sorted(link.land.center().x for link in links)
+        if len(self.channels_of(net)) > 1:
+            return _largest([-sum(flows)] + flows)
+        if net not in self.ports:
+            return _largest(flows)
+        best = None
+        for split in range(len(flows) + 1):
+            worst = _largest(flows[:split] + [-sum(flows)] + flows[split:])
+            if best is None or worst < best[0]:
+                best = (worst, split)
+        split = best[1]
+        if split == 0:
+            self.label_at[(channel, net)] = places[0]
+        elif split == len(places):
+            self.label_at[(channel, net)] = places[-1]
+        else:
+            self.label_at[(channel, net)] = (places[split - 1] + places[split]) // 2
+        return best[0]
 
     def clearance(self, row):
         if not 0 <= row < len(self.rows):
@@ -248,8 +280,7 @@ class Router:
         for net in sorted(channels_of, key=lambda net: (-self.totals.get(net, 0), net)):
             if len(channels_of[net]) < 2:
                 continue
-            amps = max(0.0, self.totals.get(net, 0.0) - max(self._channel_current(channel, net)
-                                                             for channel in channels_of[net]))
+            amps = self.through(net, sorted(channels_of[net], key=lambda channel: self.channels[channel].tracks[net][0]))
             tracks = [self.channels[channel].tracks[net] for channel in channels_of[net]]
             wide = max([self.width(amps, "route.trunk_width")] +
                        [cuts_across(rules, trunk_layer, rules.get("route.track"), track[1], self._channel_current(channel, net))
@@ -276,18 +307,51 @@ class Router:
                     self.add(name, area, net)
 
     def _channel_current(self, channel, net):
-        amps = sum(link.current for link in self.connections if link.channel == channel and link.net == net)
+        links = [link for link in self.connections if link.channel == channel and link.net == net]
+        if self.exact(net):
+            return abs(sum(link.flow for link in links))
+        amps = sum(link.current for link in links)
         return min(amps, self.totals.get(net, amps))
 
+    def label_channel(self, net, channels):
+        return max(channels, key=lambda channel: (self._channel_current(channel, net), -channel))
+
+    def through(self, net, channels):
+        """Largest current in a trunk between channels given bottom to top, the port's label on the heaviest."""
+        labelled = self.label_channel(net, channels) if net in self.ports else None
+        if self.exact(net):
+            flows = [sum(link.flow for link in self.connections if link.channel == channel and link.net == net)
+                     for channel in channels]
+            if labelled is not None:
+                flows[channels.index(labelled)] -= sum(flows)
+            return _largest(flows)
+        total = self.totals.get(net, sum(link.current for link in self.connections if link.net == net))
+        sizes = [self._channel_current(channel, net) + (total if channel == labelled else 0.0) for channel in channels]
+        return max([min(sum(sizes[:split]), sum(sizes[split:]), total) for split in range(1, len(sizes))] + [0.0])
+
     def labels(self, ports):
-        """Each port's text over its trunk, or over its widest track."""
+        """Each port's text where its current leaves: on the trunk at its heaviest channel, or on its lone track."""
         found = []
         for port in ports:
-            if port in self.trunks:
-                found.append((self.rules.get("route.trunk"), self.trunks[port], port))
-                continue
-            tracks = [track for (channel, net), track in self.tracks.items() if net == port]
-            if not tracks:
+            channels = sorted(channel for channel, net in self.tracks if net == port)
+            if not channels:
                 raise RouteError(f"port {port} reaches no wire")
-            found.append((self.rules.get("route.track"), max(tracks, key=lambda track: track.height()), port))
+            if port in self.trunks:
+                track = self.tracks[(self.label_channel(port, channels), port)]
+                found.append((self.rules.get("route.trunk"), self.trunks[port] & track, port))
+                continue
+            track = self.tracks[(channels[0], port)]
+            middle = self.label_at.get((channels[0], port), track.center().x)
+            half = track.height() // 2
+            spot = box(max(track.left, middle - half), track.bottom, min(track.right, middle + half), track.top)
+            found.append((self.rules.get("route.track"), spot, port))
         return found
+
+
+def _largest(flows):
+    """Largest magnitude of the running sum of flows."""
+    running, largest = 0.0, 0.0
+    for flow in flows:
+        running += flow
+        largest = max(largest, abs(running))
+    return largest
