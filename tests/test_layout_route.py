@@ -3,7 +3,7 @@ import pytest
 from nemta import kits
 from nemta.layout.__main__ import main
 from nemta.layout.geometry import RouteError, box
-from nemta.layout.route import Connection, Occupancy, Router, side_of
+from nemta.layout.route import Connection, Occupancy, Router, _largest, side_of
 from nemta.layout.rules import Rules
 
 
@@ -72,3 +72,44 @@ def test_blocked_or_narrow_pin_fails():
 def test_build_fails_on_unknown_cell_or_kit(tmp_path):
     assert main(["sky130", "lld_nothing", str(tmp_path)]) == 1
     assert main(["nokit", "lld_biasdac", str(tmp_path)]) == 1
+
+
+def test_running_sum_gives_the_largest_current():
+    assert _largest([1.0, -1.0, 1.0, -1.0]) == 1.0
+    assert _largest([-4.0, 1.0, 1.0, 1.0, 1.0]) == 4.0
+    assert _largest([]) == 0.0
+
+
+def flows(router, net, channel, values):
+    for index, value in enumerate(values):
+        router.connections.append(Connection(net, f"M{index}", "d", "met2", box(index * 1000, 0, index * 1000 + 800, 400),
+                                             "up", abs(value), value, channel=channel, row=0))
+
+
+def test_lone_port_is_labelled_where_it_halves_the_current():
+    router = make_router()
+    router.ports = {"OUT"}
+    flows(router, "OUT", 1, [-1.0] * 4)
+    links = [link for link in router.connections if link.net == "OUT"]
+    assert router.along(1, "OUT", links) == 2.0
+    assert router.label_at[(1, "OUT")] == 1900
+
+
+def test_trunk_carries_what_flows_between_channels():
+    router = make_router()
+    router.channels.append(type(router.channels[0])(2))
+    flows(router, "U", 0, [1.0, 1.0])
+    flows(router, "U", 2, [-2.0])
+    assert router.through("U", [0, 2]) == 2.0
+    flows(router, "W", 0, [1.0, -1.0])
+    flows(router, "W", 2, [1.0, -1.0])
+    assert router.through("W", [0, 2]) == 0.0
+
+
+def test_open_direction_takes_the_sum_up_to_the_total():
+    router = make_router()
+    router.totals = {"D": 1.5}
+    flows(router, "D", 0, [1.0, 1.0])
+    router.connections[-1].flow = None
+    assert not router.exact("D")
+    assert router.along(0, "D", [link for link in router.connections if link.net == "D"]) == 1.5
