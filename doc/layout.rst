@@ -67,10 +67,14 @@ their spacing to every cut of any net. A pin that finds no room is turned to its
 the wiring is repeated.
 
 Wire widths follow the current at full scale, 1 um per mA on every metal, and a via array holds a
-cut for every 0.2 mA it carries (the project's margin, not the kit's limit). Straps and risers carry
-the drain current of their device, a track carries the sum of its pins in that channel, and a
-trunk carries the net's total less the largest channel. Each port is labelled on the text and pin
-layers of its trunk, or of its widest track.
+cut for every 0.2 mA it carries (the project's margin, not the kit's limit). The floorplan gives each
+device's drain current and its direction. Straps and risers carry the current of their device. A
+track is as wide as the largest running sum of the currents along it, with the trunk at its left
+end, and a trunk as wide as the largest current between two of its channels. A switch's current
+comes and goes with the code, so the nets of the switches (D0 to D4, SUM and VSS) take the sum of
+their pins instead, up to the net's total. Each port is labelled on the text and pin layers where
+its current leaves the cell: on its trunk at the channel with the most current, or on its only
+track at the point that halves the current along it.
 
 Floorplan of lld_biasdac
 ------------------------
