@@ -164,7 +164,7 @@ def main(argv=None):
     try:
         output, extent = build(arguments.kit, arguments.cell, arguments.folder)
     except (BuildError, RuleError, RouteError, magic.GeneratorError, devices.DeviceError, place.PlaceError,
-            kits.KitError, KeyError) as error:
+            kits.KitError, KeyError, ValueError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     print(f"{output}: {extent.width():.3f} x {extent.height():.3f} um in {time.monotonic() - start:.1f} s")
