@@ -2,7 +2,6 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .geometry import box
 
 ORIENTATIONS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "R270": (3, False),
                 "MX": (0, True), "MY": (2, True), "MXR90": (1, True), "MYR90": (3, True)}
