@@ -1,8 +1,6 @@
 import argparse
 import dataclasses
-import importlib
 import os
-import pkgutil
 import re
 import subprocess
 import sys
@@ -282,16 +280,6 @@ def netlist(path, kit, command):
     return target
 
 
-def find_cell(name, kit):
-    for module in pkgutil.iter_modules(cells.__path__):
-        builder = getattr(importlib.import_module(f"{cells.__name__}.{module.name}"), "build", None)
-        if builder:
-            cell = builder(kit=kit)
-            if cell.name == name:
-                return cell
-    raise SchematicError(f"no cell named {name}")
-
-
 def write(cell, outdir, command):
     kit = kits.load(cell.kit)
     outdir = Path(outdir)
@@ -318,9 +306,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     command = f"python3 -m nemta.xschem {options.kit} {options.cell} DIR"
     try:
-        cell = find_cell(options.cell, options.kit)
+        cell = cells.find(options.cell, options.kit)
         path, target = write(cell, options.outdir, command)
-    except (SchematicError, kits.KitError) as error:
+    except (SchematicError, kits.KitError, cells.CellError) as error:
         print(f"nemta.xschem: {error}", file=sys.stderr)
         return 1
     print(f"wrote {path} and {target}")

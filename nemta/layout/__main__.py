@@ -6,14 +6,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import kits
+from .. import cells, kits
 from . import devices, magic, place
 from .geometry import RouteError
 from .place import Placed
 from .route import Router
 from .rules import RuleError, Rules
 
-CELLS = {"lld_biasdac": ("nemta.cells.biasdac", "nemta.layout.biasdac")}
+PLANS = {"lld_biasdac": "nemta.layout.biasdac"}
 
 
 class BuildError(RuntimeError):
@@ -63,12 +63,12 @@ def wire(rules, kit, cell, rows, current, totals, overrides):
 
 
 def build(kit_name, cell_name, folder):
-    if cell_name not in CELLS:
-        raise BuildError(f"no layout generator for {cell_name} (known: {', '.join(CELLS)})")
-    circuit, plan = (importlib.import_module(name) for name in CELLS[cell_name])
+    if cell_name not in PLANS:
+        raise BuildError(f"no layout generator for {cell_name} (known: {', '.join(PLANS)})")
+    plan = importlib.import_module(PLANS[cell_name])
     kit = kits.load(kit_name)
     rules = Rules.load(kit_name)
-    cell = circuit.build(kit=kit_name)
+    cell = cells.find(cell_name, kit_name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
