@@ -54,9 +54,12 @@ Sink.
    The summed current enters a cascoded NMOS diode (MNSUM with MNSUMC), whose gate drives the
    output pair MNOUT and MNOUTC. Both sides are built from the same 160/0.5 um instance (16
    fingers), two on the summing side and twenty at OUT, so the ratio of ten is set by repetition.
-   The cascode gate VCASN comes from a long NMOS diode fed by a PMOS copy of the reference.
+   The cascode gate VCASN comes from a long NMOS diode fed by a PMOS mirror (MPCASD, MPCAS) of its
+   own IREF copy.
 
-VCP and VSWL each carry four 30 x 30 um MIM capacitors to VDDA, and their sinks are cascoded.
+VCP and VSWL each carry four 30 x 30 um MIM capacitors to VDDA, and their sinks are cascoded from
+a second bias line VCASL, built like VCASN. With one line for both, every point of a DC sweep
+failed Newton and fell back to gmin stepping.
 Without them the gate capacitance of the cascodes and switches, which is referenced to the
 summing node and VSS, pulls both levels away from VDDA at 1 MHz, and the supply rejection of the
 DAC reached 16 uS to 22 uS at slow_hot instead of the 15 uS budget line.
@@ -119,3 +122,16 @@ missing, short or garbled file. ``benches/dac_supply.sp`` prints the VDDA to OUT
 1 MHz and 1 kHz at code 31.
 
 The bench name dac is kept free for the channel, where the locked dnl row reads it.
+
+Simulation
+----------
+
+Even with the separate cascode line, ngspice needs gmin stepping at every code of the sweep. The
+smallest circuit that shows it is three devices from the cell at fast_hot_low: the PMOS diode
+MPCP, the NMOS cascode MNCPC (20/0.5 um) and the sink MNCP, with every other node held by a
+source. Newton does not converge there even at a relaxed tolerance of 1e-2, and it does with the
+cascode at L = 0.6 um or W = 10 um. On the schematic netlist this costs nothing noticeable, but the
+extracted netlist of signoff (about 37,000 resistors) spends about 6.5 s per code in gmin stepping.
+The configuration therefore runs ngspice with KLU and without the direct Newton attempt that fails
+anyway (``options = "klu noopiter"``), which gave the same currents to 1e-8 relative as the default
+solver on four codes of the extracted netlist and cut the time per code by about five.
