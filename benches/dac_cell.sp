@@ -11,19 +11,14 @@ rlaser lk out 8
 cpad out 0 1p
 .model laser d is=1e-10 n=2
 
-* the code is swept as a voltage and decoded into the five bit levels
-vcode code 0 0
-bb4 b4 0 v={vdd*(floor(v(code)/16+0.01) - 2*floor(v(code)/32+0.01))}
-bb3 b3 0 v={vdd*(floor(v(code)/8+0.01) - 2*floor(v(code)/16+0.01))}
-bb2 b2 0 v={vdd*(floor(v(code)/4+0.01) - 2*floor(v(code)/8+0.01))}
-bb1 b1 0 v={vdd*(floor(v(code)/2+0.01) - 2*floor(v(code)/4+0.01))}
-bb0 b0 0 v={vdd*(floor(v(code)+0.01) - 2*floor(v(code)/2+0.01))}
+* the code source of dac_codes.inc, decoded into the five bit levels
+bb4 b4 0 v={vdd*level(v(code), 16)}
+bb3 b3 0 v={vdd*level(v(code), 8)}
+bb2 b2 0 v={vdd*level(v(code), 4)}
+bb1 b1 0 v={vdd*level(v(code), 2)}
+bb0 b0 0 v={vdd*level(v(code), 1)}
 
 xdut iref b4 b3 b2 b1 b0 out vdda 0 lld_biasdac
 
-.control
-dc vcode 0 31 1
-let iout = -i(vlas)
-wrdata dac_codes.txt iout
-.endc
+.include dac_codes.inc
 .end

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "dac_linearity.py"
 DECK = ROOT / "tests" / "cases" / "dac_ideal.sp"
+CODES = ROOT / "benches" / "dac_codes.inc"
 STEP = 500e-6
 
 
@@ -24,7 +25,7 @@ def simulate(tmp_path, currents):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
     table = ", ".join(f"{code}, {current:.9e}" for code, current in enumerate(currents))
-    (tmp_path / "deck.sp").write_text(DECK.read_text().replace("CODE_TABLE", table))
+    (tmp_path / "deck.sp").write_text(DECK.read_text().replace("CODE_TABLE", table).replace("CODES_INCLUDE", str(CODES)))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:]
     return tmp_path / "dac_codes.txt"

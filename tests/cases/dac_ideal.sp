@@ -3,12 +3,7 @@
 
 vlas vlas 0 {vdd}
 rload vlas out 8
-vcode code 0 0
 bdac out 0 i=pwl(v(code), CODE_TABLE)
 
-.control
-dc vcode 0 31 1
-let iout = -i(vlas)
-wrdata dac_codes.txt iout
-.endc
+.include CODES_INCLUDE
 .end
