@@ -113,13 +113,18 @@ Over 20 mismatch samples at tt (``--corner tt``, the kit's tt_mm section) the DN
 Benches
 -------
 
-``benches/dac_cell.sp`` sweeps the code as a voltage that five behavioural sources decode into the
-bit levels, drives OUT into the laser model of the test conditions (diode with IS = 1e-10 A and
-N = 2, 8 Ohm, anode on VLAS = vdd, 1 pF at OUT), and writes the current at every code.
-``benches/dac_linearity.py`` turns it into dnl_lsb (largest absolute DNL against the endpoint LSB),
-inl_lsb (largest absolute deviation from the endpoint line), lsb_ua and fs_ma, and fails on a
-missing, short or garbled file. ``benches/dac_supply.sp`` prints the VDDA to OUT transconductance at
-1 MHz and 1 kHz at code 31.
+``benches/dac_cell.sp`` drives OUT into the laser model of the test conditions (diode with
+IS = 1e-10 A and N = 2, 8 Ohm, anode on VLAS = vdd, 1 pF at OUT) and steps the code from 0 to 31,
+one code a microsecond with 50 ns edges (``benches/dac_codes.inc``). The laser current is sampled
+0.95 us into every code and written with its code. ``benches/dac_linearity.py`` turns it into
+dnl_lsb (largest absolute DNL against the endpoint LSB), inl_lsb (largest absolute deviation from
+the endpoint line), lsb_ua and fs_ma, and fails on a missing, short or garbled file.
+``benches/dac_supply.sp`` prints the VDDA to OUT transconductance at 1 MHz and 1 kHz at code 31.
+
+The stepped transient replaced a DC sweep (see Simulation). Against the DC sweep on the schematic
+at tt the sampled currents differ by up to 6.2 uA, at the carry into the MSB, because the switching
+kicks the filtered gate line, which recovers with the 19 us time constant of the filter. The DNL
+reads 0.031 LSB instead of 0.025 LSB there.
 
 The bench name dac is kept free for the channel, where the locked dnl row reads it.
 
@@ -134,4 +139,7 @@ cascode at L = 0.6 um or W = 10 um. On the schematic netlist this costs nothing 
 extracted netlist of signoff (about 37,000 resistors) spends about 6.5 s per code in gmin stepping.
 The configuration therefore runs ngspice with KLU and without the direct Newton attempt that fails
 anyway (``options = "klu noopiter"``), which gave the same currents to 1e-8 relative as the default
-solver on four codes of the extracted netlist and cut the time per code by about five.
+solver on four codes of the extracted netlist and cut the time per code by about five. Even so a
+DC sweep took about 280 s per run, and in one of 20 mismatch samples the gmin stepping drove the
+kit's res_xhigh_po model (RF0) into an overflow that ngspice reports as an error, which voids the
+run. The bench therefore steps the code in a transient, which needs one operating point per run.
