@@ -10,8 +10,9 @@ from nemta.layout.shield import ShieldError, shield_wells, shielded_nets
 
 
 class Item:
-    def __init__(self, outline, well=None, layers=()):
+    def __init__(self, outline, well=None, layers=(), nets=("VSS",)):
         self.outline = outline
+        self.device = SimpleNamespace(nets=list(nets))
         self.footprint = SimpleNamespace(well=well is not None, layers=set(layers))
         self.well = well
 
