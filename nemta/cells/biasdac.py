@@ -69,7 +69,7 @@ def build(sizes=SIZES, kit="sky130"):
 
     # cascode gate hung from VDDA on a cascoded sink, so that it follows VDDA
     add("MPCP", "pfet", ["VCP", "VCP", "VDDA", "VDDA"], "level_diode", "level")
-    add("MNCPC", "nfet", ["VCP", "VCASL", "NCP", "VSS"], "nbias_cascode", "nbias")
+    add("MNCPC", "nfet", ["VCP", "VCASN", "NCP", "VSS"], "nbias_cascode", "nbias")
     add("MNCP", "nfet", ["NCP", "IREF", "VSS", "VSS"], "nbias")
     for index in range(LEVEL_CAPS):
         add(f"CCP{index}", "cap_filter", ["VCP", "VDDA"], "filter_cap", "level_cap")
@@ -77,20 +77,14 @@ def build(sizes=SIZES, kit="sky130"):
     # switch on-level, one diode and a resistor drop below VDDA
     add("MPSW", "pfet", ["VSP", "VSP", "VDDA", "VDDA"], "swlevel_diode", "level")
     add("RLVL", "res_filter", ["VSP", "VSWL", "VDDA"], "level_res", "level")
-    add("MNSWC", "nfet", ["VSWL", "VCASL", "NSW", "VSS"], "nbias_cascode", "nbias")
+    add("MNSWC", "nfet", ["VSWL", "VCASN", "NSW", "VSS"], "nbias_cascode", "nbias")
     add("MNSW", "nfet", ["NSW", "IREF", "VSS", "VSS"], "swlevel_sink", "nbias")
     for index in range(SWITCH_CAPS):
         add(f"CSW{index}", "cap_filter", ["VSWL", "VDDA"], "filter_cap", "level_cap")
 
-    # cascode bias lines
-    add("MNCASM", "nfet", ["VPC", "IREF", "VSS", "VSS"], "nbias")
-    add("MPCASD", "pfet", ["VPC", "VPC", "VDDA", "VDDA"], "level_diode", "level")
-    add("MPCAS", "pfet", ["VCASN", "VPC", "VDDA", "VDDA"], "level_diode", "level")
+    # cascode bias of the sink
+    add("MPCAS", "pfet", ["VCASN", "VPD", "VDDA", "VDDA"], "unit", "level")
     add("MNCAS", "nfet", ["VCASN", "VCASN", "VSS", "VSS"], "cas_diode", "nbias")
-    # The level sinks get a line of their own. Sharing VCASN with the summing cascode closed a loop
-    # through VCP, the units and SUM that stalled Newton at every point of a DC sweep.
-    add("MPCASL", "pfet", ["VCASL", "VPC", "VDDA", "VDDA"], "level_diode", "level")
-    add("MNCASL", "nfet", ["VCASL", "VCASL", "VSS", "VSS"], "cas_diode", "nbias")
 
     # unit array and dummy ring
     counts = {}
