@@ -28,8 +28,7 @@ module              contents
 ``devices.py``      terminals of a generated device, found from its shapes, and the straps added to it
 ``geometry.py``     boxes, cut arrays and via stacks between any two routing metals
 ``place.py``        rows, gaps between neighbours, thick-oxide markers and merged wells
-``route.py``        channels, risers, tracks, trunks, guard tracks and port labels
-``shield.py``       wells of a reference net under the wiring of quiet nets
+``route.py``        channels, risers, tracks, trunks and port labels
 ``biasdac.py``      floorplan and currents of ``lld_biasdac``
 ``__main__.py``     the build, with one retry per pin that cannot reach its channel
 =================== =================================================================================
@@ -76,40 +75,6 @@ comes and goes with the code, so the nets of the switches (D0 to D4, SUM and VSS
 their pins instead, up to the net's total. Each port is labelled on the text and pin layers where
 its current leaves the cell: on its trunk at the channel with the most current, or on its only
 track at the point that halves the current along it.
-
-Shielding of quiet nets
------------------------
-
-A bias net that follows a supply must see capacitance to that supply only. Capacitance from such a
-net to the substrate (VSS) makes it lag the supply at high frequency, and every device that it
-biases turns the lag into output current. The rule table lists these quiet nets for each cell
-under ``shield.cells.<cell>.follow``, keyed by the net they follow, and under ``clear`` the nets
-that must not see that net.
-
-=================== ===========================================================================
-net                 quiet nets that follow it in ``lld_biasdac``
-=================== ===========================================================================
-VDDA                VPG, VCP, VSWL, VPD, VSP and the filter chain nodes RF1 to RF3
-=================== ===========================================================================
-
-The wiring of the quiet nets, and every device whose terminals are all quiet or the reference, is
-laid over an n-well of the reference net, so that their wiring capacitance is extracted to the
-reference rather than to the substrate. The well is the wiring grown by ``shield.margin`` and
-joined to the device wells of the reference across gaps up to twice ``shield.bridge``, so that it
-takes its taps from those devices. It keeps ``place.other_well`` from the wells of other nets,
-``place.mixed`` from substrate devices and ``shield.clearance`` from the wiring of the nets to keep
-clear of (D0 to D4, SUM, NSX, NOX, OUT, VCASN and IREF in this cell). Gaps narrower than
-``shield.space`` are filled, or cut open where a fill would enter a keep-out area, and parts
-narrower than ``shield.width`` are dropped. Only what lies within ``shield.reach`` of a device well,
-measured along the shield, is kept, because Magic looks for the tap of a well only near it. The
-shield is clipped to the cell's extent, and the thick-oxide marker covers it.
-
-A well does not remove the whole fringe field of a wire to the substrate in Magic's model, but a
-wire of the same metal beside it does. In a channel that holds quiet tracks and a track of their
-reference net, and no net to keep clear of, the quiet tracks are therefore stacked together between
-the reference net's track and a guard track of the reference net. The guard and the reference
-track are drawn over the whole length of the quiet tracks. The guard is joined to the reference
-net's trunk where it crosses it, and is left out where it does not.
 
 Floorplan of lld_biasdac
 ------------------------

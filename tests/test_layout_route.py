@@ -113,15 +113,3 @@ def test_open_direction_takes_the_sum_up_to_the_total():
     router.connections[-1].flow = None
     assert not router.exact("D")
     assert router.along(0, "D", [link for link in router.connections if link.net == "D"]) == 1.5
-
-
-def test_quiet_tracks_sit_between_guard_and_reference():
-    rules = Rules.load("sky130")
-    router = Router(rules, kits.load("sky130"), [[]], lambda device, terminal: (0.0, 0), {},
-                    follows={"VPG": "VDDA"}, clear={"SUM"})
-    router.connections = [Connection("VDDA", "M1", "s", "met2", box(0, 0, 400, 400), "up", 0.0, channel=channel)
-                          for channel in (0, 1)]
-    assert router.sandwich(["U1", "VPG", "U2", "VDDA"]) == ["U1", ("guard", "VDDA"), "VPG", "VDDA", "U2"]
-    assert router.sandwich(["SUM", "VPG", "VDDA"]) == ["SUM", "VPG", "VDDA"]
-    router.connections = router.connections[:1]
-    assert router.sandwich(["U1", "VPG", "VDDA"]) == ["U1", "VPG", "VDDA"]
