@@ -32,12 +32,12 @@ def check_plan(cell, rows):
         raise BuildError(f"the floorplan leaves out {', '.join(missing[:8])}")
 
 
-def wire(rules, kit, cell, rows, current, totals, overrides, follows=None, clear=()):
+def wire(rules, kit, cell, rows, current, totals, overrides):
     """Channel heights, row heights and every wire; rows keep their x places."""
     for items in rows:
         for item in items:
             item.trans = db.Trans(0, -item.outline.bottom) * item.trans
-    router = Router(rules, kit, rows, current, totals, cell.ports, overrides, follows, clear)
+    router = Router(rules, kit, rows, current, totals, cell.ports, overrides)
     router.collect()
     router.size_channels()
     heights = [max(item.outline.height() for item in items) if items else 0 for items in rows]
@@ -107,11 +107,10 @@ def build(kit_name, cell_name, folder):
 
     # rows, channels and wires, turning a pin that finds no way to the other channel
     place.lay_rows(rules, kit, rows)
-    follows, clear = shield.shielded_nets(rules, cell.name)
     overrides = {}
     for attempt in range(rules.get("route.attempts")):
         try:
-            router, labels = wire(rules, kit, cell, rows, current, totals, overrides, follows, clear)
+            router, labels = wire(rules, kit, cell, rows, current, totals, overrides)
             break
         except RouteError as error:
             link = getattr(error, "link", None)
@@ -130,8 +129,7 @@ def build(kit_name, cell_name, folder):
         for item in items:
             wires += [(layer, area.transformed(item.trans), item.net(terminal, kit))
                       for layer, area, terminal in item.footprint.shapes if layer in rules.get("metal")]
-    wells = [area for layer, area in marks if layer == rules.get("place.well")]
-    marks += shield.shield_wells(rules, kit, rows, wires, follows, clear, wells)
+    marks += shield.shield_wells(rules, kit, rows, wires, *shield.shielded_nets(rules, cell.name))
 
     # assembly
     layout = db.Layout()

@@ -32,7 +32,6 @@ class Channel:
     base: int = 0
     height: int = 0
     tracks: dict = field(default_factory=dict)
-    guards: dict = field(default_factory=dict)
 
 
 class Occupancy:
@@ -83,7 +82,7 @@ def side_of(land, outline, share=0.2):
 
 
 class Router:
-    def __init__(self, rules, kit, rows, current, totals, ports=(), overrides=None, follows=None, clear=()):
+    def __init__(self, rules, kit, rows, current, totals, ports=(), overrides=None):
         self.rules = rules
         self.kit = kit
         self.rows = rows
@@ -98,8 +97,6 @@ class Router:
         self.channels = [Channel(index) for index in range(len(rows) + 1)]
         self.trunks = {}
         self.overrides = overrides or {}
-        self.follows = follows or {}
-        self.clear = set(clear)
         self.per_ma = rules.dbu_of(rules.get("route.um_per_ma"))
 
     def width(self, current, key):
@@ -149,32 +146,13 @@ class Router:
         for channel in self.channels:
             nets = by_channel.get(channel.index, {})
             order = sorted(nets, key=lambda net: (sum(1 if link.row == channel.index else -1 for link in nets[net]), net))
-            order = self.sandwich(order)
             height = max([margin] + self.clearance(channel.index - 1))
             for net in order:
-                if isinstance(net, tuple):
-                    channel.guards[net[1]] = [height, self.rules.length("route.track_width")]
-                    height += channel.guards[net[1]][1] + space
-                    continue
                 width = self.width(self.along(channel.index, net, nets[net]), "route.track_width")
                 channel.tracks[net] = [height, width]
                 height += width + space
             top = max([margin] + self.clearance(channel.index))
             channel.height = max(least, self.rules.snap(height - space + top, up=True) if nets else least)
-
-    def sandwich(self, order):
-        """Quiet nets of a channel kept together between a guard track and the track of the net they follow, so that
-        their fringe field ends on that net rather than on the substrate. Channels with nets that the shield keeps
-        clear of are left alone."""
-        for reference in sorted(set(self.follows.values())):
-            quiet = [net for net in order if self.follows.get(net) == reference]
-            if not quiet or reference not in order or len(self.channels_of(reference)) < 2 or self.clear & set(order):
-                continue
-            place = order.index(quiet[0])
-            rest = [net for net in order if net not in quiet and net != reference]
-            place = min(place, len(rest))
-            order = rest[:place] + [("guard", reference)] + quiet + [reference] + rest[place:]
-        return order
 
     def channels_of(self, net):
         return {link.channel for link in self.connections if link.net == net}
@@ -219,7 +197,7 @@ class Router:
             link.relocate()
         for channel, base in zip(self.channels, bases):
             channel.base = base
-            for track in list(channel.tracks.values()) + list(channel.guards.values()):
+            for track in channel.tracks.values():
                 track[0] += base
 
     def riser(self, link):
@@ -319,21 +297,6 @@ class Router:
                 extents[(channel, net)] += box(trunk.left, trunk.bottom, trunk.right, trunk.bottom)
 
         track_layer = rules.get("route.track")
-        for channel in self.channels:
-            for reference, (bottom, width) in channel.guards.items():
-                span = db.Box()
-                for net in channel.tracks:
-                    if self.follows.get(net) == reference:
-                        span += extents[(channel.index, net)]
-                trunk = self.trunks.get(reference)
-                guard = box(span.left, bottom, span.right, bottom + width)
-                if trunk is None or not (trunk & guard) == box(trunk.left, bottom, trunk.right, bottom + width):
-                    continue
-                extents[(channel.index, reference)] += span
-                self.add(track_layer, guard, reference)
-                for name, area in via_stack(rules, trunk_layer, track_layer, trunk & guard):
-                    self.add(name, area, reference)
-
         self.tracks = {}
         for (channel, net), extent in extents.items():
             bottom, width = self.channels[channel].tracks[net]

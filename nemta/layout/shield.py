@@ -40,7 +40,7 @@ def widened(rules, area, least):
                   rules.snap(area.top, up=True))
 
 
-def shield_wells(rules, kit, rows, wires, follows, clear=(), wells=()):
+def shield_wells(rules, kit, rows, wires, follows, clear=()):
     """A well of the reference net under the wiring of each quiet net, so that the wiring's capacitance goes to that
     net rather than to the substrate, with the thick-oxide marker over it. Only what lies within shield.reach of a
     device well, measured along the shield, is kept, because Magic's DRC looks for the tap of a well only nearby."""
@@ -55,10 +55,6 @@ def shield_wells(rules, kit, rows, wires, follows, clear=(), wells=()):
     clearance = rules.length("shield.clearance")
 
     items = [item for line in rows for item in line]
-
-    def net_of(area):
-        return next((well_net(item, kit) for item in items if area.contains(item.outline.center())), None)
-
     extent = region([bounds([item.outline for item in items] + [area for _, area, _ in wires])])
     found = []
     for reference in sorted(set(follows.values())):
@@ -66,13 +62,11 @@ def shield_wells(rules, kit, rows, wires, follows, clear=(), wells=()):
         missing = [net for net in nets if not any(owner == net for _, _, owner in wires)]
         if missing:
             raise ShieldError(f"shielded net {', '.join(missing)} has no wiring")
-        own = region([item.outline for item in items if well_net(item, kit) == reference] +
-                     [area for area in wells if net_of(area) == reference])
+        own = region(item.outline for item in items if well_net(item, kit) == reference)
         if own.is_empty():
             raise ShieldError(f"no device well of {reference} for {', '.join(nets)} to join")
-        blocked = region([item.outline.enlarged(other_well, other_well) for item in items
-                          if well_net(item, kit) not in (None, reference)] +
-                         [area.enlarged(other_well, other_well) for area in wells if net_of(area) != reference])
+        blocked = region(item.outline.enlarged(other_well, other_well) for item in items
+                         if well_net(item, kit) not in (None, reference))
         blocked += region(item.outline.enlarged(substrate, substrate) for item in items
                           if well_net(item, kit) is None and item.footprint.layers & {"diffusion", "tap"})
         blocked += region(area for _, area, net in wires if net in clear).sized(clearance)
@@ -111,8 +105,7 @@ def tidy(rules, well, own, blocked, reference):
         if not gaps:
             return well
         fills = [widened(rules, area, width) for area in gaps]
-        cuts = [widened(rules, area, 0).enlarged(space, space) for area, fill in zip(gaps, fills)
-                if blocked.interacting(region([fill])).count()]
+        cuts = [area.enlarged(space, space) for area, fill in zip(gaps, fills) if blocked.interacting(region([fill])).count()]
         well = opened(well + region(fill for fill in fills if not any(fill.overlaps(cut) for cut in cuts)) - region(cuts))
     spot = gaps[0].center().to_dtype(rules.dbu)
     raise ShieldError(f"the {reference} shield keeps a gap under {space * rules.dbu} um at {spot}")
