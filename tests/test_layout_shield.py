@@ -10,9 +10,8 @@ from nemta.layout.shield import ShieldError, shield_wells, shielded_nets
 
 
 class Item:
-    def __init__(self, outline, well=None, layers=(), nets=("VSS",)):
+    def __init__(self, outline, well=None, layers=()):
         self.outline = outline
-        self.device = SimpleNamespace(nets=list(nets))
         self.footprint = SimpleNamespace(well=well is not None, layers=set(layers))
         self.well = well
 

@@ -72,9 +72,8 @@ def shield_wells(rules, kit, rows, wires, follows, clear=()):
         blocked += region(area for _, area, net in wires if net in clear).sized(clearance)
         blocked.merge()
 
-        # grow the wires and the devices between quiet nets, bridge to the own wells, keep clear of the others
-        quiet = [item.outline for item in items if set(item.device.nets) <= set(nets) | {reference}]
-        grown = region([area for _, area, net in wires if net in nets] + quiet).sized(margin) & extent
+        # grow the wires, bridge to the own wells, keep clear of the others
+        grown = region(area for _, area, net in wires if net in nets).sized(margin) & extent
         well = (grown + own).sized(bridge).sized(-bridge) & grown.sized(bridge)
         well = tidy(rules, well + own, own, blocked, reference)
 
