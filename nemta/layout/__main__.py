@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import cells, kits
-from . import devices, magic, place, shield
+from . import devices, magic, place
 from .geometry import RouteError
 from .place import Placed
 from .route import Router
@@ -123,14 +123,6 @@ def build(kit_name, cell_name, folder):
     marks = []
     place.markers(rules, kit, rows, marks, lambda item, layer: layer in item.footprint.layers)
 
-    # wells under the quiet nets
-    wires = list(router.wires)
-    for items in rows:
-        for item in items:
-            wires += [(layer, area.transformed(item.trans), item.net(terminal, kit))
-                      for layer, area, terminal in item.footprint.shapes if layer in rules.get("metal")]
-    marks += shield.shield_wells(rules, kit, rows, wires, *shield.shielded_nets(rules, cell.name))
-
     # assembly
     layout = db.Layout()
     layout.dbu = rules.dbu
@@ -172,7 +164,7 @@ def main(argv=None):
     try:
         output, extent = build(arguments.kit, arguments.cell, arguments.folder)
     except (BuildError, RuleError, RouteError, magic.GeneratorError, devices.DeviceError, place.PlaceError,
-            kits.KitError, shield.ShieldError, KeyError, ValueError) as error:
+            kits.KitError, KeyError, ValueError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     print(f"{output}: {extent.width():.3f} x {extent.height():.3f} um in {time.monotonic() - start:.1f} s")

@@ -91,7 +91,6 @@ class Router:
         self.ports = set(ports)
         self.label_at = {}
         self.shapes = []
-        self.wires = []
         self.occupancy = Occupancy()
         self.connections = []
         self.channels = [Channel(index) for index in range(len(rows) + 1)]
@@ -261,7 +260,6 @@ class Router:
 
     def add(self, layer, area, net):
         self.shapes.append((layer, area))
-        self.wires.append((layer, area, net))
         if layer in self.rules.get("metal") or layer in self.rules.get("via"):
             self.occupancy.add(layer, area, net)
 
