@@ -99,5 +99,15 @@ through the unit output conductance and the gate-drain capacitance of the units 
 gate line this gave 178 uS from VDDA to OUT at 1 MHz against a budget of 15 uS. A substrate-
 referenced filter resistor body added a second path through its own capacitance. The cell now has
 a cascode under every unit, a resistor body in the VDDA well, and VDDA-bypassed levels for the
-cascode gate and the switch on-level, which brought the figure to 8 uS at tt and 12 uS at slow_hot
-on the schematic.
+cascode gate and the switch on-level, which brought the figure to 6.8 uS at tt and 10.9 uS at
+slow_hot on the schematic.
+
+After extraction the figure is about 300 uS at tt, and the rows biasdac_supply and
+biasdac_supply_corners stand on signoff/pending. The filtered gate line VPG carries 71 fF of wiring
+capacitance to VSS against 14.6 pF of filter capacitance to VDDA, so at 1 MHz VPG lags VDDA by
+about 0.5 %, and 31 units of 0.26 mS each, mirrored ten times, turn that into output current. The
+budget needs under 2 fF to VSS on VPG. A VDDA n-well under the quiet nets with VDDA guard tracks
+beside them brought VPG to 9 fF and the figure to 59 uS, but the extracted netlist of that layout
+made the stepped transient of the DNL bench stall (over 400 s for two codes against 12 s), so the
+shield was taken out again. The next attempt is a shorter VPG path, kept wholly over the unit
+array's own well, with fewer devices between the filter capacitors and the units.
