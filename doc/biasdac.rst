@@ -94,21 +94,27 @@ the LSB about 3 % large. It moves the LSB, not the DNL.
 Results
 -------
 
-Figures from ``signoff sim signoff/lld_sky130.toml dac_cell --schematic`` and ``dac_supply`` on
-the schematic netlist before layout. The signed-off figures after extraction are in the report of
-``signoff run signoff/lld_sky130.toml``.
+Extracted figures are from ``signoff run signoff/lld_sky130.toml`` on the Magic R/C extraction of
+the layout (214.7 x 490.8 um), with the stepped transient bench.
 
-============ ========= ========= ========= ===============
-corner       DNL (LSB) INL (LSB) LSB (uA)  VDDA to OUT (uS)
-============ ========= ========= ========= ===============
-tt           0.025     0.058     513.7     8.4
-slow_hot     0.026     0.048     510.5     11.9
-fast_cold    0.025     0.069     517.2     8.0
-============ ========= ========= ========= ===============
+============ ========= ========= ========= ========= ================
+corner       DNL (LSB) INL (LSB) LSB (uA)  FS (mA)   VDDA to OUT (uS)
+============ ========= ========= ========= ========= ================
+tt           0.053     0.066     518.1     16.06     298
+slow_hot     0.028     0.053     514.5     15.95     257
+fast_cold    0.091     0.085     522.2     16.19     375
+slow_cold    0.052     0.045     512.9     15.90     336
+fast_hot_low 0.055     0.094     518.4     16.07     281
+============ ========= ========= ========= ========= ================
 
-Over 20 mismatch samples at tt (``--corner tt``, the kit's tt_mm section) the DNL stayed between
-0.018 and 0.090 LSB, the INL between 0.032 and 0.116 LSB and the LSB between 500 and 520 uA. Over
-10 samples the VDDA to OUT transconductance stayed between 4.9 and 5.6 uS.
+Over 20 mismatch samples at tt, 19 gave a DNL of 0.033 to 0.080 LSB and an LSB of 514 to 526 uA.
+Sample 10 lost its output at the step from code 23 to code 24 and stayed near 1 uA for the rest of
+the sweep, so the cell has a second, dead state that a code step can reach. Its cause is not found
+yet, and the rows biasdac_dnl and biasdac_lsb stand on signoff/pending. Over 10 samples the VDDA to
+OUT transconductance was 297 to 300 uS, against 15 uS, for the reason given in doc/design_review.rst.
+
+On the schematic (``signoff sim ... --schematic``, DC sweep before the bench became a transient)
+the same cell gave a DNL of 0.025 LSB, an LSB of 513.9 uA and 6.8 uS at tt, and 10.9 uS at slow_hot.
 
 Benches
 -------
