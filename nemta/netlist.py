@@ -10,7 +10,7 @@ def device_line(kit, device):
     nets = " ".join(device.nets)
     if device.kind in ("nfet", "pfet"):
         return f"X{device.name} {nets} {entry['model']} L={_number(device.l)} W={_number(device.w)} nf={device.nf}"
-    if device.kind == "res_filter":
+    if device.kind in ("res_filter", "res_load"):
         return f"X{device.name} {nets} {entry['model']} L={_number(device.l)}"
     if device.kind == "cap_filter":
         return f"X{device.name} {nets} {entry['model']} W={_number(device.w)} L={_number(device.l)}"

@@ -112,7 +112,7 @@ def terminal_pins(kit, kind, root):
 def device_properties(device):
     if device.kind in ("nfet", "pfet"):
         return {"W": _number(device.w), "L": _number(device.l), "nf": str(device.nf), "mult": "1"}
-    if device.kind == "res_filter":
+    if device.kind in ("res_filter", "res_load"):
         return {"L": _number(device.l), "mult": "1"}
     if device.kind == "cap_filter":
         return {"W": _number(device.w), "L": _number(device.l), "MF": "1"}

@@ -97,7 +97,7 @@ def test_kit_pin_order(cell):
     kit = kits.load("sky130")
     pins = {kind: [pin.name for pin in xschem.terminal_pins(kit, kind, xschem.library(kit))]
             for kind in kit["device"]}
-    assert pins == {"nfet": ["D", "G", "S", "B"], "pfet": ["D", "G", "S", "B"], "res_filter": ["M", "P", "B"],
+    assert pins == {"nfet": ["D", "G", "S", "B"], "pfet": ["D", "G", "S", "B"], "res_filter": ["M", "P", "B"], "res_load": ["M", "P", "B"],
                     "cap_filter": ["c0", "c1"]}
 
 

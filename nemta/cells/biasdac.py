@@ -11,7 +11,7 @@ SIZES = {
     "switch": (10.0, 0.5, 1),
     "cascode": (20.0, 0.5, 2),
     "level_diode": (10.0, 2.0, 1),
-    "level_res": (0.69, 4.0, 1),
+    "level_res": (0.69, 26.0, 1),
     "swlevel_diode": (10.0, 2.0, 1),
     "swlevel_sink": (40.0, 2.0, 4),
     "cas_diode": (10.0, 4.0, 1),
@@ -76,7 +76,9 @@ def build(sizes=SIZES, kit="sky130"):
 
     # switch on-level, one diode and a resistor drop below VDDA
     add("MPSW", "pfet", ["VSP", "VSP", "VDDA", "VDDA"], "swlevel_diode", "level")
-    add("RLVL", "res_filter", ["VSP", "VSWL", "VDDA"], "level_res", "level")
+    # res_high_po, because the voltage coefficient of the res_xhigh_po model lets VSWL run away
+    # to hundreds of volts in a transient, which turns every switch off
+    add("RLVL", "res_load", ["VSP", "VSWL", "VDDA"], "level_res", "level")
     add("MNSWC", "nfet", ["VSWL", "VCASN", "NSW", "VSS"], "nbias_cascode", "nbias")
     add("MNSW", "nfet", ["NSW", "IREF", "VSS", "VSS"], "swlevel_sink", "nbias")
     for index in range(SWITCH_CAPS):

@@ -120,7 +120,7 @@ def floorplan(cell, size, spacing):
     rows += _pack([waiting], limit, size, spacing)
 
     # filter resistors across, with the inverters' PMOS in the room they leave
-    resistors = [[entry] for entry in entries((device for device in cell.devices if device.kind == "res_filter"), "R90")]
+    resistors = [[entry] for entry in entries((device for device in cell.devices if device.kind in ("res_filter", "res_load")), "R90")]
     rows += _pack(resistors[:1] + [entries(device for device in logic if device.kind == "pfet")] + resistors[1:],
                   limit, size, spacing)
     return rows
