@@ -46,7 +46,7 @@ Units and cascodes.
 Switches.
    Every group steers its current with a PMOS differential pair (10/0.5 um per unit) whose n-well
    is tied to the group's own source node D<bit>, which removes the body effect from the switch
-   drop. The on-level VSWL of the switch gates is a PMOS diode drop and a 13 kOhm res_xhigh_po
+   drop. The on-level VSWL of the switch gates is a PMOS diode drop and a 13 kOhm res_high_po
    drop below VDDA, and the off-level is VDDA, so both levels follow VDDA. Two inverters per bit,
    running between VDDA and VSWL, drive the pair from the 3.3 V code inputs.
 
@@ -100,18 +100,22 @@ the layout (214.7 x 490.8 um), with the stepped transient bench.
 ============ ========= ========= ========= ========= ================
 corner       DNL (LSB) INL (LSB) LSB (uA)  FS (mA)   VDDA to OUT (uS)
 ============ ========= ========= ========= ========= ================
-tt           0.053     0.066     518.1     16.06     298
-slow_hot     0.028     0.053     514.5     15.95     257
-fast_cold    0.091     0.085     522.2     16.19     375
-slow_cold    0.052     0.045     512.9     15.90     336
-fast_hot_low 0.055     0.094     518.4     16.07     281
+tt           0.034     0.064     518.2     16.06     297
+slow_hot     0.026     0.053     514.5     15.95     257
+fast_cold    0.096     0.082     522.3     16.19     374
+slow_cold    0.057     0.051     512.7     15.89     334
+fast_hot_low 0.089     0.094     518.5     16.07     281
 ============ ========= ========= ========= ========= ================
 
-Over 20 mismatch samples at tt, 19 gave a DNL of 0.033 to 0.080 LSB and an LSB of 514 to 526 uA.
-Sample 10 lost its output at the step from code 23 to code 24 and stayed near 1 uA for the rest of
-the sweep, so the cell has a second, dead state that a code step can reach. Its cause is not found
-yet, and the rows biasdac_dnl and biasdac_lsb stand on signoff/pending. Over 10 samples the VDDA to
-OUT transconductance was 297 to 300 uS, against 15 uS, for the reason given in doc/design_review.rst.
+Over 20 mismatch samples at tt the DNL stayed between 0.030 and 0.119 LSB, the INL between 0.047
+and 0.137 LSB and the LSB between 507 and 535 uA. Over 10 samples the VDDA to OUT transconductance
+was 294 to 300 uS, against 15 uS, for the reason given in doc/design_review.rst, and the two supply
+rows stand on signoff/pending.
+
+With RLVL in res_xhigh_po, one of the 20 samples lost its output at the step from code 23 to code
+24 and stayed near 1 uA: VSWL ran away to 329 V in the transient, through the voltage coefficient of
+the res_xhigh_po model, and turned every switch off. RLVL is now a res_high_po resistor, whose model
+is linear. The filter resistors stay in res_xhigh_po, as the plan asks, and carry no DC current.
 
 On the schematic (``signoff sim ... --schematic``, DC sweep before the bench became a transient)
 the same cell gave a DNL of 0.025 LSB, an LSB of 513.9 uA and 6.8 uS at tt, and 10.9 uS at slow_hot.
