@@ -78,7 +78,7 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - The worst headroom crossing (ss, 3.0 V, -40 C) was only reported, so a failure there could ship.
      - high
      - signoff/lld_sky130.toml adds the corners slow_cold (ss, 3.0 V, -40 C) and fast_hot_low (ff, 3.0 V, 85 C).
-     - every binding row of lld_sky130 runs there. The bias DAC at slow_cold gave DNL 0.016 LSB and 5.1 uS (schematic)
+     - every binding row of lld_sky130 runs there. The extracted bias DAC gave DNL 0.057 LSB and LSB 513 uA at slow_cold
    * - R3
      - A replica of two current sources in series does not define the  h VCM_REF tail voltage, and a 2 % error moves it by 0.27 V.
      - igh     T
