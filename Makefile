@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all netlists layouts design check test signoff pending clean
+.PHONY: all netlists layouts design tables tablecheck check test signoff pending clean
 
 all: netlists layouts
 
@@ -16,6 +16,13 @@ design: netlists
 	mkdir -p design/sky130
 	cp build/design/sky130/lld_biasdac.sch build/design/sky130/lld_biasdac.spice design/sky130/
 
+# device tables of both kits; WORKERS sets the number of ngspice processes at once
+tables:
+	$(PYTHON) -m nemta.tables build $(if $(WORKERS),--workers $(WORKERS))
+
+tablecheck:
+	$(PYTHON) -m nemta.tables check $(if $(WORKERS),--workers $(WORKERS))
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -26,7 +33,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-check: all test signoff pending
+check: all test tablecheck signoff pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,33 @@
+import argparse
+import sys
+
+from . import build, check, sweep
+from .table import TableError
+from ..kits import KitError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nemta.tables")
+    commands = parser.add_subparsers(dest="command", required=True)
+    making = commands.add_parser("build", help="sweep the devices and write the tables")
+    making.add_argument("kits", nargs="*", default=list(build.KITS))
+    making.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: half the cores)")
+    checking = commands.add_parser("check", help="re-simulate fixed table points and compare")
+    checking.add_argument("kits", nargs="*", default=list(build.KITS))
+    checking.add_argument("--workers", type=int, default=None)
+    arguments = parser.parse_args(argv)
+
+    if arguments.workers is not None and arguments.workers < 1:
+        parser.error("--workers must be at least 1")
+    try:
+        if arguments.command == "build":
+            build.build(arguments.kits, arguments.workers)
+            return 0
+        return 0 if check.check(arguments.kits, arguments.workers) else 1
+    except (sweep.SweepError, TableError, KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+import concurrent.futures
+import dataclasses
+import io
+import json
+import os
+import resource
+import shlex
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import kits
+from . import sweep
+
+ROOT = sweep.ROOT
+TABLES = ROOT / "tables"
+WORK = ROOT / "build" / "tables"
+KITS = ("sky130", "sg13g2")
+DEVICES = ("nfet", "pfet")
+UNITS = {"L": "um", "VDS": "V", "VSB": "V", "VGS": "V", "F": "Hz", "id": "A", "gm": "S", "gds": "S", "gmb": "S",
+         "cgg": "F", "cgd": "F", "noise": "A^2/Hz", "sigma_dvt": "V", "sigma_dbeta": "1", "avt": "V um",
+         "abeta": "um"}
+
+
+def default_workers():
+    return max(1, len(os.sched_getaffinity(0)) // 2)
+
+
+def table_path(kit_name, device, corner_name, root=TABLES):
+    return Path(root) / kit_name / f"{device}_{corner_name}.npz"
+
+
+def jobs(kit_names=KITS):
+    return [(kit_name, device, entry.name) for kit_name in kit_names for device in DEVICES
+            for entry in sweep.corners(kit_name)]
+
+
+def header(kit_name, device, corner, command, version):
+    kit = kits.load(kit_name)
+    entry = sweep.device_entry(kit, device)
+    return {
+        "command": command, "kit": kit_name, "pdk": kit["pdk"], "device": device, "model": entry["model"],
+        "polarity": entry["polarity"], "corner": dataclasses.asdict(corner), "ngspice": version, "width": sweep.WIDTH,
+        "ac_frequency": sweep.AC_FREQUENCY, "monte_carlo": sweep.MONTE_CARLO, "units": UNITS,
+        "axes": ["L", "VDS", "VSB", "VGS", "F"],
+        "note": "magnitudes: for the pfet VGS, VDS, VSB and id are source-referred and positive",
+    }
+
+
+def build_table(kit_name, device, corner_name, command, root=TABLES, work=WORK):
+    """Sweep one device at one corner, run its pair Monte Carlo and write the table."""
+    started = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner = sweep.corner(kit_name, corner_name)
+    folder = Path(work) / kit_name / f"{device}_{corner_name}"
+    lengths, data = sweep.full_sweep(kit_name, device, corner, folder / "sweep")
+    mismatch = sweep.pelgrom(kit_name, device, corner, folder / "mismatch")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    arrays = {"L": np.array(lengths), "VDS": np.array(sweep.VDS), "VSB": np.array(sweep.VSB),
+              "VGS": np.array(sweep.VGS), "F": np.array(sweep.FREQUENCIES)}
+    arrays.update({name: values.astype(np.float32) for name, values in data.items()})
+    arrays.update({name: np.asarray(value, dtype=np.float64) for name, value in mismatch.items()})
+    text = json.dumps(header(kit_name, device, corner, command, sweep.ngspice_version()), sort_keys=True)
+    arrays["header"] = np.array(text)
+
+    path = table_path(kit_name, device, corner_name, root)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    buffer = io.BytesIO()
+    np.savez_compressed(buffer, **arrays)
+    path.write_bytes(buffer.getvalue())
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return {"kit": kit_name, "device": device, "corner": corner_name, "path": path, "wall": time.monotonic() - started,
+            "cpu": cpu, "bytes": path.stat().st_size, "avt": mismatch["avt"], "abeta": mismatch["abeta"]}
+
+
+def _job(arguments):
+    return build_table(*arguments)
+
+
+def build(kit_names=KITS, workers=None, root=TABLES, work=WORK, stream=sys.stdout):
+    workers = workers or default_workers()
+    command = "python -m nemta.tables build " + " ".join(shlex.quote(name) for name in kit_names)
+    todo = [(*job, command, root, work) for job in jobs(kit_names)]
+    print(f"building {len(todo)} tables with {workers} workers", file=stream, flush=True)
+    results = []
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(_job, arguments): arguments for arguments in todo}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            kit_name, device, corner_name = futures[future][:3]
+            try:
+                result = future.result()
+            except Exception as error:
+                for other in futures:
+                    other.cancel()
+                raise sweep.SweepError(f"{kit_name} {device} {corner_name}: {error}") from error
+            results.append(result)
+            print(f"[{done}/{len(todo)}] {kit_name} {device} {corner_name}: {result['wall']:.1f} s wall, "
+                  f"{result['cpu']:.1f} s CPU, {result['bytes'] / 1e6:.2f} MB, A_VT {result['avt'] * 1e3:.2f} mV um, "
+                  f"A_beta {result['abeta'] * 100:.3f} % um", file=stream, flush=True)
+    order = {job: index for index, job in enumerate(jobs(kit_names))}
+    results.sort(key=lambda result: order[(result["kit"], result["device"], result["corner"])])
+    write_report(results, command, workers, root)
+    return results
+
+
+def write_report(results, command, workers, root=TABLES):
+    lines = [f"# generated by {command}; one ngspice process a table, one thread each, {workers} workers",
+             "# kit device corner wall_s cpu_s size_MB avt_mV_um abeta_pct_um"]
+    for result in results:
+        lines.append(f"{result['kit']} {result['device']} {result['corner']} {result['wall']:.1f} {result['cpu']:.1f} "
+                     f"{result['bytes'] / 1e6:.3f} {result['avt'] * 1e3:.3f} {result['abeta'] * 100:.4f}")
+    path = Path(root) / "build.txt"
+    if path.is_file():
+        # keep the rows of kits that were not rebuilt
+        built = {tuple(line.split()[:3]) for line in lines[2:]}
+        kept = [line for line in path.read_text().splitlines()[2:] if tuple(line.split()[:3]) not in built]
+        lines += kept
+    path.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,297 @@
+import functools
+import json
+import math
+import zipfile
+from pathlib import Path
+
+import numpy as np
+
+from .. import kits
+
+TABLES = Path(__file__).resolve().parents[2] / "tables"
+GRID = ("L", "VDS", "VSB")
+CHOICES = ("VGS", "ID_W", "GM_ID")
+MEASURED = ("id", "gm", "gds", "gmb", "cgg", "cgd")
+MISMATCH = ("mc_width", "mc_length", "sigma_dvt", "sigma_dbeta", "avt", "abeta")
+QUANTITIES = {
+    "id_w": "drain current per width (A/um)",
+    "gm_w": "transconductance per width (S/um)",
+    "gds_w": "output conductance per width (S/um)",
+    "gmb_w": "body transconductance per width (S/um)",
+    "cgg_w": "gate capacitance per width (F/um)",
+    "cgd_w": "gate-drain capacitance per width (F/um)",
+    "gm_id": "gm/ID (1/V)",
+    "gm_gds": "intrinsic gain gm/gds",
+    "ft": "transit frequency gm/(2 pi cgg) (Hz)",
+    "vgs": "gate-source voltage (V)",
+    "sid_w": "drain noise current density per width (A^2/Hz/um), needs F",
+}
+
+
+class TableError(ValueError):
+    pass
+
+
+def _axis(data, name, path):
+    values = np.asarray(data[name], dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise TableError(f"{path}: axis {name} is not a rising list of at least two numbers")
+    return values
+
+
+def _bracket(axis, value, name, logarithmic=False):
+    """Lower index and weight of the upper neighbour; a value outside the axis raises."""
+    low, high = axis[0], axis[-1]
+    tolerance = 1e-9 * max(abs(low), abs(high), 1.0)
+    if not math.isfinite(value) or value < low - tolerance or value > high + tolerance:
+        raise TableError(f"{name}={value:g} is outside the table ({low:g} to {high:g})")
+    value = min(max(value, low), high)
+    index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+    lower, upper = axis[index], axis[index + 1]
+    if logarithmic:
+        weight = math.log(value / lower) / math.log(upper / lower)
+    else:
+        weight = (value - lower) / (upper - lower)
+    return index, weight
+
+
+def blend(lower, upper, weight):
+    """Between two neighbours: geometric when both are positive, else straight."""
+    if lower > 0 and upper > 0:
+        return math.exp((1 - weight) * math.log(lower) + weight * math.log(upper))
+    return (1 - weight) * lower + weight * upper
+
+
+def integrate(frequencies, density, low, high):
+    """Integral of a spectrum tabulated at rising frequencies, a power law between points."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.shape != density.shape or frequencies.ndim != 1 or len(frequencies) < 2:
+        raise TableError("frequencies and densities must be equal lists of at least two points")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(density))):
+        raise TableError("the spectrum holds a value that is not a number")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise TableError("the frequencies must rise from above zero")
+    if np.any(density <= 0):
+        raise TableError(f"the spectrum holds a density at or below zero ({density.min():g}); "
+                         "a power law cannot pass through it")
+    if not frequencies[0] <= low < high <= frequencies[-1]:
+        raise TableError(f"band {low:g} Hz to {high:g} Hz is outside the spectrum "
+                         f"({frequencies[0]:g} Hz to {frequencies[-1]:g} Hz)")
+    total = 0.0
+    for index in range(len(frequencies) - 1):
+        start, stop = max(frequencies[index], low), min(frequencies[index + 1], high)
+        if stop <= start:
+            continue
+        slope = math.log(density[index + 1] / density[index]) / math.log(frequencies[index + 1] / frequencies[index])
+        base = density[index] / frequencies[index] ** slope
+        if abs(slope + 1) < 1e-9:
+            total += base * math.log(stop / start)
+        else:
+            total += base * (stop ** (slope + 1) - start ** (slope + 1)) / (slope + 1)
+    return total
+
+
+class Table:
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise TableError(f"no table file {self.path}")
+        try:
+            with np.load(self.path, allow_pickle=False) as data:
+                arrays = {name: data[name] for name in data.files}
+        except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
+            raise TableError(f"{self.path}: not a readable table ({error})") from None
+
+        missing = [name for name in ("header", "F", *GRID, "VGS", *MEASURED, "noise", *MISMATCH) if name not in arrays]
+        if missing:
+            raise TableError(f"{self.path}: missing {', '.join(missing)}")
+        try:
+            self.header = json.loads(str(arrays["header"]))
+            self.width = float(self.header["width"])
+            for field in ("command", "kit", "device", "corner", "ngspice"):
+                self.header[field]
+            if not isinstance(self.header["corner"], dict) or "name" not in self.header["corner"]:
+                raise TypeError("the corner is not named")
+        except (ValueError, KeyError, TypeError) as error:
+            raise TableError(f"{self.path}: garbled header ({error})") from None
+
+        self.axes = {name: _axis(arrays, name, self.path) for name in (*GRID, "VGS", "F")}
+        if np.any(self.axes["L"] <= 0) or np.any(self.axes["F"] <= 0):
+            raise TableError(f"{self.path}: lengths and frequencies must be above zero")
+        shape = tuple(len(self.axes[name]) for name in (*GRID, "VGS"))
+        self.data = {}
+        for name in MEASURED:
+            values = np.asarray(arrays[name], dtype=float)
+            if values.shape != shape:
+                raise TableError(f"{self.path}: {name} has shape {values.shape}, the axes give {shape}")
+            self.data[name] = values
+        noise = np.asarray(arrays["noise"], dtype=float)
+        if noise.shape != shape + (len(self.axes["F"]),):
+            raise TableError(f"{self.path}: noise has shape {noise.shape}, the axes give {shape + (len(self.axes['F']),)}")
+        self.data["noise"] = noise
+        for name, values in self.data.items():
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{self.path}: {name} holds values that are not numbers")
+        self.mismatch = {name: np.asarray(arrays[name], dtype=float) for name in MISMATCH}
+        if not all(np.all(np.isfinite(values)) for values in self.mismatch.values()):
+            raise TableError(f"{self.path}: the mismatch data holds values that are not numbers")
+
+    @property
+    def avt(self):
+        """Pelgrom coefficient of the threshold difference of a pair (V um)."""
+        return float(self.mismatch["avt"])
+
+    @property
+    def abeta(self):
+        """Pelgrom coefficient of the relative current-factor difference of a pair (um)."""
+        return float(self.mismatch["abeta"])
+
+    def _curve(self, quantity, node, frequency):
+        """The quantity along VGS at one grid node."""
+        index = tuple(node)
+        width = self.width
+        gm = self.data["gm"][index]
+        current = self.data["id"][index]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            if quantity == "sid_w":
+                position, weight = frequency
+                spectrum = self.data["noise"][index]
+                lower, upper = spectrum[:, position], spectrum[:, position + 1]
+                both = (lower > 0) & (upper > 0)
+                logarithmic = np.exp((1 - weight) * np.log(np.where(both, lower, 1)) +
+                                     weight * np.log(np.where(both, upper, 1)))
+                return np.where(both, logarithmic, (1 - weight) * lower + weight * upper) / width
+            if quantity == "vgs":
+                return self.axes["VGS"].copy()
+            if quantity == "gm_id":
+                return gm / current
+            if quantity == "gm_gds":
+                return gm / self.data["gds"][index]
+            if quantity == "ft":
+                return gm / (2 * math.pi * self.data["cgg"][index])
+            return self.data[quantity[:-2]][index] / width
+
+    def _gate(self, node, choice, target):
+        """VGS at one node for the chosen axis, on the monotonic upper part of the curve."""
+        gates = self.axes["VGS"]
+        if choice == "VGS":
+            return target
+        index = tuple(node)
+        if choice == "ID_W":
+            curve = self.data["id"][index] / self.width
+            rising = True
+        else:
+            with np.errstate(divide="ignore", invalid="ignore"):
+                curve = self.data["gm"][index] / self.data["id"][index]
+            rising = False
+        start = len(curve) - 1
+        while start > 0 and np.isfinite(curve[start - 1]) and (
+                curve[start - 1] < curve[start] if rising else curve[start - 1] > curve[start]):
+            start -= 1
+        segment = curve[start:]
+        low, high = min(segment[0], segment[-1]), max(segment[0], segment[-1])
+        if not math.isfinite(target) or not low <= target <= high:
+            where = ", ".join(f"{name}={self.axes[name][position]:g}" for name, position in zip(GRID, node))
+            raise TableError(f"{choice}={target:g} is outside the table at {where} ({low:g} to {high:g})")
+        ordered = segment if rising else segment[::-1]
+        values = gates[start:] if rising else gates[start:][::-1]
+        position = int(np.clip(np.searchsorted(ordered, target, side="right") - 1, 0, len(ordered) - 2))
+        lower, upper = ordered[position], ordered[position + 1]
+        if choice == "ID_W" and lower > 0:
+            weight = math.log(target / lower) / math.log(upper / lower)
+        else:
+            weight = (target - lower) / (upper - lower)
+        return values[position] + weight * (values[position + 1] - values[position])
+
+    def lookup(self, quantity, **axes):
+        """One quantity at a point named by L, VDS, VSB and exactly one of VGS, ID_W and GM_ID;
+        sid_w also takes F."""
+        if quantity not in QUANTITIES:
+            raise TableError(f"unknown quantity {quantity!r}; known: {', '.join(QUANTITIES)}")
+        known = (*GRID, *CHOICES, "F")
+        unknown = [name for name in axes if name not in known]
+        if unknown:
+            raise TableError(f"unknown axis {', '.join(unknown)}; the axes are {', '.join(GRID)}, "
+                             f"one of {', '.join(CHOICES)}, and F for sid_w")
+        missing = [name for name in GRID if name not in axes]
+        if missing:
+            raise TableError(f"axis {', '.join(missing)} not given")
+        chosen = [name for name in CHOICES if name in axes]
+        if len(chosen) != 1:
+            raise TableError(f"give exactly one of {', '.join(CHOICES)} (got {', '.join(chosen) or 'none'})")
+        if (quantity == "sid_w") != ("F" in axes):
+            raise TableError("F is given with sid_w and only with it")
+        try:
+            values = {name: float(value) for name, value in axes.items()}
+        except (TypeError, ValueError):
+            raise TableError(f"axis values must be numbers: {axes}") from None
+        if quantity == "sid_w":
+            frequency = _bracket(self.axes["F"], values["F"], "F", logarithmic=True)
+        else:
+            frequency = None
+
+        brackets = [_bracket(self.axes[name], values[name], name, logarithmic=(name == "L")) for name in GRID]
+        choice = chosen[0]
+        corners = []
+        for offsets in np.ndindex(2, 2, 2):
+            node = [index + offset for (index, _), offset in zip(brackets, offsets)]
+            weight = math.prod(share if offset else 1 - share for (_, share), offset in zip(brackets, offsets))
+            if weight == 0:
+                continue
+            gate = self._gate(node, choice, values[choice])
+            position, share = _bracket(self.axes["VGS"], gate, "VGS")
+            curve = self._curve(quantity, node, frequency)
+            value = gate if quantity == "vgs" else blend(curve[position], curve[position + 1], share)
+            corners.append((weight, value))
+        if quantity != "vgs" and all(value > 0 for _, value in corners):
+            return math.exp(sum(weight * math.log(value) for weight, value in corners))
+        return sum(weight * value for weight, value in corners)
+
+    def spectrum(self, width, **axes):
+        """Drain noise density (A^2/Hz) of a device of the given width at every tabulated frequency."""
+        return self.axes["F"].copy(), np.array(
+            [width * self.lookup("sid_w", F=frequency, **axes) for frequency in self.axes["F"]])
+
+    def drain_noise(self, width, low, high, **axes):
+        """Root-mean-square drain noise current (A) over a band, from the tabulated spectrum."""
+        frequencies, density = self.spectrum(width, **axes)
+        return math.sqrt(integrate(frequencies, density, low, high))
+
+
+@functools.lru_cache(maxsize=64)
+def _cached(path, stamp):
+    return Table(path)
+
+
+def load_file(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"no table file {path}")
+    return _cached(path, path.stat().st_mtime_ns)
+
+
+def load(kit_name, device, corner, root=TABLES):
+    try:
+        kit = kits.load(kit_name)
+    except kits.KitError as error:
+        raise TableError(str(error)) from None
+    if device not in kit.get("device", {}) or "polarity" not in kit["device"][device]:
+        raise TableError(f"kit {kit_name} has no tabulated device {device!r}")
+    path = Path(root) / kit_name / f"{device}_{corner}.npz"
+    if not path.is_file():
+        raise TableError(f"no table for {kit_name} {device} at corner {corner!r} ({path})")
+    table = load_file(path)
+    header = table.header
+    if (header["kit"], header["device"], header["corner"].get("name")) != (kit_name, device, corner):
+        raise TableError(f"{path} holds {header['kit']} {header['device']} {header['corner'].get('name')}, "
+                         f"not {kit_name} {device} {corner}")
+    return table
+
+
+def lookup(kit_name, device, corner, quantity, **axes):
+    return load(kit_name, device, corner).lookup(quantity, **axes)
+
+
+def drain_noise(kit_name, device, corner, width, low, high, **axes):
+    return load(kit_name, device, corner).drain_noise(width, low, high, **axes)
