@@ -80,8 +80,9 @@ def _job(arguments):
     return build_table(*arguments)
 
 
-def build(kit_names=KITS, workers=None, root=TABLES, work=WORK, stream=sys.stdout):
+def build(kit_names=KITS, workers=None, root=TABLES, work=WORK, stream=None):
     workers = workers or default_workers()
+    stream = stream or sys.stdout
     command = "python -m nemta.tables build " + " ".join(shlex.quote(name) for name in kit_names)
     todo = [(*job, command, root, work) for job in jobs(kit_names)]
     print(f"building {len(todo)} tables with {workers} workers", file=stream, flush=True)

@@ -112,9 +112,10 @@ def _job(arguments):
     return check_points(*rest) if kind == "points" else check_mismatch(*rest)
 
 
-def check(kit_names=build.KITS, workers=None, root=table.TABLES, work=build.WORK, stream=sys.stdout):
+def check(kit_names=build.KITS, workers=None, root=table.TABLES, work=build.WORK, stream=None):
     """Print one line per point and a verdict; True only when every point ran and agreed."""
     workers = workers or build.default_workers()
+    stream = stream or sys.stdout
     todo = [("points", kit_name, device, corner_name, root, work) for kit_name, device, corner_name in build.jobs(kit_names)]
     todo += [("mismatch", kit_name, device, root, work) for kit_name in kit_names for device in build.DEVICES]
     rows, failures = [], []

@@ -172,33 +172,37 @@ class Table:
                 return gm / (2 * math.pi * self.data["cgg"][index])
             return self.data[quantity[:-2]][index] / width
 
-    def _gate(self, node, choice, target):
-        """VGS at one node for the chosen axis, on the monotonic upper part of the curve."""
+    def _along_gate(self, quantity, brackets, frequency):
+        """The quantity along VGS, blended over the eight grid nodes around the point."""
+        linear = np.zeros(len(self.axes["VGS"]))
+        logarithmic = np.zeros(len(self.axes["VGS"]))
+        positive = np.ones(len(self.axes["VGS"]), dtype=bool)
+        for offsets in np.ndindex(2, 2, 2):
+            weight = math.prod(share if offset else 1 - share for (_, share), offset in zip(brackets, offsets))
+            if weight == 0:
+                continue
+            node = [index + offset for (index, _), offset in zip(brackets, offsets)]
+            curve = self._curve(quantity, node, frequency)
+            above = curve > 0
+            positive &= above
+            linear += weight * curve
+            logarithmic += weight * np.log(np.where(above, curve, 1.0))
+        return np.where(positive, np.exp(logarithmic), linear)
+
+    def _invert(self, curve, target, rising, name, where):
+        """VGS at which the blended curve reaches the target, on its monotonic upper part."""
         gates = self.axes["VGS"]
-        if choice == "VGS":
-            return target
-        index = tuple(node)
-        if choice == "ID_W":
-            curve = self.data["id"][index] / self.width
-            rising = True
-        else:
-            with np.errstate(divide="ignore", invalid="ignore"):
-                curve = self.data["gm"][index] / self.data["id"][index]
-            rising = False
         start = len(curve) - 1
-        while start > 0 and np.isfinite(curve[start - 1]) and (
-                curve[start - 1] < curve[start] if rising else curve[start - 1] > curve[start]):
+        while start > 0 and (curve[start - 1] < curve[start] if rising else curve[start - 1] > curve[start]):
             start -= 1
-        segment = curve[start:]
-        low, high = min(segment[0], segment[-1]), max(segment[0], segment[-1])
-        if not math.isfinite(target) or not low <= target <= high:
-            where = ", ".join(f"{name}={self.axes[name][position]:g}" for name, position in zip(GRID, node))
-            raise TableError(f"{choice}={target:g} is outside the table at {where} ({low:g} to {high:g})")
-        ordered = segment if rising else segment[::-1]
+        segment = curve[start:] if rising else curve[start:][::-1]
         values = gates[start:] if rising else gates[start:][::-1]
-        position = int(np.clip(np.searchsorted(ordered, target, side="right") - 1, 0, len(ordered) - 2))
-        lower, upper = ordered[position], ordered[position + 1]
-        if choice == "ID_W" and lower > 0:
+        if len(segment) < 2 or not math.isfinite(target) or not segment[0] <= target <= segment[-1]:
+            raise TableError(f"{name}={target:g} is outside the table at {where} "
+                             f"({segment[0]:g} to {segment[-1]:g})")
+        position = int(np.clip(np.searchsorted(segment, target, side="right") - 1, 0, len(segment) - 2))
+        lower, upper = segment[position], segment[position + 1]
+        if lower > 0 and upper > 0:
             weight = math.log(target / lower) / math.log(upper / lower)
         else:
             weight = (target - lower) / (upper - lower)
@@ -226,27 +230,21 @@ class Table:
             values = {name: float(value) for name, value in axes.items()}
         except (TypeError, ValueError):
             raise TableError(f"axis values must be numbers: {axes}") from None
-        if quantity == "sid_w":
-            frequency = _bracket(self.axes["F"], values["F"], "F", logarithmic=True)
-        else:
-            frequency = None
-
+        frequency = _bracket(self.axes["F"], values["F"], "F", logarithmic=True) if quantity == "sid_w" else None
         brackets = [_bracket(self.axes[name], values[name], name, logarithmic=(name == "L")) for name in GRID]
+
         choice = chosen[0]
-        corners = []
-        for offsets in np.ndindex(2, 2, 2):
-            node = [index + offset for (index, _), offset in zip(brackets, offsets)]
-            weight = math.prod(share if offset else 1 - share for (_, share), offset in zip(brackets, offsets))
-            if weight == 0:
-                continue
-            gate = self._gate(node, choice, values[choice])
-            position, share = _bracket(self.axes["VGS"], gate, "VGS")
-            curve = self._curve(quantity, node, frequency)
-            value = gate if quantity == "vgs" else blend(curve[position], curve[position + 1], share)
-            corners.append((weight, value))
-        if quantity != "vgs" and all(value > 0 for _, value in corners):
-            return math.exp(sum(weight * math.log(value) for weight, value in corners))
-        return sum(weight * value for weight, value in corners)
+        if choice == "VGS":
+            gate = values["VGS"]
+        else:
+            where = ", ".join(f"{name}={values[name]:g}" for name in GRID)
+            reference = self._along_gate("id_w" if choice == "ID_W" else "gm_id", brackets, None)
+            gate = self._invert(reference, values[choice], choice == "ID_W", choice, where)
+        position, share = _bracket(self.axes["VGS"], gate, "VGS")
+        if quantity == "vgs":
+            return self.axes["VGS"][position] + share * (self.axes["VGS"][position + 1] - self.axes["VGS"][position])
+        curve = self._along_gate(quantity, brackets, frequency)
+        return blend(curve[position], curve[position + 1], share)
 
     def spectrum(self, width, **axes):
         """Drain noise density (A^2/Hz) of a device of the given width at every tabulated frequency."""
