@@ -53,12 +53,12 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - A two-point 1/f fit reads 28 % low on SKY130.
      - medium
      - Noise stored at every decade and integrated from the table.
-     - planned: unit test of integrated table noise against .noise (tables not built)
+     - tests/test_tables.py, test_integrated_noise_matches_an_ngspice_noise_run: the table reads +2.6 % in rms against .noise from 1 kHz to 100 MHz (limit 5 %), and the two-point fit reads 28 % low in power
    * - DR9
      - A swapped length index crashes the sizer instead of failing a check.
      - medium
      - The fault exchanges the data of two used lengths silently.
-     - planned: [[fault]] swapped_length held by the prediction check
+     - planned: [[fault]] swapped_length held by the prediction check; the named-axis guard of the lookup stands (tests/test_tables.py, test_a_bad_lookup_raises)
    * - DR10
      - A 30 % spread bound cannot be resolved with 10 or 20 samples.
      - medium

@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from nemta import tables
+from nemta import kits, tables
 from nemta.tables import build, check, sweep
 from nemta.tables.table import blend
 
@@ -77,6 +77,42 @@ def test_current_density_axis_inverts_the_gate_axis():
     assert tables.lookup("sky130", "nfet", "tt", "vgs", ID_W=density, **point) == pytest.approx(1.13, abs=1e-6)
     ratio = tables.lookup("sky130", "nfet", "tt", "gm_id", VGS=1.13, **point)
     assert tables.lookup("sky130", "nfet", "tt", "vgs", GM_ID=ratio, **point) == pytest.approx(1.13, abs=1e-6)
+
+
+def finite_differences(folder, kit_name, device, length, vds, vsb, vgs):
+    """Drain current and its slopes by central differences of DC sweeps, 5 mV either side."""
+    kit = kits.load(kit_name)
+    sign = 1 if device == "nfet" else -1
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(sweep.spiceinit(kit))
+    lines = ["* finite differences", *sweep.model_lines(kit, sweep.corner(kit_name, "tt")), ".temp 27",
+             f"vd d 0 {sign * vds}", f"vg g 0 {sign * vgs}", f"vb b 0 {-sign * vsb}",
+             f"x1 d g 0 b {sweep.mosfet(kit, device, length, 10.0)}", ".control", "op", "let id = abs(i(vd))",
+             "print id"]
+    for name, source, value in (("gm", "vg", vgs), ("gds", "vd", vds), ("gmb", "vb", -vsb)):
+        centre = sign * value
+        lines += [f"dc {source} {centre - 0.005:.6g} {centre + 0.005:.6g} 0.01",
+                  f"let {name} = abs(i(vd)[0] - i(vd)[1]) / 0.01", f"print {name}"]
+    lines += [".endc", ".end", ""]
+    (folder / "deck.sp").write_text("\n".join(lines))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+
+
+@pytest.mark.parametrize("kit, device", [("sky130", "pfet"), ("sg13g2", "nfet"), ("sg13g2", "pfet")])
+def test_node_matches_finite_differences(tmp_path, kit, device):
+    # a second measurement: DC slopes instead of the 1 MHz AC runs of the sweep; the sign of a
+    # pfet slope and the body direction are where such tables go wrong
+    point = dict(L=1.0, VDS=1.65, VSB=0.4, VGS=1.4)
+    fresh = finite_differences(tmp_path, kit, device, point["L"], point["VDS"], point["VSB"], point["VGS"])
+    assert set(fresh) == {"id", "gm", "gds", "gmb"}
+    table = tables.load(kit, device, "tt")
+    assert table.lookup("id_w", **point) * 10 == pytest.approx(fresh["id"], rel=0.001)
+    for name in ("gm", "gds", "gmb"):
+        assert table.lookup(f"{name}_w", **point) * 10 == pytest.approx(fresh[name], rel=0.02), name
 
 
 def test_pfet_values_are_magnitudes():

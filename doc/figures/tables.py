@@ -7,6 +7,7 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+# nemta from this checkout
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
@@ -17,7 +18,7 @@ CORNER = "tt"
 VDS = 1.65
 VSB = 0.0
 GM_ID = 10.0
-ON = 1e-10
+ON_CURRENT = 1e-10  # A/um, the lower end of the plotted bias range
 
 
 def node(table, name, value):
@@ -34,8 +35,8 @@ def spectrum(table, length):
 
 def plot(kit, device):
     table = load(kit, device, CORNER)
-    drain, bulk = node(table, "VDS", VDS), node(table, "VSB", VSB)
-    sign = "|" if device == "pfet" else ""
+    drain_index, bulk_index = node(table, "VDS", VDS), node(table, "VSB", VSB)
+    bar = "|" if device == "pfet" else ""
     figure = Figure(figsize=(9, 7), layout="constrained")
     FigureCanvasAgg(figure)
     axes = figure.subplots(2, 2)
@@ -43,15 +44,15 @@ def plot(kit, device):
 
     for index, length in enumerate(table.axes["L"]):
         style = {"label": f"L = {length:g} um", "color": f"C{index}"}
-        current = table.data["id"][index, drain, bulk]
-        gm = table.data["gm"][index, drain, bulk]
+        current = table.data["id"][index, drain_index, bulk_index]
+        gm = table.data["gm"][index, drain_index, bulk_index]
 
         # on region only
-        on = (current / table.width > ON) & (gm > 0)
+        on = (current / table.width > ON_CURRENT) & (gm > 0)
         current_density = current[on] / table.width
         efficiency = gm[on] / current[on]
-        gain = gm[on] / table.data["gds"][index, drain, bulk][on]
-        transit = gm[on] / (2 * math.pi * table.data["cgg"][index, drain, bulk][on])
+        gain = gm[on] / table.data["gds"][index, drain_index, bulk_index][on]
+        transit = gm[on] / (2 * math.pi * table.data["cgg"][index, drain_index, bulk_index][on])
 
         efficiency_axis.semilogx(current_density, efficiency, **style)
         gain_axis.semilogy(efficiency, gain, **style)
@@ -70,7 +71,7 @@ def plot(kit, device):
                   f"at or below zero left out")
         noise_axis.loglog(table.axes["F"][positive], density[positive], marker=".", **style)
 
-    efficiency_axis.set(xlabel=f"{sign}ID{sign}/W (A/um)", ylabel="gm/ID (1/V)", title="gm/ID")
+    efficiency_axis.set(xlabel=f"{bar}ID{bar}/W (A/um)", ylabel="gm/ID (1/V)", title="gm/ID")
     gain_axis.set(xlabel="gm/ID (1/V)", ylabel="gm/gds", title="intrinsic gain")
     transit_axis.set(xlabel="gm/ID (1/V)", ylabel="fT (Hz)", title="transit frequency gm/(2 pi cgg)")
     noise_axis.set(xlabel="frequency (Hz)", ylabel="drain noise (A^2/Hz per um of width)",
@@ -81,7 +82,7 @@ def plot(kit, device):
 
     corner = table.header["corner"]["name"]
     figure.suptitle(f"{kit} {table.header['model']}, corner {corner}, "
-                    f"{sign}VDS{sign} = {VDS:g} V, {sign}VSB{sign} = {VSB:g} V")
+                    f"{bar}VDS{bar} = {VDS:g} V, {bar}VSB{bar} = {VSB:g} V")
     path = HERE / f"tables_{kit}_{device}.png"
     figure.savefig(path, dpi=100, pil_kwargs={"optimize": True})
     return path

@@ -1,0 +1,199 @@
+Device tables
+=============
+
+Every prediction of NEMTA is read from tables of the four 3.3 V devices, swept in ngspice with the
+models loaded as ``signoff`` loads them: the SKY130 combined library (``sky130.lib.spice``, section
+of the process corner) and the SG13G2 corner libraries with the PSP 103 OSDI models.
+
+======== ======== ============================= ==================
+kit      device   model                         lengths (um)
+======== ======== ============================= ==================
+sky130   nfet     sky130_fd_pr__nfet_g5v0d10v5  0.5 0.75 1 2 4
+sky130   pfet     sky130_fd_pr__pfet_g5v0d10v5  0.5 0.75 1 2 4
+sg13g2   nfet     sg13_hv_nmos                  0.45 0.75 1 2 4
+sg13g2   pfet     sg13_hv_pmos                  0.4 0.75 1 2 4
+======== ======== ============================= ==================
+
+There is one table per device and corner. The corners are the three CI corners of the locked
+limits (tt, slow_hot, fast_cold) and the two crossings of the plan (slow_cold: ss at -40 C;
+fast_hot_low: ff at 85 C and 3.0 V). The supply of a corner does not enter a device sweep, whose
+VDS axis covers it.
+
+Building
+--------
+
+``make tables`` (``python -m nemta.tables build``) writes ``tables/<kit>/<device>_<corner>.npz``
+and ``tables/build.txt``. Each table is one ngspice process with one thread, and
+``WORKERS=n`` (``--workers n``) sets how many run at once, by default half the cores. A progress
+line is printed as each table is written. A table is a compressed NumPy file of about 0.9 MB. Its
+``header`` entry is JSON and names the command, kit, device, model, corner and ngspice version.
+
+The deck holds one device of W = 10 um (one finger) for every combination of length, VDS and VSB
+(140 devices), all on one gate source. Each drain and gate has its own 0 V source to read its
+current. A control loop steps VGS and runs, at each step, an operating point, three AC runs at
+1 MHz (gate, drain and bulk driven in turn) and a noise run. The noise run sums all drain currents
+through current-controlled voltage sources into one output. ngspice reports the contribution of
+every device to that output, and this is the drain noise of each device with its drain and source
+held at AC ground.
+
+============== ======================= ============================================
+array          unit                    source
+============== ======================= ============================================
+id             A                       operating point
+gm             S                       real part of the drain current, gate driven
+cgg            F                       gate current over omega, gate driven
+gds            S                       real part of the drain current, drain driven
+cgd            F                       minus the gate current over omega, drain driven
+gmb            S                       real part of the drain current, bulk driven
+noise          A^2/Hz                  drain noise density at each F
+============== ======================= ============================================
+
+====== ===========================================================
+axis   values
+====== ===========================================================
+L      five lengths of the device (um)
+VDS    0.1, 0.3, 0.5, 0.75, 1.0, 1.65, 3.3 V
+VSB    0, 0.4, 0.8, 1.2 V
+VGS    0 to 3.3 V in 25 mV steps (133 values)
+F      1 Hz, then every decade from 1 kHz to 100 MHz
+====== ===========================================================
+
+For the pfet every voltage and the current are magnitudes, so both devices read alike. The
+small-signal values include the series resistances of the model, which is what a circuit sees. They
+differ from the intrinsic operating-point values of BSIM4 (``@m...[gm]``) by 0.26 % at the point of
+the unit test below.
+
+The build of ``make tables WORKERS=6`` on the 8-core design machine took 3 min 6 s wall and
+14.7 CPU-minutes for all 20 tables. ``tables/build.txt`` gives each table's time. The ngspice CPU
+time of one table is 49 s to 54 s for the SKY130 nfet, 51 s to 60 s for the SKY130 pfet and 41 s
+to 52 s for either SG13G2 device, each including its pair Monte Carlo.
+
+Mismatch
+--------
+
+A Monte Carlo of 100 pairs at each of three areas (W x L of 1 x 1, 4 x 2 and 16 x 4 um) runs with
+the mismatch sections of the models at a fixed seed (1). The threshold of each device is the VGS at
+which the drain current reaches 100 nA x W/L at VDS = 0.1 V. The current factor difference is the
+relative current difference at VGS = 3.0 V corrected by gm/ID times the threshold difference. The
+pair sigmas are fitted through the origin against 1/sqrt(WL).
+
+======== ======== ============== ============== =================== =====================
+kit      device   A_VT (mV um)   model card     A_beta (% um)       model card
+======== ======== ============== ============== =================== =====================
+sky130   nfet     13.29          11.6           0.159               not modelled
+sky130   pfet     17.50          17.0           0.332               not modelled
+sg13g2   nfet     10.26          9.9            0.877               0.71
+sg13g2   pfet     6.63           6.4            0.744               0.57
+======== ======== ============== ============== =================== =====================
+
+The coefficients are those of a pair, at tt, from the build above. The model-card column is
+sqrt(2) times the single-device parameter (``sw_mm_vth0`` of the SKY130 devices,
+``delvto_mm`` and ``factuo_mm`` of the SG13G2 devices). The SKY130 nfet reads 13.6 mV at the
+1 x 1 um pair and 11.1 mV um to 11.9 mV um at the larger pairs, so its excess sits at the smallest
+area. The SKY130 A_beta is what the linear gm/ID correction leaves of a threshold-only mismatch.
+The SG13G2 A_beta lies above the card because the cards also vary W and L by 3 nm.
+
+Lookup
+------
+
+``nemta.tables`` loads a table and interpolates it by named axes::
+
+    from nemta import tables
+    tables.lookup("sky130", "nfet", "tt", "gm_id", L=0.8, VDS=1.2, VSB=0.2, ID_W=5e-6)
+    table = tables.load("sg13g2", "pfet", "slow_hot")
+    table.lookup("vgs", L=1.0, VDS=0.5, VSB=0.0, GM_ID=12.0)
+    table.drain_noise(20.0, 1e3, 1e8, L=1.0, VDS=1.65, VSB=0.0, VGS=1.2)
+
+=========== =================================================
+quantity    meaning
+=========== =================================================
+id_w        drain current per width (A/um)
+gm_w        transconductance per width (S/um)
+gds_w       output conductance per width (S/um)
+gmb_w       body transconductance per width (S/um)
+cgg_w       gate capacitance per width (F/um)
+cgd_w       gate-drain capacitance per width (F/um)
+gm_id       gm/ID (1/V)
+gm_gds      intrinsic gain
+ft          gm / (2 pi cgg) (Hz)
+vgs         gate-source voltage (V)
+sid_w       drain noise density per width (A^2/Hz/um), with F
+=========== =================================================
+
+Every call gives L, VDS and VSB and exactly one of VGS, ID_W and GM_ID. A misspelt or missing
+axis, a second choice of the gate axis, a value outside the table, an unknown kit (nokit), device,
+corner or quantity, and a missing, truncated or damaged file all raise ``TableError`` with the
+reason. Derived quantities are formed at the grid nodes first. Between nodes, L is interpolated on
+a log scale and values are interpolated geometrically where both neighbours are positive, which
+is exact for an exponential subthreshold current, and linearly otherwise. An ID_W or GM_ID point is
+found on the rising (ID) or falling (gm/ID) upper part of the interpolated curve, so a lookup
+round trip returns the same VGS. Per-width values scale the 10 um device and carry no
+narrow-width effect.
+
+The integrated drain noise treats the spectrum between tabulated frequencies as a power law. A
+density at or below zero is refused, because the SKY130 nfet model gives negative thermal noise
+when it is fully on in triode at short lengths (VGS above 2.35 V, L up to 1 um, VDS up to
+0.5 V at tt). Where the device is off, gm and gmb hold a few negative values below 1e-11 S.
+
+Check
+-----
+
+``make tablecheck`` (``python -m nemta.tables check``), which ``make check`` runs in CI,
+re-simulates three fixed grid points per device and corner (listed in the kit files under
+``tables.check``) and the tt pair Monte Carlo of each device, and compares every stored quantity.
+A value fails when it differs from ngspice by more than 1 % plus a floor (1 pA, 0.1 nS for gm and
+gmb, 0.01 nS for gds, 0.01 fF for cgg, 1 aF for cgd, 1e-30 A^2/Hz). It prints the worst quantity
+of each point and fails on any disagreement and on any point that could not be run. On the design
+machine all 64 rows agreed to the float32 rounding of the tables (worst 0.000 of the tolerance) in
+14 s with six workers.
+
+Comparison with ngspice
+-----------------------
+
+The unit tests in ``tests/test_tables.py`` compare the tables with separate ngspice decks on the
+SKY130 nfet of 10 um at tt.
+
+====================================== ================= ======================================
+case                                   disagreement      limit of the test
+====================================== ================= ======================================
+lookup on a node (L 1, VDS 1.65,       id 0.00 %, gm,    0.5 %
+VSB 0.4, VGS 1.2) against the          gds, gmb -0.26 %,
+operating point and an AC run          cgg 0.00 %
+lookup between nodes (L 0.8, VDS 1.2,  id -2.7 %, gm     5 %, gds 15 %
+VSB 0.2, VGS 1.13)                     -2.8 %, gmb
+                                       -2.9 %, gds
+                                       -7.5 %, cgg 0.0 %
+integrated drain noise, 1 kHz to       +2.6 % rms        5 % rms
+100 MHz (L 1, VDS 1.65, VSB 0,         (+5.3 % in power)
+VGS 1.2) against ``.noise`` at 50
+points a decade
+====================================== ================= ======================================
+
+The other three devices are compared at one node (L 1 um, VDS 1.65 V, VSB 0.4 V, VGS 1.4 V, all
+magnitudes) with DC slopes from central differences of 5 mV instead of the 1 MHz AC runs of the
+sweep. The test allows 0.1 % on the current and 2 % on the slopes.
+
+============ =========== ======== ======== ========
+device       id          gm       gds      gmb
+============ =========== ======== ======== ========
+sky130 pfet  0.00 %      0.00 %   0.00 %   0.00 %
+sg13g2 nfet  0.00 %      +0.78 %  -0.21 %  +0.36 %
+sg13g2 pfet  0.00 %      -0.82 %  +0.28 %  -0.53 %
+============ =========== ======== ======== ========
+
+The integrated noise is 43.7 nA rms from the table and 42.6 nA rms from ngspice. A 1/f line
+through the 1 Hz point plus the 100 MHz floor, which is all that two stored points allow, gives
+36.1 nA rms, 15 % low in rms and 28 % low in power, so the test resolves that error.
+
+Figures
+-------
+
+``doc/figures/tables.py`` draws, for each device at tt with VDS = 1.65 V and VSB = 0, gm/ID
+against ID/W, the intrinsic gain and fT against gm/ID, and the drain noise density against
+frequency at gm/ID = 10 1/V. It needs matplotlib, which CI does not install, and the PNG files are
+committed with it.
+
+.. image:: figures/tables_sky130_nfet.png
+.. image:: figures/tables_sky130_pfet.png
+.. image:: figures/tables_sg13g2_nfet.png
+.. image:: figures/tables_sg13g2_pfet.png

@@ -9,12 +9,15 @@ xschem schematics and ngspice benches, and generates the layout (Magic device ge
 SKY130, SG13_dev PCells on SG13G2, placed and wired with klayout.db).
 
 What stands today is the bias DAC of the channel on SKY130 (`lld_biasdac`, see
-[doc/biasdac.rst](doc/biasdac.rst)). Everything not built yet is listed in `signoff/pending`.
+[doc/biasdac.rst](doc/biasdac.rst)) and the gm/ID, noise and mismatch tables of the four 3.3 V
+devices at five corners (see [doc/tables.rst](doc/tables.rst)). Everything not built yet is listed
+in `signoff/pending`.
 
 ## Commands
 
-    make          # netlists, xschem schematics and layouts from the cell descriptions
-    make check    # unit tests, then `signoff run` on every configuration, then the open items
+    make              # netlists, xschem schematics and layouts from the cell descriptions
+    make tables       # device tables of both kits (WORKERS=n ngspice processes at once)
+    make check        # unit tests, the table check, `signoff run` on every configuration, the open items
 
 `make design` copies the freshly written schematic and netlist into `design/` after a change of a
 cell; the sign-off compares the committed copies with the built ones.
@@ -33,12 +36,13 @@ The locked limits in `signoff/*.limits.toml` are copies of the shared lock and a
 
 | tool | used for | where it comes from |
 |---|---|---|
-| signoff | sign-off: DRC, LVS, extraction, specification, faults | installed on the design machines (`/opt/signoff`) |
-| ngspice 45 | benches and characterisation | installed on the design machines |
+| signoff | sign-off: DRC, LVS, extraction, specification, faults | installed on the design machines, on PATH |
+| ngspice 45 | benches, device tables and characterisation | installed on the design machines, on PATH |
 | xschem | schematics and the netlist that LVS compares | installed on the design machines |
 | Magic 8.3 | SKY130 device generators, extraction inside signoff | installed on the design machines |
 | netgen, KLayout | LVS and DRC inside signoff | installed on the design machines |
-| SKY130 and SG13G2 PDKs | models, symbols, generators, rules | `$PDK_ROOT` (`/opt/pdk`) |
+| SKY130 and SG13G2 PDKs | models, symbols, generators, rules | installed on the design machines, found through `PDK_ROOT` |
 | Python 3.11 with numpy, klayout and pytest | the tool, layout assembly, tests | PyPI, installed by `.ci/run` |
+| matplotlib | the table figures of doc/tables.rst, not used in CI | PyPI |
 
 Every package named in the plan is served on the design machines, so none is replaced.
