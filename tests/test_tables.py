@@ -303,6 +303,9 @@ def test_an_empty_or_missing_table_fails(copy, tmp_path):
     (dict(VGS=np.linspace(3.3, 0, 133)), "axis VGS"),
     (dict(gds=np.zeros((5, 7, 4, 132))), "gds has shape"),
     (dict(avt=np.array(float("nan"))), "not numbers"),
+    (dict(cgd=np.full((5, 7, 4, 133), "x")), "garbled data"),
+    (dict(header=np.array(json.dumps({"command": "c", "kit": "sg13g2", "device": "nfet", "ngspice": "n",
+                                      "corner": {"name": "tt"}, "width": -10}))), "garbled header"),
 ])
 def test_a_damaged_table_fails(copy, changes, message):
     rewrite(copy, **changes)

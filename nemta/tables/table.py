@@ -113,9 +113,19 @@ class Table:
                 self.header[field]
             if not isinstance(self.header["corner"], dict) or "name" not in self.header["corner"]:
                 raise TypeError("the corner is not named")
+            if not math.isfinite(self.width) or self.width <= 0:
+                raise ValueError(f"width {self.width}")
         except (ValueError, KeyError, TypeError) as error:
             raise TableError(f"{self.path}: garbled header ({error})") from None
 
+        try:
+            self._read(arrays)
+        except TableError:
+            raise
+        except (ValueError, TypeError) as error:
+            raise TableError(f"{self.path}: garbled data ({error})") from None
+
+    def _read(self, arrays):
         self.axes = {name: _axis(arrays, name, self.path) for name in (*GRID, "VGS", "F")}
         if np.any(self.axes["L"] <= 0) or np.any(self.axes["F"] <= 0):
             raise TableError(f"{self.path}: lengths and frequencies must be above zero")
