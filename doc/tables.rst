@@ -23,8 +23,9 @@ Building
 --------
 
 ``make tables`` (``python -m nemta.tables build``) writes ``tables/<kit>/<device>_<corner>.npz``
-and ``tables/build.txt``. Each table is one ngspice process with one thread, and
-``WORKERS=n`` (``--workers n``) sets how many run at once, by default half the cores. A progress
+and ``tables/build.txt``. One worker builds one table, running its sweep and then its pair Monte
+Carlo as ngspice processes of one thread each. ``WORKERS=n`` (``--workers n``) sets how many
+workers run at once, by default half the cores. A progress
 line is printed as each table is written. A table is a compressed NumPy file of about 0.9 MB. Its
 ``header`` entry is JSON and names the command, kit, device, model, corner and ngspice version.
 
@@ -121,7 +122,7 @@ sid_w       drain noise density per width (A^2/Hz/um), with F
 =========== =================================================
 
 Every call gives L, VDS and VSB and exactly one of VGS, ID_W and GM_ID. A misspelt or missing
-axis, a second choice of the gate axis, a value outside the table, an unknown kit (nokit), device,
+axis, a second choice of the gate axis, a value outside the table, an unknown kit, device,
 corner or quantity, and a missing, truncated or damaged file all raise ``TableError`` with the
 reason. Derived quantities are formed at the grid nodes first. Between nodes, L is interpolated on
 a log scale and values are interpolated geometrically where both neighbours are positive, which

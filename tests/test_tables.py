@@ -15,6 +15,7 @@ from nemta.tables.table import blend
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SKY130_LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+# the decks below are written out by hand, not by the sweep, so a fault in its set-up shows
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 

@@ -133,8 +133,9 @@ def check(kit_names=build.KITS, workers=None, root=table.TABLES, work=build.WORK
     for failure in failures:
         print(failure, file=stream)
     bad = [row for row in rows if row.score > 1]
+    sets = sum(1 for row in rows if row.quantity.startswith("sigma_"))
     verdict = "PASS" if rows and not bad and not failures else "FAIL"
     summary = f"worst {worst(rows).score:.3f} of tolerance" if rows else "nothing compared"
-    print(f"table check: {len(rows)} points, {len(bad)} beyond {RELATIVE * 100:g} % plus floor, "
-          f"{len(failures)} not run, {summary}: {verdict}", file=stream, flush=True)
+    print(f"table check: {len(rows) - sets} points and {sets} Monte Carlo sets, {len(bad)} beyond "
+          f"{RELATIVE * 100:g} % plus floor, {len(failures)} not run, {summary}: {verdict}", file=stream, flush=True)
     return verdict == "PASS"

@@ -97,7 +97,7 @@ def spiceinit(kit):
 
 def model_lines(kit, corner, mismatch=False):
     spice = kit["spice"]
-    fields = dict(process=corner.process, res=corner.res, cap=corner.cap, hbt=corner.hbt,
+    fields = dict(model_library=kit.get("model_library", ""), process=corner.process, res=corner.res, cap=corner.cap, hbt=corner.hbt,
                   mismatch=spice["mismatch"] if mismatch else "")
     return [kits.expand(line.format(**fields)) for line in spice["models"]]
 

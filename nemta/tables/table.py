@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kits
+from . import sweep
 
 TABLES = Path(__file__).resolve().parents[2] / "tables"
 GRID = ("L", "VDS", "VSB")
@@ -172,8 +173,6 @@ class Table:
                 logarithmic = np.exp((1 - weight) * np.log(np.where(both, lower, 1)) +
                                      weight * np.log(np.where(both, upper, 1)))
                 return np.where(both, logarithmic, (1 - weight) * lower + weight * upper) / width
-            if quantity == "vgs":
-                return self.axes["VGS"].copy()
             if quantity == "gm_id":
                 return gm / current
             if quantity == "gm_gds":
@@ -252,7 +251,7 @@ class Table:
             gate = self._invert(reference, values[choice], choice == "ID_W", choice, where)
         position, share = _bracket(self.axes["VGS"], gate, "VGS")
         if quantity == "vgs":
-            return self.axes["VGS"][position] + share * (self.axes["VGS"][position + 1] - self.axes["VGS"][position])
+            return gate
         curve = self._along_gate(quantity, brackets, frequency)
         return blend(curve[position], curve[position + 1], share)
 
@@ -279,14 +278,16 @@ def load_file(path):
     return _cached(path, path.stat().st_mtime_ns)
 
 
+def table_path(kit_name, device, corner, root=TABLES):
+    return Path(root) / kit_name / f"{device}_{corner}.npz"
+
+
 def load(kit_name, device, corner, root=TABLES):
     try:
-        kit = kits.load(kit_name)
-    except kits.KitError as error:
+        sweep.device_entry(kits.load(kit_name), device)
+    except (kits.KitError, sweep.SweepError) as error:
         raise TableError(str(error)) from None
-    if device not in kit.get("device", {}) or "polarity" not in kit["device"][device]:
-        raise TableError(f"kit {kit_name} has no tabulated device {device!r}")
-    path = Path(root) / kit_name / f"{device}_{corner}.npz"
+    path = table_path(kit_name, device, corner, root)
     if not path.is_file():
         raise TableError(f"no table for {kit_name} {device} at corner {corner!r} ({path})")
     table = load_file(path)
