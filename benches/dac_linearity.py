@@ -10,7 +10,8 @@ class Garbled(ValueError):
     pass
 
 
-def read(path):
+def read(path, codes=range(CODES)):
+    """Currents at the given codes, in that order, from lines of code and current."""
     rows = []
     with open(path) as stream:
         for number, line in enumerate(stream, 1):
@@ -26,8 +27,8 @@ def read(path):
             if not (math.isfinite(code) and math.isfinite(current)):
                 raise Garbled(f"{path}:{number}: not finite: {line.strip()!r}")
             rows.append((code, current))
-    if [round(code) for code, _ in rows] != list(range(CODES)) or any(abs(code - round(code)) > 1e-6 for code, _ in rows):
-        raise Garbled(f"{path}: expected codes 0 to {CODES - 1} in order, got {len(rows)} rows")
+    if [round(code) for code, _ in rows] != list(codes) or any(abs(code - round(code)) > 1e-6 for code, _ in rows):
+        raise Garbled(f"{path}: expected codes {list(codes)} in order, got {[code for code, _ in rows]}")
     return [current for _, current in rows]
 
 

@@ -18,6 +18,11 @@ vb0 b0 0 {vdd}
 
 xdut iref b4 b3 b2 b1 b0 out vdda 0 lld_biasdac
 
+* a start near the solution for the reference and the cascode line, whose slow resistor chains
+* otherwise leave the first Newton steps to gmin stepping
+.nodeset v(iref)=1.45 v(xdut.vg)=1.45 v(xdut.vcas)=2.0 v(xdut.vlv)=2.0
+
+.option klu
 .control
 ac lin 1 1meg 1meg
 let g_vdda_us = 1e6*mag(i(vlas))

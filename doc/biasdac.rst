@@ -1,15 +1,17 @@
 Bias DAC (lld_biasdac, SKY130)
 ==============================
 
-The bias DAC sets the DC laser current of the channel in 32 steps of 0.5 mA. A 50 uA reference
-current is mirrored into a filtered PMOS gate line, 31 PMOS unit current sources of 50 uA each are
-steered in binary-weighted groups either into a summing node or to VSS, and the summed current is
-mirrored to OUT with a gain of ten by a cascoded NMOS sink. Full scale is 15.5 mA at code 31.
+The bias DAC sets the DC laser current of the channel in 32 steps of 0.5 mA. It is a binary-weighted
+NMOS mirror placed directly at OUT: a 50 uA reference current sets a filtered gate line, and bit b
+switches 10 x 2^b unit sinks of 50 uA each onto OUT through NMOS cascodes. Full scale is 15.5 mA at
+code 31, and the current gain from IREF to OUT is 310. Every device of the current path is
+referenced to VSS, the substrate rail, so the wiring capacitance of the gate line to the substrate
+adds to the filter instead of coupling a supply into it.
 
 The cell is described once in ``nemta/cells/biasdac.py``. ``make`` writes its xschem schematic and
 the netlist that xschem makes from it (``build/design/sky130``, committed copies in
 ``design/sky130``) and its layout (``build/layout/sky130/lld_biasdac.gds``). The sizes below are a
-hand calculation; the sizer will replace them.
+hand calculation, and the sizer will replace them.
 
 Ports
 -----
@@ -17,139 +19,167 @@ Ports
 ======== ========= ===========================================================
 pin      kind      function
 ======== ========= ===========================================================
-IREF     input     50 uA reference, sourced into the pin (NMOS diode to VSS)
+IREF     input     50 uA reference, sourced into the pin (cascoded NMOS diode to VSS)
 B4..B0   input     bias code, 3.3 V CMOS levels, B4 is the MSB
 OUT      output    sinks the bias current, 0.5 mA per code
-VDDA     supply    3.3 V
+VDDA     supply    3.3 V, for the cascode level and the switch drivers only
 VSS      ground    common ground and substrate
 ======== ========= ===========================================================
 
-The cell needs no bias pin of its own. The cascode and switch levels are generated inside from IREF.
+The IREF pin sits at the gate voltage of the reference, 1.35 V to 1.55 V over the corners.
 
 Circuit
 -------
 
 Reference and filter.
-   IREF enters an NMOS diode (MNREF). MNMIR mirrors it into a cascoded PMOS reference (MPREF with
-   MPREFC), whose gate line VPD runs through four res_xhigh_po_0p69 segments (4 x 100 um, about
-   1.26 MOhm) to the unit gate line VPG. Eight cap_mim_m3_1 capacitors of 30 x 30 um (about
-   14.6 pF) hold VPG to VDDA, so the corner of the filter lies near 9 kHz and a VDDA step leaves
-   the unit gate-source voltage unchanged. The resistor bodies sit in the VDDA n-well, because a
-   substrate-referenced body couples VSS into VPG through the resistor's own capacitance.
+   IREF enters a cascoded NMOS diode. The reference device MNREF (1/0.5 um) is a unit in the centre
+   of the unit array, and its cascode MNREFC is a finger of the units' cascodes, always on at the
+   cascode level VCAS. The gate of MNREF is taken from the top of the cascode, so MNREF runs at the
+   units' drain voltage. The unit gate line VG is reached through 35 res_xhigh_po_0p69 segments of
+   50 um (5.5 MOhm), and twelve cap_mim_m3_1 capacitors of 30 x 30 um (21.8 pF) hold VG to VSS.
+   With the 0.47 pF of summed unit gate capacitance the filter corner is 1.3 kHz.
 
 Units and cascodes.
-   Each unit is a pfet_g5v0d10v5 of W/L = 40/2 um (two fingers), followed by a PMOS cascode of
-   20/0.5 um whose gate VCP is one PMOS diode drop (MPCP, 10/2 um) below VDDA. The cascode holds
-   the unit drain at a fixed distance below VDDA whatever the switches do. The reference MPREF has
-   the same cascode, so the unit and the reference see the same source-drain voltage.
+   Each unit is an nfet_g5v0d10v5 of 1/0.5 um carrying 50 uA. The units of bit b share the drain
+   net U<b>, which reaches OUT through 2^b cascodes of 40/0.5 um (five fingers), so each cascode
+   carries ten units at the current density of MNREFC. A cascode gate GC<b> is VCAS when its bit is
+   on and VSS when it is off, so the cascode is also the switch, and the unit drain voltage is set
+   by VCAS whatever the code.
 
-Switches.
-   Every group steers its current with a PMOS differential pair (10/0.5 um per unit) whose n-well
-   is tied to the group's own source node D<bit>, which removes the body effect from the switch
-   drop. The on-level VSWL of the switch gates is a PMOS diode drop and a 13 kOhm res_high_po
-   drop below VDDA, and the off-level is VDDA, so both levels follow VDDA. Two inverters per bit,
-   running between VDDA and VSWL, drive the pair from the 3.3 V code inputs.
+Cascode level.
+   MNL (4/2 um), whose gate is the filtered line VG, copies the reference current into a PMOS mirror
+   (MPL, MPLO, 96/4 um) that feeds a diode-connected cascode finger (MNLC) on a 38 um res_high_po
+   resistor RL. VCAS is then the resistor drop plus a cascode Vgs at the same current density, so
+   the unit drain sits at about the resistor drop (0.6 V to 0.8 V over the corners). The mirror
+   output VLV follows VDDA by 2 % to 4 %, so VLV reaches VCAS through a filter of its own, 20
+   res_high_po segments of 50 um (0.48 MOhm) and four 30 x 30 um MIM capacitors (7.3 pF) to VSS,
+   with a corner near 46 kHz. MNLS (16/0.5 um), gated from IREF, is a cascode between MNL and the
+   mirror gate NL, which follows VDDA and would otherwise reach VG through the gate-drain
+   capacitance of MNL.
 
-Sink.
-   The summed current enters a cascoded NMOS diode (MNSUM with MNSUMC), whose gate drives the
-   output pair MNOUT and MNOUTC. Both sides are built from the same 160/0.5 um instance (16
-   fingers), two on the summing side and twenty at OUT, so the ratio of ten is set by repetition.
-   The cascode gate VCASN comes from a long NMOS diode fed by a PMOS mirror (MPCASD, MPCAS) of its
-   own IREF copy.
-
-VCP and VSWL each carry four 30 x 30 um MIM capacitors to VDDA, and their sinks are cascoded from
-a second bias line VCASL, built like VCASN. With one line for both, every point of a DC sweep
-failed Newton and fell back to gmin stepping.
-Without them the gate capacitance of the cascodes and switches, which is referenced to the
-summing node and VSS, pulls both levels away from VDDA at 1 MHz, and the supply rejection of the
-DAC reached 16 uS to 22 uS at slow_hot instead of the 15 uS budget line.
+Switch drivers.
+   Each bit has an inverter between VDDA and VSS (MIP, MIN) whose output BN<b> drives a second
+   inverter between VCAS and VSS (MDP, MDN). The second inverter's PMOS sits in an n-well of its own
+   tied to VCAS, so no VDDA well touches the cascode level.
 
 Unit size from the DNL budget
 -----------------------------
 
-With current steering the DNL at the 15 to 16 transition is the difference of 16 units and 15
-units, so its standard deviation is the square root of 31 (about 5.6) unit deviations. Three sigma
-must stay below 0.3 LSB, so one unit must match within
+The DNL at the 15 to 16 transition is the difference of 160 and 150 units, so its standard
+deviation is the square root of 310 unit deviations, or the square root of 31 deviations of one
+LSB group of ten units. Three sigma must stay below 0.3 LSB, so one unit must match within
 
-.. math:: \sigma_u \le 0.3 / (3 \sqrt{31}) = 1.8\ \%
+.. math:: \sigma_u \le 0.3 \cdot 10 / (3 \sqrt{310}) = 5.7\ \%
 
-The model of pfet_g5v0d10v5 carries threshold mismatch only, 12 mV um divided by the square root
-of the gate area of each device. At the unit's operating point (50 uA, gm/ID = 5.2 per volt from
-an ngspice operating point at tt) the current mismatch is
+From the device tables (``tables/sky130/nfet_tt.npz``) a 1/0.5 um unit at 50 uA and VDS = 0.6 V has
+gm/ID = 2.1 per volt, and the pair coefficient A_VT is 13.3 mV um, so the threshold of one device
+varies by 13.3 mV / sqrt(2 W L) = 13.3 mV and the unit current by
 
-.. math:: \sigma_u = \frac{g_m}{I_D} \frac{12\ \mathrm{mV\,um}}{\sqrt{W L}}
+.. math:: \sigma_u = \frac{g_m}{I_D}\,\frac{A_{VT}}{\sqrt{2 W L}} = 2.1 \cdot 13.3\ \mathrm{mV} = 2.8\ \%
 
-so the budget needs at least (5.2 x 12 mV um / 1.8 %)^2 = 12 um^2 of gate. The unit is drawn at
-80 um^2, which gives 0.69 % and a three-sigma DNL of 0.12 LSB at the MSB transition. The larger
-area is set by headroom rather than matching. At 40/2 um the unit needs about 1.38 V of gate drive
-and 0.32 V of saturation voltage, and a narrower unit would leave too little room for the cascode
-and switch at VDDA = 3.0 V and -40 C. The margin above the matching need also covers the current
-factor mismatch, which the kit does not model.
+which gives a three-sigma DNL of 0.15 LSB at the MSB transition. The LSB follows the reference
+device alone, so it varies by about 2.8 % as well, which keeps 20 samples inside 450 uA to 550 uA.
+The unit is kept this small on purpose, for the filter below.
 
-Systematic errors stay well below 0.1 LSB because every unit sees the same source-drain voltage
-(set by VCP, not by the code) and the reference has the same cascode. The remaining systematic
-gain error comes from MNMIR, whose drain sits at about 1.9 V against 1.0 V for MNREF, and makes
-the LSB about 3 % large. It moves the LSB, not the DNL.
+Filter from the noise budget
+----------------------------
 
-Results
--------
+Below the filter corner the reference's own noise reaches OUT multiplied by 310, and most of it is
+flicker noise. A larger unit lowers that noise, but its summed gate capacitance also stays on VG
+without the filter capacitor and keeps the noise low then too, so the filter capacitor could be
+removed without a trace. The filter is therefore sized with the small unit: a corner near 1.3 kHz
+at every corner, and 21.8 pF against 0.47 pF of summed unit gate capacitance, so that without the
+capacitor the corner moves to about 60 kHz.
 
-Extracted figures are from ``signoff run signoff/lld_sky130.toml`` on the Magic R/C extraction of
-the layout (214.7 x 490.8 um), with the stepped transient bench.
+The hand calculation of ``tests/test_dac_noise_hand.py`` integrates the table spectra from 1 kHz to
+100 MHz at tt and code 31: the reference's drain noise times 310 through the filter gives
+1.70 uA rms, the 310 units' own noise 0.71 uA and the filter resistor's thermal noise 0.36 uA,
+1.88 uA in all. ngspice ``.noise`` of the schematic cell with the same bench gives 2.07 uA, 10 %
+more, and the test requires agreement within 15 %. Note that ngspice gives the res_xhigh_po body
+no thermal noise, because the kit's model makes it a voltage-dependent resistance: all 35 segments
+together contribute 0.012 uA in ngspice, from their contact heads, against 0.36 uA by hand. Every
+ngspice noise figure of this cell reads low by that term, about 0.03 uA in quadrature at tt.
 
-============ ========= ========= ========= ========= ================
-corner       DNL (LSB) INL (LSB) LSB (uA)  FS (mA)   VDDA to OUT (uS)
-============ ========= ========= ========= ========= ================
-tt           0.034     0.064     518.2     16.06     297
-slow_hot     0.026     0.053     514.5     15.95     257
-fast_cold    0.096     0.082     522.3     16.19     374
-slow_cold    0.057     0.051     512.7     15.89     334
-fast_hot_low 0.089     0.094     518.5     16.07     281
-============ ========= ========= ========= ========= ================
+Layout
+------
 
-Over 20 mismatch samples at tt the DNL stayed between 0.030 and 0.119 LSB, the INL between 0.047
-and 0.137 LSB and the LSB between 507 and 535 uA. Over 10 samples the VDDA to OUT transconductance
-was 294 to 300 uS, against 15 uS, for the reason given in doc/design_review.rst, and the two supply
-rows stand on signoff/pending.
+The floorplan is described in doc/layout.rst. All devices with VDDA on a terminal share the bottom
+row, the cascodes lie above them, then the unit array, the capacitors and the resistor chains.
 
-With RLVL in res_xhigh_po, one of the 20 samples lost its output at the step from code 23 to code
-24 and stayed near 1 uA: VSWL ran away to 329 V in the transient, through the voltage coefficient of
-the res_xhigh_po model, and turned every switch off. RLVL is now a res_high_po resistor, whose model
-is linear. The filter resistors stay in res_xhigh_po, as the plan asks, and carry no DC current.
+The slots pair up point-symmetrically about the array centre. The centre pair holds MNREF and a
+spare, and the other pairs are dealt to the bits so that the MSB takes every other pair, bit 3
+every fourth, and so on. Every bit is then centred on the array and spread over all five rows
+(``tests/test_layout_floorplan.py``). Nine spares and the 142 ring dummies are shorted to VSS.
 
-On the schematic (``signoff sim ... --schematic``, DC sweep before the bench became a transient)
-the same cell gave a DNL of 0.025 LSB, an LSB of 513.9 uA and 6.8 uS at tt, and 10.9 uS at slow_hot.
+The cell measures 283.6 x 307.2 um (87,100 um2, ``lld_biasdac.area_um2`` of ``signoff run``). The
+16 MIM capacitors (29.1 pF) take about a fifth of that, and the unit array with its channels
+another fifth.
+
+The gate line runs only over the unit array, the filter capacitors and the end of the filter
+chain, on the substrate. In the extracted netlist of the tt run VG has 0.011 fF to VDDA, 0.34 fF
+to NL and 33 fF to VLV, against 1.31 pF to VSS. VCAS has no capacitance to VDDA at all.
+
+The sources of MNREF and the units meet the VSS pin through one mesh of tracks and a trunk. An
+operating point of the extracted tt netlist at code 31 puts the source of MNREF 9.6 mV above the
+VSS pin and the unit sources 5.4 mV to 11.5 mV above it, 9.5 mV on average. Weighted by the unit
+gm this moves OUT by -3.7 uA, or -0.007 LSB, against the 0.1 LSB allowed for systematic errors.
 
 Benches
 -------
 
 ``benches/dac_cell.sp`` drives OUT into the laser model of the test conditions (diode with
-IS = 1e-10 A and N = 2, 8 Ohm, anode on VLAS = vdd, 1 pF at OUT) and steps the code from 0 to 31,
-one code a microsecond with 50 ns edges (``benches/dac_codes.inc``). The laser current is sampled
-0.95 us into every code and written with its code. ``benches/dac_linearity.py`` turns it into
-dnl_lsb (largest absolute DNL against the endpoint LSB), inl_lsb (largest absolute deviation from
-the endpoint line), lsb_ua and fs_ma, and fails on a missing, short or garbled file.
-``benches/dac_supply.sp`` prints the VDDA to OUT transconductance at 1 MHz and 1 kHz at code 31.
+IS = 1e-10 A and N = 2, 8 Ohm, anode on VLAS = vdd, 1 pF at OUT) and takes an operating point at
+every code, each from the same start, and writes the laser current with its code.
+``benches/dac_linearity.py`` turns the 32 currents into dnl_lsb (largest absolute DNL against the
+endpoint LSB), inl_lsb, lsb_ua and fs_ma, and fails on a missing, short or garbled file.
 
-The stepped transient replaced a DC sweep (see Simulation). Against the DC sweep on the schematic
-at tt the sampled currents differ by up to 6.2 uA, at the carry into the MSB, because the switching
-kicks the filtered gate line, which recovers with the 19 us time constant of the filter. The DNL
-reads 0.031 LSB instead of 0.025 LSB there.
+The DNL is a static figure. An earlier cell read it from a stepped transient, where every code
+change kicks VG and the line recovers with the 120 us time constant of the filter. Operating
+points need no settling. ``benches/dac_settle.sp`` reaches codes 15, 16 and 17 twice, by a DC sweep
+from the previous code and by an operating point from scratch, and ``benches/dac_settle.py``
+reports the largest difference in LSB (row biasdac_settled, at most 0.01 LSB).
 
-The bench name dac is kept free for the channel, where the locked dnl row reads it.
+``benches/dac_supply.sp`` prints the VDDA to OUT transconductance at 1 MHz and at 1 kHz, code 31.
+
+``benches/dac_noise.sp`` runs ``.noise`` from 1 kHz to 100 MHz at code 31, ten points a decade, and
+writes the integrated noise of every source. ``benches/dac_noise.py`` gives noise_ua, the total in
+uA rms, and negative_ppm. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and at
+code 31 the five input inverters' NMOS are fully on. Their output BN only drives gates of devices
+that carry no current, so their share of the output noise power is a few ppm below zero. The bench
+adds up every negative share and the row biasdac_noise_sign holds it under 100 ppm, so a change
+that puts such a switch into the noise path fails instead of reading low.
+
+Ten points a decade gave 2.2171 uA and twenty gave 2.2180 uA on the schematic at tt, so the
+cheaper grid is used.
 
 Simulation
 ----------
 
-Even with the separate cascode line, ngspice needs gmin stepping at every code of the sweep. The
-smallest circuit that shows it is three devices from the cell at fast_hot_low: the PMOS diode
-MPCP, the NMOS cascode MNCPC (20/0.5 um) and the sink MNCP, with every other node held by a
-source. Newton does not converge there even at a relaxed tolerance of 1e-2, and it does with the
-cascode at L = 0.6 um or W = 10 um. On the schematic netlist this costs nothing noticeable, but the
-extracted netlist of signoff (about 37,000 resistors) spends about 6.5 s per code in gmin stepping.
-The configuration therefore runs ngspice with KLU and without the direct Newton attempt that fails
-anyway (``options = "klu noopiter"``), which gave the same currents to 1e-8 relative as the default
-solver on four codes of the extracted netlist and cut the time per code by about five. Even so a
-DC sweep took about 280 s per run, and in one of 20 mismatch samples the gmin stepping drove the
-kit's res_xhigh_po model (RF0) into an overflow that ngspice reports as an error, which voids the
-run. The bench therefore steps the code in a transient, which needs one operating point per run.
+The extracted cell has about 42,000 resistors, 37,500 of them in the VSS net, where Magic's
+resistance extraction meshes the wells and substrate taps. The DC and AC benches use KLU. The
+noise analysis of ngspice 45 refuses KLU, so that bench runs on the default solver.
+
+Without help, an operating point of the extracted cell converged in about 12 Newton steps at some
+codes and fell back to gmin stepping for about 190 steps at others, and in two of 20 mismatch
+samples the gmin stepping drove the res_xhigh_po model of a filter segment into an overflow, which
+voids the run. The configuration therefore puts a 1e15 Ohm shunt on every node
+(``options = "rshunt=1e15"``). Every operating point then converged in 11 to 14 steps. The shunts
+drain the roughly 500 extracted nodes of VG through the 5.5 MOhm filter, which moved OUT by 8.6 uA
+with 1e13 Ohm and by 0.08 uA with 1e15 Ohm (sample 4 of the faulted cell, code 20), so the
+remaining error is below 0.0002 LSB. The benches start from ``.nodeset`` values for IREF, VG, VCAS
+and VLV. The DC benches use reltol = 1e-4, with which the same operating point agreed with
+1e-5 to seven digits, where the default 1e-3 left it 0.2 uA (0.0004 LSB) away.
+
+The level filter uses res_high_po although the plan asks for res_xhigh_po in filters. The
+res_xhigh_po model scales its body resistance by 1.12 - 0.12 sqrt(1 + (1.3 V / L)^2), which turns
+negative above about 7 V per um of length. With a res_xhigh_po level filter, whose nodes carry no DC
+current, an operating point at code 0 settled on a chain node at -772 V and VCAS at 4.1 V, and a
+DC sweep found VCAS at -102 V at codes 12 and 20. The res_high_po model is linear.
+
+Results
+-------
+
+Extracted figures are from ``signoff run signoff/lld_sky130.toml`` on the Magic R/C extraction of the
+layout.
+
+RESULTS_TABLE

@@ -28,7 +28,7 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - Removing the tail-line filter capacitor adds only about 2 uA rms, so a noise fault there cannot fail.
      - high
      - The noise fault removes the DAC reference filter capacitor, the only filter of the gain-310 chain.
-     - planned: [[fault]] no_filter_cap, fails = spec:noise, on both kits. The filter sits in lld_biasdac (RF0..RF3, CF0..CF7).
+     - planned: [[fault]] no_filter_cap, fails = spec:noise, on both kits. The filter sits in lld_biasdac (RF0..RF34, CF0..CF11).
    * - DR4
      - A fault planted in the sizing rule is compensated by the sizer.
      - high
@@ -42,8 +42,8 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
    * - DR6
      - DAC units carry 1.55 mA at code 31, so a VSS-referenced filter or switch level passes VDDA to OUT times ten.
      - medium
-     - Unit filter capacitor and switch levels referenced to VDDA. The bias DAC also needs unit cascodes and bypassed levels (below).
-     - dac_supply bench, row biasdac_supply (15 uS at 1 MHz, code 31, 10 samples) in signoff/lld_sky130.toml; psrr row of the channel
+     - Unit filter capacitor and switch levels referenced to VDDA. Replaced by the VSS-referenced DAC of DR12, whose current path has no VDDA at all.
+     - superseded by DR12; the psrr row of the channel runs at codes 0 and 31
    * - DR7
      - Short SG13G2 output devices pass 65 uS from VDDO to OUT.
      - medium
@@ -69,6 +69,31 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - medium
      - Separate filtered lines, at least 35 pF on the output line.
      - planned: overdrive bench at slow_hot
+   * - DR12
+     - The PMOS DAC with its filter capacitor returned to VDDA passed 257 uS to 374 uS from VDDA to OUT at 1 MHz after extraction, because 71 fF of gate-line wiring to the substrate sat against 14.6 pF of filter.
+     - high
+     - Binary NMOS mirror at OUT with the gate line and filter capacitor referenced to VSS, cascode switches.
+     - biasdac_supply (10 samples) and biasdac_supply_corners on the extracted cell: 6.8 uS to 7.2 uS over the samples and 6.7 uS to 8.7 uS over the corners, against 15 uS
+   * - DR13
+     - With moderate units the filter capacitor can be removed without failing the noise row, because the summed unit gate capacitance keeps filtering.
+     - high
+     - 1/0.5 um units, 5.5 MOhm and 21.8 pF (corner 1.3 kHz), 0.47 pF of summed unit gate capacitance.
+     - biasdac_noise at every corner on the extracted cell, 1.6 uA to 2.5 uA; dac_noise on a copy without the filter capacitors, 5.2 uA to 6.8 uA (doc/biasdac.rst); tests/test_dac_noise_hand.py against a hand calculation. The fault no_filter_cap waits for the channel
+   * - DR14
+     - A plain reference diode runs at Vds = Vgs against about 0.6 V for the units, so every code is 5 % to 19 % low.
+     - high
+     - The reference is cascoded with a finger of the units' cascode, always on, and the gate line is taken from its top.
+     - biasdac_lsb (20 samples) and biasdac_lsb_corners: 478 uA to 523 uA over the samples and 501 uA to 505 uA over the corners, against 450 uA to 550 uA
+   * - DR15
+     - One reference diode feeding the output-tail line and the DAC line reaches OUT along both paths with the same sign, and a quadrature sum reads up to 23 % low.
+     - medium
+     - One linear budget line of 3.5 uA for the bias chain after the filters, shared terms added as amplitudes.
+     - biasdac_noise holds the DAC alone under that ceiling. planned: unit test of the noise model with two paths from one source (issue of the sizer's noise model)
+   * - DR16
+     - The cascode level sets the unit Vds, so the level must follow VDDA by less than 0.3 % at 1 MHz for the 15 uS line.
+     - low
+     - The level has a filter of its own to VSS (0.48 MOhm, 7.3 pF), and the drivers' PMOS sit in a VCAS well.
+     - biasdac_supply on the extracted cell. On the schematic VCAS follows VDDA by 0.10 % to 0.17 % at 1 MHz (doc/biasdac.rst)
    * - R1
      - A channel 20 % low in gain, or of the wrong sign, or a bias mirror with a gain of 8, passes every ratio-based row.
      - high
@@ -80,10 +105,10 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - signoff/lld_sky130.toml adds the corners slow_cold (ss, 3.0 V, -40 C) and fast_hot_low (ff, 3.0 V, 85 C).
      - every binding row of lld_sky130 runs there. The extracted bias DAC gave DNL 0.057 LSB and LSB 513 uA at slow_cold
    * - R3
-     - A replica of two current sources in series does not define the  h VCM_REF tail voltage, and a 2 % error moves it by 0.27 V.
-     - igh     T
-     - he replica tail voltage must be set by a small loop against a    p VSS-referenced level, its error in the headroom budget.
-     - lanned with the channel. The bias DAC met the same trap in its own cascode level and hangs VCP from a diode on a cascoded sink instead
+     - A replica of two current sources in series does not define the VCM_REF tail voltage, and a 2 % error moves it by 0.27 V.
+     - high
+     - The replica tail voltage must be set by a small loop against a VSS-referenced level, its error in the headroom budget.
+     - planned with the channel. The VSS-referenced bias DAC sets its cascode level VCAS by a diode and a resistor fed from a mirror, so no two current sources meet there
    * - R4
      - The plan applies the chi-square interval to predicted over sample sigma, the inverse ratio, so a prediction half the true sigma passes 32 % of draws.
      - medium
@@ -93,21 +118,20 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
 Further findings of the bias DAC
 --------------------------------
 
-The plan expected the steering switch to act as the cascode of the unit. The pfet_g5v0d10v5 switch
-at L = 0.5 um has an intrinsic gain of about 29, so its source moved 3.5 % less than VDDA, and
-through the unit output conductance and the gate-drain capacitance of the units into the filtered
-gate line this gave 178 uS from VDDA to OUT at 1 MHz against a budget of 15 uS. A substrate-
-referenced filter resistor body added a second path through its own capacitance. The cell now has
-a cascode under every unit, a resistor body in the VDDA well, and VDDA-bypassed levels for the
-cascode gate and the switch on-level, which brought the figure to 6.8 uS at tt and 10.9 uS at
-slow_hot on the schematic.
+The first SKY130 bias DAC had PMOS units with their filter capacitor and levels returned to VDDA.
+Its figures and the shields tried on it are in the history of doc/biasdac.rst. After extraction it
+passed about 300 uS from VDDA to OUT, and the plan changed to the VSS-referenced DAC of DR12.
 
-After extraction the figure is about 300 uS at tt, and the rows biasdac_supply and
-biasdac_supply_corners stand on signoff/pending. The filtered gate line VPG carries 71 fF of wiring
-capacitance to VSS against 14.6 pF of filter capacitance to VDDA, so at 1 MHz VPG lags VDDA by
-about 0.5 %, and 31 units of 0.26 mS each, mirrored ten times, turn that into output current. The
-budget needs under 2 fF to VSS on VPG. A VDDA n-well under the quiet nets with VDDA guard tracks
-beside them brought VPG to 9 fF and the figure to 59 uS, but the extracted netlist of that layout
-made the stepped transient of the DNL bench stall (over 400 s for two codes against 12 s), so the
-shield was taken out again. The next attempt is a shorter VPG path, kept wholly over the unit
-array's own well, with fewer devices between the filter capacitors and the units.
+Building the new cell brought these findings, each with its fix in the cell:
+
+* A level sink whose gate is the unfiltered IREF node passes the reference's noise to VCAS, and
+  through the units' output conductance to OUT, unfiltered up to the level filter's corner. An AC
+  current injected at the reference's drain reached OUT with 64 A/A at 32 kHz on the schematic,
+  where the 1.3 kHz filter alone allows 12. The sink now takes the filtered line, behind a cascode.
+* The first VSS-referenced layout passed 17.5 uS to 17.9 uS over the samples and 15.0 uS to
+  23.3 uS over the corners after extraction, against 4.2 uS to 6.7 uS on the schematic. VCAS had 15.7 fF to VDDA, from the drivers' PMOS beside the VDDA devices,
+  and VG picked up the level's nodes where the two resistor chains shared channels. The drivers'
+  PMOS moved into a VCAS well in the drivers' row and the filter chain ends beside the trunks,
+  which gave 6.7 uS to 8.7 uS.
+* The kit's res_xhigh_po model lets an operating point settle on node voltages of hundreds of
+  volts, so the level filter, which carries no DC current, is res_high_po (doc/biasdac.rst).

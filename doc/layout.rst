@@ -47,9 +47,10 @@ over their foot, the gate over a first-metal bar that joins the gate contacts, a
 the guard ring. A single finger too short for two straps gets its drain and source straps side by
 side. A device narrower than four risers is given a wider outline.
 
-Resistors are drawn with an n-well guard ring, so that the body is the well (VDDA in this cell),
-and are placed turned by 90 degrees. A MIM capacitor gets a fourth-metal stub above its top plate,
-and the top plate's riser starts on that stub 1.4 um clear of the bottom plate.
+Resistors are drawn without a guard ring, upright, with one end at the top and one at the foot,
+and are placed 0.9 um apart, which their rpm and urpm implants need. Their body terminal is the
+substrate. A MIM capacitor gets a fourth-metal stub above its top plate, and the top plate's riser
+starts on that stub 1.4 um clear of the bottom plate.
 
 Placement and wiring
 --------------------
@@ -60,11 +61,14 @@ One thick-oxide marker covers all marked devices of a row, and one n-well covers
 abutting devices with the same well net.
 
 A horizontal channel lies below and above every row. Each strap is joined by a vertical third-metal
-riser to a fourth-metal track of its net in the nearer channel. A net that appears in more than one
-channel gets a vertical third-metal trunk on the left of the rows. A riser keeps its spacing to the
+riser to a fourth-metal track of its net in the nearer channel. Tracks whose pins lie apart in x
+share a level of the channel, and a level is as tall as its widest track. A net that appears in
+more than one channel gets a vertical third-metal trunk on the left of the rows, and its tracks
+reach left to it, so they share a level with no other net to their left. Trunks whose spans do not
+overlap in height share a column. A riser keeps its spacing to the
 metal of other nets and either overlaps its own net's metal or keeps the spacing to it too. Cuts keep
-their spacing to every cut of any net. A pin that finds no room is turned to its other channel, and
-the wiring is repeated.
+their spacing to every cut of any net. Risers are placed heaviest first, then from the narrowest
+pin. A pin that finds no room is turned to its other channel, and the wiring is repeated.
 
 Wire widths follow the current at full scale, 1 um per mA on every metal, and a via array holds a
 cut for every 0.2 mA it carries (the project's margin, not the kit's limit). The floorplan gives each
@@ -84,15 +88,22 @@ From the bottom:
 ======================= ===========================================================================
 rows                    contents
 ======================= ===========================================================================
-sink, four rows         MNOUT, MNOUTC, MNOUTC turned, MNOUT turned, with the summing pair in the
-                        middle of each row; the two output cascode rows face each other across OUT
-bias                    NMOS bias devices and the inverters' NMOS
-switches                grouped by bit, each group in a well of its own
-cascodes                unit cascodes, then the reference and level PMOS
-unit array              the map of ``biasdac.ARRAY`` inside its ring of dummies, with the MIM
-                        capacitors on both sides
-resistors               RF0 to RF3 and RLVL, with the inverters' PMOS
+VDDA                    every device with VDDA on a terminal (MPL, MPLO, MIP), so that VDDA stays
+                        in the bottom channel
+drivers                 MNL, MNLS, MNLC, the driver NMOS and MDP in their VCAS well, then MNREFC,
+                        turned so that their drains face the VDDA row
+cascodes                the 31 cascodes, bits dealt out in turn, turned so that OUT and GC<b> face
+                        the drivers
+unit array              the slots of ``biasdac.array_slots()`` in a ring of dummies, rows turned in
+                        pairs so that two rows share a drain channel, the first real row facing the
+                        cascodes' sources
+capacitors              the filter capacitors, then the level capacitors, as many to a row as the
+                        array width takes
+resistors               the filter chain right to left from IREF to VG, so that the VG track below
+                        ends beside the trunks, then the level filter and RL, with a last short row
+                        of capacitors where it fits
 ======================= ===========================================================================
 
-The row width is that of the sink rows, or of an array row with its share of capacitors if that is
-wider. Sizes and device counts come from the cell description alone.
+Series chains are upright, every other segment mirrored, so that each joint lies in one channel.
+The row width is that of the unit array. Sizes and device counts come from the cell description
+alone.

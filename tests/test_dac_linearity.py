@@ -7,8 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "dac_linearity.py"
-DECK = ROOT / "tests" / "cases" / "dac_ideal.sp"
-CODES = ROOT / "benches" / "dac_codes.inc"
+BENCH = ROOT / "benches" / "dac_cell.sp"
+IDEAL = ROOT / "tests" / "cases" / "dac_ideal.sp"
 STEP = 500e-6
 
 
@@ -21,11 +21,17 @@ def ideal(errors=None):
     return currents
 
 
-def simulate(tmp_path, currents):
+def ideal_bench(bench, currents):
+    """The bench with the cell and its start values replaced by an ideal DAC of the given currents."""
+    table = ", ".join(f"{code}, {current:.9e}" for code, current in enumerate(currents))
+    lines = [line for line in bench.read_text().splitlines() if not line.lower().startswith(("xdut", ".nodeset"))]
+    return "\n".join(lines[:-1] + [IDEAL.read_text().replace("CODE_TABLE", table), lines[-1], ""])
+
+
+def simulate(tmp_path, currents, bench=BENCH):
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")
-    table = ", ".join(f"{code}, {current:.9e}" for code, current in enumerate(currents))
-    (tmp_path / "deck.sp").write_text(DECK.read_text().replace("CODE_TABLE", table).replace("CODES_INCLUDE", str(CODES)))
+    (tmp_path / "deck.sp").write_text(ideal_bench(bench, currents))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:]
     return tmp_path / "dac_codes.txt"

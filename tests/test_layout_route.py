@@ -113,3 +113,61 @@ def test_open_direction_takes_the_sum_up_to_the_total():
     router.connections[-1].flow = None
     assert not router.exact("D")
     assert router.along(0, "D", [link for link in router.connections if link.net == "D"]) == 1.5
+
+
+def spans_router(spans):
+    """A router with one row and channel 1 holding a net for each (name, left, right) span."""
+    router = make_router()
+    router.channels[1].tracks.clear()
+    for name, left, right in spans:
+        router.connections.append(Connection(name, f"M{name}", "d", "met2", box(left, 0, right, 400), "up", 0.0, 0.0,
+                                             channel=1, row=0))
+    router.size_channels()
+    return router.channels[1].tracks
+
+
+def test_apart_nets_share_a_level_and_close_ones_do_not():
+    space = Rules.load("sky130").length("route.track_space") + Rules.load("sky130").length("route.riser_width")
+    tracks = spans_router([("A", 0, 1000), ("B", 1000 + space, 3000), ("C", 2000, 4000)])
+    assert tracks["A"][0] == tracks["B"][0]
+    assert tracks["C"][0] > tracks["B"][0]
+    tracks = spans_router([("A", 0, 1000), ("B", 1000 + space - 5, 3000)])
+    assert tracks["A"][0] != tracks["B"][0]
+
+
+@pytest.mark.parametrize("left, shared", [(-20000, False), (50000, True)])
+def test_net_with_a_trunk_reaches_the_left_edge(left, shared):
+    router = make_router()
+    router.channels[1].tracks.clear()
+    router.connections.append(Connection("A", "M1", "d", "met2", box(0, 0, 1000, 400), "up", 0.0, 0.0, channel=1, row=0))
+    router.connections.append(Connection("A", "M2", "d", "met2", box(0, 0, 1000, 400), "down", 0.0, 0.0, channel=0, row=0))
+    router.connections.append(Connection("B", "M3", "d", "met2", box(left, 0, left + 1000, 400), "up", 0.0, 0.0,
+                                         channel=1, row=0))
+    router.size_channels()
+    assert (router.channels[1].tracks["A"][0] == router.channels[1].tracks["B"][0]) == shared
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 0.0), (0.0, 3.0)])
+def test_shared_level_is_as_tall_as_its_widest_track(first, second):
+    rules = Rules.load("sky130")
+    router = make_router()
+    router.channels[1].tracks.clear()
+    for name, left, amps in (("A", 0, first), ("B", 20000, second), ("C", 0, 0.0)):
+        right = left + (30000 if name == "C" else 1000)
+        router.connections.append(Connection(name, f"M{name}", "d", "met2", box(left, 0, right, 400), "up", amps, amps,
+                                             channel=1, row=0))
+    router.size_channels()
+    tracks = router.channels[1].tracks
+    assert tracks["A"][0] == tracks["B"][0]
+    wide = rules.dbu_of(3.0 * rules.get("route.um_per_ma"))
+    assert tracks["C"][0] == tracks["A"][0] + wide + rules.length("route.track_space")
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((0, 1000), (2000, 3000), False), ((2000, 3000), (0, 1000), False),
+    ((0, 1000), (1200, 3000), True), ((1200, 3000), (0, 1000), True),
+    ((None, 1000), (5000, 6000), False), ((5000, 6000), (None, 1000), False),
+    ((None, 1000), (0, 500), True), ((None, 1000), (None, 50), True)])
+def test_span_overlap_in_both_orders(first, second, expected):
+    from nemta.layout.route import _overlap
+    assert _overlap(*first, *second, 400) == expected

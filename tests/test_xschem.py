@@ -53,15 +53,15 @@ def test_devices_match(generated, cell):
 
 @pytest.mark.parametrize("change", ["nets", "w", "l", "nf"])
 def test_changed_device_is_caught(generated, cell, change):
-    device = cell.device("MNMIR")
-    values = {"nets": ("VPG", *device.nets[1:]), "w": device.w * 2, "l": device.l + 0.5, "nf": device.nf + 1}
+    device = cell.device("MNL")
+    values = {"nets": ("VCAS", *device.nets[1:]), "w": device.w * 2, "l": device.l + 0.5, "nf": device.nf + 1}
     changed = copy.deepcopy(cell)
     changed.devices[changed.devices.index(device)] = dataclasses.replace(device, **{change: values[change]})
 
     found = xschem.read((generated / "lld_biasdac.spice").read_text())
     problems = xschem.differences(xschem.read(subcircuit(changed)), found)
     assert len(problems) == 1
-    assert problems[0].startswith("XMNMIR ")
+    assert problems[0].startswith("XMNL ")
 
 
 def test_netlist_header(generated, cell):

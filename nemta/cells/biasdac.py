@@ -4,46 +4,61 @@ PORTS = ["IREF", "B4", "B3", "B2", "B1", "B0", "OUT", "VDDA", "VSS"]
 BITS = 5
 RATIO = 10
 
-# hand sizing of doc/biasdac.rst, in um
+# hand sizing of doc/biasdac.rst, in um (W, L, fingers)
 SIZES = {
-    "unit": (40.0, 2.0, 2),
-    "nbias": (40.0, 2.0, 4),
-    "switch": (10.0, 0.5, 1),
-    "cascode": (20.0, 0.5, 2),
-    "level_diode": (10.0, 2.0, 1),
-    "level_res": (0.69, 26.0, 1),
-    "swlevel_diode": (10.0, 2.0, 1),
-    "swlevel_sink": (40.0, 2.0, 4),
-    "cas_diode": (10.0, 4.0, 1),
-    "nbias_cascode": (20.0, 0.5, 2),
-    "sink": (160.0, 0.5, 16),
-    "sink_cascode": (160.0, 0.5, 16),
+    "unit": (1.0, 0.5, 1),
+    "cascode": (40.0, 0.5, 5),
+    "ref_cascode": (4.0, 0.5, 1),
+    "level_sink": (4.0, 2.0, 1),
+    "level_shield": (16.0, 0.5, 2),
+    "level_mirror": (96.0, 4.0, 8),
+    "level_res": (0.69, 38.0, 1),
+    "level_filter": (0.69, 50.0, 1),
     "logic_n": (1.0, 0.5, 1),
     "logic_p": (2.0, 0.5, 1),
-    "filter_res": (0.69, 100.0, 1),
+    "filter_res": (0.69, 50.0, 1),
     "filter_cap": (30.0, 30.0, 1),
 }
-SINK_FINGERS = 2
-FILTER_CAPS = 8
-FILTER_RES = 4
+FILTER_RES = 35
+FILTER_CAPS = 12
 LEVEL_CAPS = 4
-SWITCH_CAPS = 4
+LEVEL_FILTER = 20
 
-# Unit array, four rows of eight. Every group but the LSB sits on point-symmetric pairs, and the LSB and a
-# spare unit share the centre pair. The key is the bit, and "s" is the spare.
-ARRAY = [
-    "43424341",
-    "34240434",
-    "434s4243",
-    "14342434",
-]
+# Unit array of ROWS x COLUMNS slots. Slots pair up point-symmetrically about the centre, the centre pair
+# holds the reference and a spare, and the other pairs are dealt to the bits by the ruler sequence (the
+# trailing zeros of the pair's count), so the MSB takes every other pair, the next bit every fourth, and so
+# on. Spares are shorted dummies.
+ROWS = 5
+COLUMNS = 64
 
 
-def array_slots():
+def _ruler(count):
+    zeros = 0
+    while count % 2 == 0:
+        count //= 2
+        zeros += 1
+    return zeros
+
+
+def array_slots(rows=ROWS, columns=COLUMNS):
+    """{(row, column): key}, key a bit number as text, "r" for the reference or "s" for a spare."""
+    cells = [(row, column) for row in range(rows) for column in range(columns)]
+    half = [cell for cell in cells if cell < (rows - 1 - cell[0], columns - 1 - cell[1])]
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    half.sort(key=lambda cell: (abs(cell[0] - centre[0]) + abs(cell[1] - centre[1]) > 1, cell))
     slots = {}
-    for row, text in enumerate(ARRAY):
-        for column, key in enumerate(text):
-            slots[(row, column)] = key
+    for count, (row, column) in enumerate(half):
+        twin = (rows - 1 - row, columns - 1 - column)
+        if count == 0:
+            slots[(row, column)], slots[twin] = "r", "s"
+            continue
+        bit = BITS - 1 - _ruler(count)
+        key = str(bit) if bit >= 0 else "s"
+        slots[(row, column)] = slots[twin] = key
+    wanted = {str(bit): RATIO * 2 ** bit for bit in range(BITS)}
+    found = {key: list(slots.values()).count(key) for key in wanted}
+    if found != wanted:
+        raise ValueError(f"a {rows} x {columns} array holds units {found}, not {wanted}")
     return slots
 
 
@@ -56,70 +71,60 @@ def build(sizes=SIZES, kit="sky130"):
     def add(name, kind, nets, size, group=None):
         cell.add(name, kind, nets, w[size], l[size], nf[size], group or size)
 
-    # reference, cascoded PMOS mirror and its filter
-    add("MNREF", "nfet", ["IREF", "IREF", "VSS", "VSS"], "nbias")
-    add("MNMIR", "nfet", ["VPD", "IREF", "VSS", "VSS"], "nbias")
-    add("MPREF", "pfet", ["XREF", "VPD", "VDDA", "VDDA"], "unit", "pref")
-    add("MPREFC", "pfet", ["VPD", "VCP", "XREF", "VDDA"], "cascode", "pref")
+    # cascoded reference diode, the unit gate line taken from its top through the filter
+    add("MNREFC", "nfet", ["IREF", "VCAS", "NREF", "VSS"], "ref_cascode", "reference")
     for index in range(FILTER_RES):
-        ends = ["VPD" if index == 0 else f"RF{index}", "VPG" if index == FILTER_RES - 1 else f"RF{index + 1}"]
-        add(f"RF{index}", "res_filter", [*ends, "VDDA"], "filter_res")
+        ends = ["IREF" if index == 0 else f"RF{index}", "VG" if index == FILTER_RES - 1 else f"RF{index + 1}"]
+        add(f"RF{index}", "res_filter", [*ends, "VSS"], "filter_res")
     for index in range(FILTER_CAPS):
-        add(f"CF{index}", "cap_filter", ["VPG", "VDDA"], "filter_cap")
+        add(f"CF{index}", "cap_filter", ["VG", "VSS"], "filter_cap")
 
-    # cascode gate hung from VDDA on a cascoded sink, so that it follows VDDA
-    add("MPCP", "pfet", ["VCP", "VCP", "VDDA", "VDDA"], "level_diode", "level")
-    add("MNCPC", "nfet", ["VCP", "VCASN", "NCP", "VSS"], "nbias_cascode", "nbias")
-    add("MNCP", "nfet", ["NCP", "IREF", "VSS", "VSS"], "nbias")
+    # Cascode level: a copy of the reference current through a PMOS mirror into a diode and a resistor.
+    # The sink takes the filtered line, since from IREF it would pass the reference's noise to VCAS
+    # and on to OUT through the units' output conductance, unfiltered up to the level filter's corner.
+    # Its cascode, gated from IREF, keeps the mirror gate NL, which follows VDDA, off the line.
+    add("MNL", "nfet", ["NLS", "VG", "VSS", "VSS"], "level_sink", "level")
+    add("MNLS", "nfet", ["NL", "IREF", "NLS", "VSS"], "level_shield", "level")
+    add("MPL", "pfet", ["NL", "NL", "VDDA", "VDDA"], "level_mirror", "level")
+    add("MPLO", "pfet", ["VLV", "NL", "VDDA", "VDDA"], "level_mirror", "level")
+    add("MNLC", "nfet", ["VLV", "VLV", "NLR", "VSS"], "ref_cascode", "level")
+    add("RL", "res_load", ["NLR", "VSS", "VSS"], "level_res", "level")
+
+    # The mirror's output conductance passes a few per cent of VDDA to VLV, so an RC filter of its own,
+    # with a corner near 50 kHz, keeps the cascode line VCAS within 0.3 % of VDDA at 1 MHz. It is
+    # res_high_po because VCAS carries no DC current, and with res_xhigh_po, whose model turns negative
+    # at a few hundred volts, an operating point could settle on a chain node near -770 V.
+    for index in range(LEVEL_FILTER):
+        ends = ["VLV" if index == 0 else f"RC{index}", "VCAS" if index == LEVEL_FILTER - 1 else f"RC{index + 1}"]
+        add(f"RC{index}", "res_load", [*ends, "VSS"], "level_filter", "level")
     for index in range(LEVEL_CAPS):
-        add(f"CCP{index}", "cap_filter", ["VCP", "VDDA"], "filter_cap", "level_cap")
+        add(f"CL{index}", "cap_filter", ["VCAS", "VSS"], "filter_cap", "level_cap")
 
-    # switch on-level, one diode and a resistor drop below VDDA
-    add("MPSW", "pfet", ["VSP", "VSP", "VDDA", "VDDA"], "swlevel_diode", "level")
-    # res_high_po, because the voltage coefficient of the res_xhigh_po model lets VSWL run away
-    # to hundreds of volts in a transient, which turns every switch off
-    add("RLVL", "res_load", ["VSP", "VSWL", "VDDA"], "level_res", "level")
-    add("MNSWC", "nfet", ["VSWL", "VCASN", "NSW", "VSS"], "nbias_cascode", "nbias")
-    add("MNSW", "nfet", ["NSW", "IREF", "VSS", "VSS"], "swlevel_sink", "nbias")
-    for index in range(SWITCH_CAPS):
-        add(f"CSW{index}", "cap_filter", ["VSWL", "VDDA"], "filter_cap", "level_cap")
-
-    # cascode bias of the sink
-    add("MPCAS", "pfet", ["VCASN", "VPD", "VDDA", "VDDA"], "unit", "level")
-    add("MNCAS", "nfet", ["VCASN", "VCASN", "VSS", "VSS"], "cas_diode", "nbias")
-
-    # unit array and dummy ring
+    # unit array with the reference diode in its centre
     counts = {}
     for (row, column), key in sorted(array_slots().items()):
-        if key == "s":
-            add(f"MUS_{row}_{column}", "pfet", ["VDDA", "VDDA", "VDDA", "VDDA"], "unit", "dummy")
-            continue
-        bit = int(key)
-        counts[bit] = counts.get(bit, 0) + 1
-        add(f"MU{bit}_{counts[bit]}", "pfet", [f"U{bit}", "VPG", "VDDA", "VDDA"], "unit")
-    rows, columns = len(ARRAY), len(ARRAY[0])
-    ring = [(row, column) for row in range(-1, rows + 1) for column in range(-1, columns + 1)
-            if row in (-1, rows) or column in (-1, columns)]
-    for row, column in ring:
-        add(f"MUD_{row + 1}_{column + 1}", "pfet", ["VDDA", "VDDA", "VDDA", "VDDA"], "unit", "dummy")
+        if key == "r":
+            add("MNREF", "nfet", ["NREF", "IREF", "VSS", "VSS"], "unit", "reference")
+        elif key == "s":
+            add(f"MUS_{row}_{column}", "nfet", ["VSS", "VSS", "VSS", "VSS"], "unit", "dummy")
+        else:
+            bit = int(key)
+            counts[bit] = counts.get(bit, 0) + 1
+            add(f"MU{bit}_{counts[bit]}", "nfet", [f"U{bit}", "VG", "VSS", "VSS"], "unit")
+    for row, column in dummy_ring():
+        add(f"MUD_{row + 1}_{column + 1}", "nfet", ["VSS", "VSS", "VSS", "VSS"], "unit", "dummy")
 
-    # steering switches and their drivers
+    # cascode switches, ten unit cascodes to an instance, and their drivers
     for bit in range(BITS):
-        weight = 2 ** bit
-        for copy in range(weight):
-            add(f"MC{bit}_{copy + 1}", "pfet", [f"D{bit}", "VCP", f"U{bit}", "VDDA"], "cascode")
-            add(f"MSA{bit}_{copy + 1}", "pfet", ["SUM", f"GA{bit}", f"D{bit}", f"D{bit}"], "switch")
-            add(f"MSB{bit}_{copy + 1}", "pfet", ["VSS", f"GB{bit}", f"D{bit}", f"D{bit}"], "switch")
-        add(f"MIA{bit}P", "pfet", [f"GA{bit}", f"B{bit}", "VDDA", "VDDA"], "logic_p", "logic")
-        add(f"MIA{bit}N", "nfet", [f"GA{bit}", f"B{bit}", "VSWL", "VSS"], "logic_n", "logic")
-        add(f"MIB{bit}P", "pfet", [f"GB{bit}", f"GA{bit}", "VDDA", "VDDA"], "logic_p", "logic")
-        add(f"MIB{bit}N", "nfet", [f"GB{bit}", f"GA{bit}", "VSWL", "VSS"], "logic_n", "logic")
-
-    # summing diode and cascoded sink, ratio RATIO
-    for copy in range(SINK_FINGERS):
-        add(f"MNSUM_{copy + 1}", "nfet", ["NSX", "SUM", "VSS", "VSS"], "sink", "sink_ref")
-        add(f"MNSUMC_{copy + 1}", "nfet", ["SUM", "VCASN", "NSX", "VSS"], "sink_cascode", "sink_ref")
-    for copy in range(SINK_FINGERS * RATIO):
-        add(f"MNOUT_{copy + 1}", "nfet", ["NOX", "SUM", "VSS", "VSS"], "sink", "sink_out")
-        add(f"MNOUTC_{copy + 1}", "nfet", ["OUT", "VCASN", "NOX", "VSS"], "sink_cascode", "sink_out")
+        for copy in range(2 ** bit):
+            add(f"MC{bit}_{copy + 1}", "nfet", ["OUT", f"GC{bit}", f"U{bit}", "VSS"], "cascode")
+        add(f"MIP{bit}", "pfet", [f"BN{bit}", f"B{bit}", "VDDA", "VDDA"], "logic_p", "logic")
+        add(f"MIN{bit}", "nfet", [f"BN{bit}", f"B{bit}", "VSS", "VSS"], "logic_n", "logic")
+        add(f"MDP{bit}", "pfet", [f"GC{bit}", f"BN{bit}", "VCAS", "VCAS"], "logic_p", "driver")
+        add(f"MDN{bit}", "nfet", [f"GC{bit}", f"BN{bit}", "VSS", "VSS"], "logic_n", "driver")
     return cell.check()
+
+
+def dummy_ring(rows=ROWS, columns=COLUMNS):
+    return [(row, column) for row in range(-1, rows + 1) for column in range(-1, columns + 1)
+            if row in (-1, rows) or column in (-1, columns)]

@@ -4,41 +4,8 @@ FULL_SCALE_MA = 15.5
 BIAS_MA = 0.1
 
 
-def _halves(items):
-    middle = (len(items) + 1) // 2
-    return items[:middle], items[middle:]
-
-
-def _centred(outer, inner):
-    middle = len(outer) // 2
-    return outer[:middle] + inner + outer[middle:]
-
-
-def _bit(net):
-    return int(net[1:])
-
-
-def array_rows(cell):
-    """Unit array and its dummy ring, top row first, by the slots of biasdac.ARRAY."""
-    counts = {}
-    names = {}
-    for (row, column), key in sorted(biasdac.array_slots().items()):
-        if key == "s":
-            names[(row, column)] = f"MUS_{row}_{column}"
-            continue
-        counts[key] = counts.get(key, 0) + 1
-        names[(row, column)] = f"MU{key}_{counts[key]}"
-    rows, columns = len(biasdac.ARRAY), len(biasdac.ARRAY[0])
-    placed = []
-    for row in range(-1, rows + 1):
-        line = []
-        for column in range(-1, columns + 1):
-            if (row, column) in names:
-                line.append(names[(row, column)])
-            else:
-                line.append(f"MUD_{row + 1}_{column + 1}")
-        placed.append(line)
-    return placed
+def _width(row, size, spacing):
+    return sum(size(*entry)[0] for entry in row) + sum(spacing(left[0], right[0]) for left, right in zip(row, row[1:]))
 
 
 def _pack(blocks, limit, size, spacing):
@@ -62,8 +29,42 @@ def _pack(blocks, limit, size, spacing):
     return [row for row in rows if row]
 
 
-def _width(row, size, spacing):
-    return sum(size(*entry)[0] for entry in row) + sum(spacing(left[0], right[0]) for left, right in zip(row, row[1:]))
+def array_rows(cell):
+    """Unit array and its dummy ring, top row first, by biasdac.array_slots()."""
+    counts, names = {}, {}
+    for (row, column), key in sorted(biasdac.array_slots().items()):
+        if key == "r":
+            names[(row, column)] = "MNREF"
+        elif key == "s":
+            names[(row, column)] = f"MUS_{row}_{column}"
+        else:
+            counts[key] = counts.get(key, 0) + 1
+            names[(row, column)] = f"MU{key}_{counts[key]}"
+    placed = []
+    for row in range(-1, biasdac.ROWS + 1):
+        placed.append([names.get((row, column), f"MUD_{row + 1}_{column + 1}")
+                       for column in range(-1, biasdac.COLUMNS + 1)])
+    return placed
+
+
+def _interleaved(cascodes):
+    """Cascodes of all bits dealt out in turn, so that every bit's OUT current enters along the whole row."""
+    by_bit = {}
+    for device in cascodes:
+        by_bit.setdefault(device.nets[2], []).append(device)
+    order = []
+    while any(by_bit.values()):
+        for net in sorted(by_bit, reverse=True):
+            if by_bit[net]:
+                order.append(by_bit[net].pop(0))
+    return order
+
+
+def _chain(resistors, up):
+    """A series chain upright, every other segment mirrored so that each joint lies in one channel; the first
+    segment's r0 faces the upper channel when up is true."""
+    first, second = ("MX", "R0") if up else ("R0", "MX")
+    return [(device.name, first if index % 2 == 0 else second) for index, device in enumerate(resistors)]
 
 
 def floorplan(cell, size, spacing):
@@ -72,57 +73,48 @@ def floorplan(cell, size, spacing):
     def entries(devices, orientation="R0"):
         return [(device.name, orientation) for device in devices]
 
-    def width(row):
-        return _width(row, size, spacing)
+    array = []
+    for index, line in enumerate(reversed(array_rows(cell))):
+        array.append([(name, "R0" if index % 2 == 0 else "MX") for name in line])
+    limit = max(_width(line, size, spacing) for line in array)
 
-    # cascoded sink: the output rows face each other across OUT, and each sink row faces its cascodes
-    sink = cell.grouped("sink_out")
-    reference = cell.grouped("sink_ref")
-    low = [device for device in sink if device.nets[2] == "VSS"]
-    high = [device for device in sink if device.nets[2] != "VSS"]
-    reference_low = [device for device in reference if device.nets[2] == "VSS"]
-    reference_high = [device for device in reference if device.nets[2] != "VSS"]
-    low_a, low_b = _halves(low)
-    high_a, high_b = _halves(high)
-    ref_low_a, ref_low_b = _halves(reference_low)
-    ref_high_a, ref_high_b = _halves(reference_high)
-    rows = [entries(_centred(low_a, ref_low_a)), entries(_centred(high_a, ref_high_a)),
-            entries(_centred(high_b, ref_high_b), "MX"), entries(_centred(low_b, ref_low_b), "MX")]
+    # Every VDDA device is in the bottom row, so that VDDA stays in the bottom channel, away from
+    # the gate line. The drivers' NMOS face them across the logic channel.
+    pmos = [device for device in cell.devices if device.kind == "pfet"]
+    pmos.sort(key=lambda device: (device.group != "level", device.name))
+    rows = _pack([entries(device for device in pmos if "VDDA" in device.nets)], limit, size, spacing)
+    # The drivers' PMOS sit in their own VCAS well beside their NMOS, and the reference cascode at the far
+    # end, away from the mirror gate NL, which follows VDDA.
+    vdda = {device.name for device in pmos if "VDDA" in device.nets}
+    pmos = [device for device in pmos if device.name in vdda]
+    drivers = [device for device in cell.devices if device.group in ("driver", "logic") and device.name not in vdda]
+    drivers.sort(key=lambda device: (device.kind, device.name))
+    level = [device for device in cell.grouped("level") if device.kind == "nfet"]
+    reference = [device for device in cell.grouped("reference") if device.name != "MNREF"]
+    rows += _pack([entries(level + drivers + reference, "MX")], limit, size, spacing)
 
-    # unit array with the filter capacitors beside it
-    array = [[(name, "R0") for name in line] for line in reversed(array_rows(cell))]
+    # cascode switches turned, so that OUT and their gates face the drivers
+    rows += _pack([entries(_interleaved(cell.grouped("cascode")), "MX")], limit, size, spacing)
+
+    # Unit rows alternate, so that two rows' drains share a channel, and the first real row faces the
+    # cascodes' sources.
+    rows += array
+
+    # capacitors over the array, those of a last short row beside the resistors where they fit
     capacitors = [device for device in cell.devices if device.kind == "cap_filter"]
     capacitors.sort(key=lambda device: (device.group != "filter_cap", device.name))
-    cap_width = max((size(device.name, "R0")[0] for device in capacitors), default=0.0)
-    beside = -(-len(capacitors) // len(array))
-    step = cap_width + max((spacing(capacitors[0].name, line[0][0]) for line in array), default=0.0) if capacitors else 0.0
-    limit = max([width(row) for row in rows] + [width(line) + beside * step for line in array])
+    cap_rows = _pack([entries(capacitors)], limit, size, spacing)
 
-    logic = cell.grouped("logic")
-    nbias = [device for device in cell.devices if device.kind == "nfet" and device.group in ("nbias", "level")]
-    rows += _pack([entries(nbias), entries(device for device in logic if device.kind == "nfet")], limit, size, spacing)
-
-    switches = cell.grouped("switch")
-    bits = sorted({_bit(device.nets[2]) for device in switches}, reverse=True)
-    rows += _pack([entries(sorted((device for device in switches if _bit(device.nets[2]) == bit),
-                                  key=lambda device: device.name)) for bit in bits], limit, size, spacing)
-
-    cascodes = sorted(cell.grouped("cascode"), key=lambda device: device.name)
-    level = [device for device in cell.devices if device.kind == "pfet" and device.group in ("pref", "level")]
-    rows += _pack([entries(cascodes), entries(level)], limit, size, spacing)
-
-    waiting = entries(capacitors)
-    for line in array:
-        room = int((limit - width(line) + 1e-6) // step) if step else 0
-        taken, waiting = waiting[:room], waiting[room:]
-        left = (len(taken) + 1) // 2
-        rows.append(taken[:left] + line + taken[left:])
-    rows += _pack([waiting], limit, size, spacing)
-
-    # filter resistors across, with the inverters' PMOS in the room they leave
-    resistors = [[entry] for entry in entries((device for device in cell.devices if device.kind in ("res_filter", "res_load")), "R90")]
-    rows += _pack(resistors[:1] + [entries(device for device in logic if device.kind == "pfet")] + resistors[1:],
-                  limit, size, spacing)
+    # filter chain from IREF at the top to VG at the bottom, the level chain and resistor beside it
+    chains = [[device for device in cell.devices if device.kind in ("res_filter", "res_load") and device.name.startswith(prefix)]
+              for prefix in ("RF", "RC", "RL")]
+    # The filter chain runs right to left, so that its VG end is next to the trunks and the VG track
+    # below does not pass the level chain, whose VLV follows VDDA by a few per cent.
+    resistors = list(reversed(_chain(chains[0], True))) + _chain(chains[1], True) + _chain(chains[2], False)
+    if len(cap_rows) > 1 and _width(resistors + cap_rows[-1], size, spacing) <= limit:
+        rows += cap_rows[:-1] + [resistors + cap_rows[-1]]
+    else:
+        rows += cap_rows + _pack([resistors], limit, size, spacing)
     return rows
 
 
@@ -132,33 +124,25 @@ def unit_ma():
 
 def currents(cell):
     """Drain current of each device at full scale in mA with its sign into each net, and the largest current of
-    each net. A switch's current comes and goes with the code, so its direction is left open (sign 0)."""
-    sink = cell.grouped("sink_out")
-    reference = cell.grouped("sink_ref")
+    each net."""
     per = {}
     for device in cell.devices:
-        if device.group == "sink_out":
-            per[device.name] = FULL_SCALE_MA / max(1, len(sink) // 2)
-        elif device.group == "sink_ref":
-            per[device.name] = FULL_SCALE_MA / biasdac.RATIO / max(1, len(reference) // 2)
-        elif device.group in ("unit", "cascode", "switch"):
+        if device.group == "unit" or device.name == "MNREF":
             per[device.name] = unit_ma()
+        elif device.group == "cascode":
+            per[device.name] = unit_ma() * biasdac.RATIO
         elif device.group == "dummy" or device.kind not in ("nfet", "pfet"):
             per[device.name] = 0.0
         else:
             per[device.name] = BIAS_MA
-    totals = {"OUT": FULL_SCALE_MA, "NOX": FULL_SCALE_MA,
-              "SUM": FULL_SCALE_MA / biasdac.RATIO, "NSX": FULL_SCALE_MA / biasdac.RATIO,
-              "VSS": FULL_SCALE_MA * (1 + 1 / biasdac.RATIO) + 1.0,
-              "VDDA": FULL_SCALE_MA / biasdac.RATIO + 1.0}
+    totals = {"OUT": FULL_SCALE_MA, "VSS": FULL_SCALE_MA + 1.0, "VDDA": 1.0}
     for bit in range(biasdac.BITS):
-        totals[f"U{bit}"] = totals[f"D{bit}"] = unit_ma() * 2 ** bit
+        totals[f"U{bit}"] = unit_ma() * biasdac.RATIO * 2 ** bit
     into = {"nfet": {"d": -1, "s": 1}, "pfet": {"d": 1, "s": -1}}
 
     def current(device, terminal):
         if terminal not in ("d", "s"):
             return 0.0, 0
-        sign = 0 if device.group == "switch" else into.get(device.kind, {}).get(terminal, 0)
-        return per.get(device.name, 0.0), sign
+        return per.get(device.name, 0.0), into.get(device.kind, {}).get(terminal, 0)
 
     return current, totals

@@ -149,14 +149,20 @@ def resistor_footprint(rules, name, outline, shapes):
     body = [item for item in touching(metal, shapes["tap"]) if item not in ends]
     if len(ends) != 2:
         raise DeviceError(f"{name}: found {len(ends)} resistor ends")
-    if not body:
-        raise DeviceError(f"{name}: the guard ring has no metal")
     device = rules.get("route.device")
+    if not body:
+        # no guard ring: the body is the substrate under the resistor
+        footprint = Footprint(name, outline)
+        footprint.pins = [Pin("r0", device, ends[0]), Pin("r1", device, ends[1])]
+        return footprint
     pad = pad_size(rules, device, rules.get("route.riser"))
+    wide = max(pad, rules.length("route.riser_width")) + rules.length("route.riser_step")
     ring = max(body, key=lambda item: item.height())
     middle = (ring.left + ring.right) // 2 // rules.grid * rules.grid
-    land = box(middle - pad // 2, ring.bottom, middle - pad // 2 + pad, ring.top)
-    footprint = Footprint(name, outline, well=True)
+
+    # the body is taken at the top of the ring, beside the upper end
+    land = box(middle - wide // 2, ring.top - pad, middle - wide // 2 + wide, ring.top)
+    footprint = Footprint(name, outline)
     footprint.pins = [Pin("r0", device, ends[0]), Pin("r1", device, ends[1]), Pin("b", device, land)]
     return footprint
 
@@ -197,6 +203,7 @@ def footprint(rules, kind, path, name, nf=1, currents=None):
         found.well = bool(rules.get(f"device.{kind}.well", False))
     elif style == "resistor":
         found = resistor_footprint(rules, name, outline, shapes)
+        found.well = bool(rules.get(f"device.{kind}.well", False))
     elif style == "capacitor":
         found = capacitor_footprint(rules, name, outline, shapes, rules.length(f"device.{kind}.stub"),
                                     rules.length(f"device.{kind}.clearance"))

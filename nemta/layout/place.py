@@ -47,6 +47,8 @@ def gap(rules, kit, left, right):
     wells = [well_net(item, kit) for item in (left, right)]
     if "capacitor" in classes:
         return rules.length("place.capacitor")
+    if classes == {"resistor"}:
+        return rules.length("place.resistor")
     if wells[0] is not None and wells[1] is not None:
         return rules.length("place.same_well" if wells[0] == wells[1] else "place.other_well")
     if wells == [None, None] and classes == {"mos"}:

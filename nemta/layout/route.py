@@ -142,14 +142,32 @@ class Router:
         by_channel = defaultdict(lambda: defaultdict(list))
         for link in self.connections:
             by_channel[link.channel][link.net].append(link)
+        gap = space + self.rules.length("route.riser_width")
         for channel in self.channels:
             nets = by_channel.get(channel.index, {})
             order = sorted(nets, key=lambda net: (sum(1 if link.row == channel.index else -1 for link in nets[net]), net))
-            height = max([margin] + self.clearance(channel.index - 1))
+
+            # nets whose pins do not overlap in x share a level; a net with a trunk reaches the left edge
+            levels = []
             for net in order:
+                left = min(link.land.left for link in nets[net])
+                right = max(link.land.right for link in nets[net])
+                if len(self.channels_of(net)) > 1:
+                    left = None
                 width = self.width(self.along(channel.index, net, nets[net]), "route.track_width")
-                channel.tracks[net] = [height, width]
-                height += width + space
+                for level in levels:
+                    if all(not _overlap(left, right, other_left, other_right, gap) for other_left, other_right in level["spans"]):
+                        break
+                else:
+                    level = {"spans": [], "nets": []}
+                    levels.append(level)
+                level["spans"].append((left, right))
+                level["nets"].append((net, width))
+            height = max([margin] + self.clearance(channel.index - 1))
+            for level in levels:
+                for net, width in level["nets"]:
+                    channel.tracks[net] = [height, width]
+                height += max(width for _, width in level["nets"]) + space
             top = max([margin] + self.clearance(channel.index))
             channel.height = max(least, self.rules.snap(height - space + top, up=True) if nets else least)
 
@@ -265,7 +283,8 @@ class Router:
 
     def route(self, left_edge):
         rules = self.rules
-        for link in sorted(self.connections, key=lambda link: (-link.current, link.land.left, link.land.bottom)):
+        # heavy pins first, then the narrowest lands, which have the fewest places for a riser
+        for link in sorted(self.connections, key=lambda link: (-link.current, link.land.width(), link.land.left, link.land.bottom)):
             self.riser(link)
         extents = defaultdict(db.Box)
         for link in self.connections:
@@ -276,7 +295,7 @@ class Router:
 
         trunk_layer = rules.get("route.trunk")
         space = rules.length("route.trunk_space")
-        cursor = left_edge - rules.length("route.trunk_margin")
+        planned = []
         for net in sorted(channels_of, key=lambda net: (-self.totals.get(net, 0), net)):
             if len(channels_of[net]) < 2:
                 continue
@@ -287,10 +306,28 @@ class Router:
                         for channel, track in zip(channels_of[net], tracks)])
             low = min(track[0] for track in tracks)
             high = max(track[0] + track[1] for track in tracks)
-            trunk = box(cursor - wide, low, cursor, high)
-            cursor -= wide + space
-            self.trunks[net] = trunk
-            self.add(trunk_layer, trunk, net)
+            planned.append((net, wide, low, high))
+
+        # trunks whose spans do not overlap in height share a column, the heaviest nearest the rows
+        columns = []
+        for net, wide, low, high in planned:
+            for column in columns:
+                if all(high + space <= other_low or other_high + space <= low for other_low, other_high in column["spans"]):
+                    break
+            else:
+                column = {"spans": [], "trunks": []}
+                columns.append(column)
+            column["spans"].append((low, high))
+            column["trunks"].append((net, wide, low, high))
+        cursor = left_edge - rules.length("route.trunk_margin")
+        for column in columns:
+            for net, wide, low, high in column["trunks"]:
+                trunk = box(cursor - wide, low, cursor, high)
+                self.trunks[net] = trunk
+                self.add(trunk_layer, trunk, net)
+            cursor -= max(wide for _, wide, _, _ in column["trunks"]) + space
+
+        for net, trunk in self.trunks.items():
             for channel in channels_of[net]:
                 extents[(channel, net)] += box(trunk.left, trunk.bottom, trunk.right, trunk.bottom)
 
@@ -346,6 +383,17 @@ class Router:
             spot = box(max(track.left, middle - half), track.bottom, min(track.right, middle + half), track.top)
             found.append((self.rules.get("route.track"), spot, port))
         return found
+
+
+def _overlap(left, right, other_left, other_right, gap):
+    """Whether two spans come closer than gap; a left end of None reaches the trunks."""
+    if left is None and other_left is None:
+        return True
+    if left is None:
+        return other_left < right + gap
+    if other_left is None:
+        return left < other_right + gap
+    return left < other_right + gap and other_left < right + gap
 
 
 def _largest(flows):

@@ -1,9 +1,4 @@
-* ideal 5-bit current DAC with tabulated code currents, for the linearity arithmetic
-.param vdd=3.3
-
-vlas vlas 0 {vdd}
-rload vlas out 8
+* ideal 5-bit current DAC with tabulated code currents, in place of the cell in the DAC benches
 bdac out 0 i=pwl(v(code), CODE_TABLE)
-
-.include CODES_INCLUDE
-.end
+* the reference current, which no cell takes here
+rref iref 0 10k

@@ -1,0 +1,48 @@
+* lld_biasdac: the bias current at codes 15 to 17, reached from the previous code and from scratch
+.param vdd=3.3
+
+vdda vdda 0 {vdd}
+vlas vlas 0 {vdd}
+iref vdda iref 50u
+
+* laser: diode with series resistance, anode on the board rail
+dlaser vlas lk laser
+rlaser lk out 8
+cpad out 0 1p
+.model laser d is=1e-10 n=2
+
+* the code source, decoded into the five bit levels
+vcode code 0 0
+.func bit(c, w) {floor(c/w + 1e-3) - 2*floor(c/(2*w) + 1e-3)}
+bb4 b4 0 v={vdd*bit(v(code), 16)}
+bb3 b3 0 v={vdd*bit(v(code), 8)}
+bb2 b2 0 v={vdd*bit(v(code), 4)}
+bb1 b1 0 v={vdd*bit(v(code), 2)}
+bb0 b0 0 v={vdd*bit(v(code), 1)}
+
+xdut iref b4 b3 b2 b1 b0 out vdda 0 lld_biasdac
+
+* a start near the solution for the reference and the cascode line, whose slow resistor chains
+* otherwise leave the first Newton steps to gmin stepping
+.nodeset v(iref)=1.45 v(xdut.vg)=1.45 v(xdut.vcas)=2.0 v(xdut.vlv)=2.0
+
+* The codes around the MSB carry are reached twice: by a DC sweep, where each point starts from
+* the previous code's solution, and by an operating point from the start below. dac_settle.py
+* gives the largest difference in LSB, so a reading that depends on the way to it shows up.
+.option klu reltol=1e-4
+.control
+set appendwrite
+set wr_singlescale
+foreach code 0 31 15 16 17
+  alter vcode dc=$code
+  op
+  let point = $code
+  setscale point
+  let iout = -i(vlas)
+  wrdata dac_points.txt iout
+end
+dc vcode 15 17 1
+let iout = -i(vlas)
+wrdata dac_swept.txt iout
+.endc
+.end
