@@ -26,7 +26,7 @@ VDDA     supply    3.3 V, for the cascode level and the switch drivers only
 VSS      ground    common ground and substrate
 ======== ========= ===========================================================
 
-The IREF pin sits at the gate voltage of the reference, 1.35 V to 1.55 V over the corners.
+The IREF pin sits at the gate voltage of the reference, 1.37 V to 1.60 V over the corners.
 
 Circuit
 -------
@@ -95,10 +95,12 @@ The hand calculation of ``tests/test_dac_noise_hand.py`` integrates the table sp
 100 MHz at tt and code 31: the reference's drain noise times 310 through the filter gives
 1.70 uA rms, the 310 units' own noise 0.71 uA and the filter resistor's thermal noise 0.36 uA,
 1.88 uA in all. ngspice ``.noise`` of the schematic cell with the same bench gives 2.07 uA, 10 %
-more, and the test requires agreement within 15 %. Note that ngspice gives the res_xhigh_po body
-no thermal noise, because the kit's model makes it a voltage-dependent resistance: all 35 segments
-together contribute 0.012 uA in ngspice, from their contact heads, against 0.36 uA by hand. Every
-ngspice noise figure of this cell reads low by that term, about 0.03 uA in quadrature at tt.
+more, and the test requires agreement within 15 %. In ngspice the reference contributes 1.92 uA,
+the units 0.67 uA, and the level chain, the reference cascode and the drivers together about
+0.4 uA. Note that ngspice gives the res_xhigh_po body no thermal noise, because the kit's model
+makes it a voltage-dependent resistance: all 35 segments together contribute 0.014 uA in ngspice,
+from their contact heads, against 0.36 uA by hand. Every ngspice noise figure of this cell reads
+low by that term, about 0.03 uA in quadrature at tt.
 
 Layout
 ------
@@ -111,18 +113,20 @@ spare, and the other pairs are dealt to the bits so that the MSB takes every oth
 every fourth, and so on. Every bit is then centred on the array and spread over all five rows
 (``tests/test_layout_floorplan.py``). Nine spares and the 142 ring dummies are shorted to VSS.
 
-The cell measures 283.6 x 307.2 um (87,100 um2, ``lld_biasdac.area_um2`` of ``signoff run``). The
+The cell measures 283.6 x 308.1 um (87,375 um2, ``lld_biasdac.area_um2`` of ``signoff run``). The
 16 MIM capacitors (29.1 pF) take about a fifth of that, and the unit array with its channels
 another fifth.
 
 The gate line runs only over the unit array, the filter capacitors and the end of the filter
-chain, on the substrate. In the extracted netlist of the tt run VG has 0.011 fF to VDDA, 0.34 fF
-to NL and 33 fF to VLV, against 1.31 pF to VSS. VCAS has no capacitance to VDDA at all.
+chain, on the substrate. In the extracted netlist of the tt run of ``signoff run`` VG has
+0.011 fF of wiring capacitance to VDDA, 0.37 fF to NL and 20 fF to VLV, against 1.33 pF to VSS,
+and VCAS has none to VDDA. The 0.011 fF against 21.8 pF would pass about 0.02 uS from VDDA to OUT.
 
 The sources of MNREF and the units meet the VSS pin through one mesh of tracks and a trunk. An
-operating point of the extracted tt netlist at code 31 puts the source of MNREF 9.6 mV above the
-VSS pin and the unit sources 5.4 mV to 11.5 mV above it, 9.5 mV on average. Weighted by the unit
-gm this moves OUT by -3.7 uA, or -0.007 LSB, against the 0.1 LSB allowed for systematic errors.
+operating point of the same extracted netlist at code 31 puts the source of MNREF 9.8 mV above
+the VSS pin and the unit sources 5.5 mV to 11.8 mV above it, 9.6 mV on average. Weighted by the
+unit gm/ID of 2.1 per volt this moves OUT by -4.1 uA, or -0.008 LSB, against the 0.1 LSB allowed
+for systematic errors.
 
 Benches
 -------
@@ -149,13 +153,13 @@ that carry no current, so their share of the output noise power is a few ppm bel
 adds up every negative share and the row biasdac_noise_sign holds it under 100 ppm, so a change
 that puts such a switch into the noise path fails instead of reading low.
 
-Ten points a decade gave 2.2171 uA and twenty gave 2.2180 uA on the schematic at tt, so the
-cheaper grid is used.
+On the schematic at tt, ten points a decade gave 2.0705 uA, twenty 2.0728 uA and five 2.0614 uA,
+so ten are used.
 
 Simulation
 ----------
 
-The extracted cell has about 42,000 resistors, 37,500 of them in the VSS net, where Magic's
+The extracted cell has 41,920 resistors, 37,588 of them in the VSS net, where Magic's
 resistance extraction meshes the wells and substrate taps. The DC and AC benches use KLU. The
 noise analysis of ngspice 45 refuses KLU, so that bench runs on the default solver.
 
@@ -182,4 +186,35 @@ Results
 Extracted figures are from ``signoff run signoff/lld_sky130.toml`` on the Magic R/C extraction of the
 layout.
 
-RESULTS_TABLE
+================ ========= ========= =========== =========== ============= ==============
+corner           DNL (LSB) LSB (uA)  VDDA to OUT VDDA to OUT noise at OUT  noise without
+                                     1 MHz (uS)  1 kHz (uS)  (uA)          the filter
+                                                                           capacitor (uA)
+================ ========= ========= =========== =========== ============= ==============
+tt               0.0070    503.1     6.91        72.4        2.01          5.84
+slow_hot         0.0056    501.6     6.52        116.7       1.63          5.19
+fast_cold        0.0088    505.1     8.71        52.9        2.47          6.61
+slow_cold        0.0050    500.6     7.85        92.5        2.08          6.79
+fast_hot_low     0.0096    503.4     8.00        84.1        1.94          5.14
+================ ========= ========= =========== =========== ============= ==============
+
+Over 20 mismatch samples at tt the DNL stayed between 0.019 and 0.071 LSB and the LSB between
+482.8 uA and 540.3 uA (sample sigma 13.3 uA, 2.6 %). Over 10 samples the VDDA to OUT
+transconductance was 6.82 uS to 7.09 uS. The sweep and the operating points of dac_settle agreed to
+7e-6 LSB or better, and the negative noise shares stayed at or below 1.4 ppm.
+
+The column without the filter capacitor is ``signoff sim signoff/lld_sky130.toml dac_noise
+--samples 0`` on a copy with ``FILTER_CAPS = 0`` in ``nemta/cells/biasdac.py``, built and extracted
+as usual. It is 2.6 to 3.3 times the figure with the capacitor, the margin that the channel's
+no_filter_cap fault will need.
+
+The VDDA rejection at 1 kHz is not a row. It is 53 uS to 117 uS, because below the level filter's
+corner VCAS follows the mirror output VLV, which follows VDDA by 2 % to 4 %.
+
+Before the extraction, ``signoff sim ... --schematic`` gave 4.1 uS to 5.6 uS from VDDA to OUT over
+the corners, with VCAS following VDDA by 0.10 % to 0.17 % at 1 MHz.
+
+The whole ``signoff run signoff/lld_sky130.toml`` of these figures took 7 min 7 s on 8 cores and
+29.5 CPU-minutes (1722 s user, 46 s sys). One extracted dac_cell run alone on one core took 34.2 s
+(33.6 s user), about 12 s of it reading and expanding the netlist, and one dac_noise run 182 s, of
+which 150 s went into factoring the matrix. The aim of 20 CPU-minutes for the cell is missed.

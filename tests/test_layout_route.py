@@ -171,3 +171,14 @@ def test_shared_level_is_as_tall_as_its_widest_track(first, second):
 def test_span_overlap_in_both_orders(first, second, expected):
     from nemta.layout.route import _overlap
     assert _overlap(*first, *second, 400) == expected
+
+
+@pytest.mark.parametrize("place", [-3000, 50000])
+def test_lone_port_label_stays_on_its_track(place):
+    router = make_router()
+    router.tracks = {(1, "B4"): box(1000, 21000, 40000, 21500)}
+    router.label_at[(1, "B4")] = place
+    [(layer, spot, text)] = router.labels(["B4"])
+    assert text == "B4" and layer == "met4"
+    assert router.tracks[(1, "B4")].contains(spot.p1) and router.tracks[(1, "B4")].contains(spot.p2)
+    assert spot.width() == 500

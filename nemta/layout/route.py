@@ -378,8 +378,11 @@ class Router:
                 found.append((self.rules.get("route.trunk"), self.trunks[port] & track, port))
                 continue
             track = self.tracks[(channels[0], port)]
-            middle = self.label_at.get((channels[0], port), track.center().x)
             half = track.height() // 2
+
+            # the split point is a pin's centre, and its riser may sit off the centre, so keep the label on the track
+            middle = self.label_at.get((channels[0], port), track.center().x)
+            middle = min(max(middle, track.left + half), track.right - half)
             spot = box(max(track.left, middle - half), track.bottom, min(track.right, middle + half), track.top)
             found.append((self.rules.get("route.track"), spot, port))
         return found
