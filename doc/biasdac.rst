@@ -33,8 +33,8 @@ Circuit
 
 Reference and filter.
    IREF enters a cascoded NMOS diode. The reference device MNREF (1/0.5 um) is a unit in the centre
-   of the unit array, and its cascode MNREFC is a finger of the units' cascodes, always on at the
-   cascode level VCAS. The gate of MNREF is taken from the top of the cascode, so MNREF runs at the
+   of the unit array, and its cascode MNREFC (4/0.5 um) runs at the current density of the units'
+   cascodes, always on at the cascode level VCAS. The gate of MNREF is taken from the top of the cascode, so MNREF runs at the
    units' drain voltage. The unit gate line VG is reached through 35 res_xhigh_po_0p69 segments of
    50 um (5.5 MOhm), and twelve cap_mim_m3_1 capacitors of 30 x 30 um (21.8 pF) hold VG to VSS.
    With the 0.47 pF of summed unit gate capacitance the filter corner is 1.3 kHz.
@@ -50,8 +50,9 @@ Cascode level.
    MNL (4/2 um), whose gate is the filtered line VG, copies the reference current into a PMOS mirror
    (MPL, MPLO, 96/4 um) that feeds a diode-connected cascode finger (MNLC) on a 38 um res_high_po
    resistor RL. VCAS is then the resistor drop plus a cascode Vgs at the same current density, so
-   the unit drain sits at about the resistor drop (0.6 V to 0.8 V over the corners). The mirror
-   output VLV follows VDDA by 2 % to 4 %, so VLV reaches VCAS through a filter of its own, 20
+   the reference drain NREF sits at about the resistor drop, 0.61 V to 0.80 V over the corners on
+   the schematic, and the unit drains 13 mV to 33 mV above it. The mirror output VLV follows VDDA
+   by 2 % to 4 %, so VLV reaches VCAS through a filter of its own, 20
    res_high_po segments of 50 um (0.48 MOhm) and four 30 x 30 um MIM capacitors (7.3 pF) to VSS,
    with a corner near 46 kHz. MNLS (16/0.5 um), gated from IREF, is a cascode between MNL and the
    mirror gate NL, which follows VDDA and would otherwise reach VG through the gate-drain
@@ -78,8 +79,18 @@ varies by 13.3 mV / sqrt(2 W L) = 13.3 mV and the unit current by
 .. math:: \sigma_u = \frac{g_m}{I_D}\,\frac{A_{VT}}{\sqrt{2 W L}} = 2.1 \cdot 13.3\ \mathrm{mV} = 2.8\ \%
 
 which gives a three-sigma DNL of 0.15 LSB at the MSB transition. The LSB follows the reference
-device alone, so it varies by about 2.8 % as well, which keeps 20 samples inside 450 uA to 550 uA.
-The unit is kept this small on purpose, for the filter below.
+device alone, so it varies by about 2.8 % as well. The 20 extracted samples gave 2.6 %, and 60
+schematic samples in the review of doc/design_review.rst gave 3.2 %, with which a healthy cell
+fails the 20-sample LSB row (450 uA to 550 uA) in about one layout of 20, since every new layout
+deals the fixed mismatch draws to its devices afresh. The unit is kept this small on purpose, for
+the filter below.
+
+The reference's drain sits below the units' drains because MNREFC runs at about 0.75 V across
+it and the unit cascodes at 1 V to 2.6 V, and the drain-induced barrier lowering of the 0.5 um
+cascodes shifts their Vgs. With the other small mirror errors this makes every code 0.1 % to
+1.0 % high (LSB 500.6 uA to 505.1 uA over the corners), which is 0.04 LSB to 0.32 LSB at full
+scale. It is a gain error and does not
+enter the DNL.
 
 Filter from the noise budget
 ----------------------------
@@ -88,8 +99,10 @@ Below the filter corner the reference's own noise reaches OUT multiplied by 310,
 flicker noise. A larger unit lowers that noise, but its summed gate capacitance also stays on VG
 without the filter capacitor and keeps the noise low then too, so the filter capacitor could be
 removed without a trace. The filter is therefore sized with the small unit: a corner near 1.3 kHz
-at every corner, and 21.8 pF against 0.47 pF of summed unit gate capacitance, so that without the
-capacitor the corner moves to about 60 kHz.
+at every corner, and 21.8 pF against 0.47 pF of summed unit gate capacitance. The wiring of VG
+adds to that. In the extracted copy without the filter capacitors VG keeps 0.29 pF to VSS and
+0.54 pF to the unit drains, so the corner moves to about 20 kHz rather than the 60 kHz that the
+gates alone would give.
 
 The hand calculation of ``tests/test_dac_noise_hand.py`` integrates the table spectra from 1 kHz to
 100 MHz at tt and code 31: the reference's drain noise times 310 through the filter gives
@@ -139,9 +152,12 @@ endpoint LSB), inl_lsb, lsb_ua and fs_ma, and fails on a missing, short or garbl
 
 The DNL is a static figure. An earlier cell read it from a stepped transient, where every code
 change kicks VG and the line recovers with the 120 us time constant of the filter. Operating
-points need no settling. ``benches/dac_settle.sp`` reaches codes 15, 16 and 17 twice, by a DC sweep
-from the previous code and by an operating point from scratch, and ``benches/dac_settle.py``
-reports the largest difference in LSB (row biasdac_settled, at most 0.01 LSB).
+points need no settling, so the bench reads the settled current by construction. What can still
+go wrong is the solver landing on another solution, so ``benches/dac_settle.sp`` reaches codes
+15, 16 and 17 twice, by a DC sweep from the previous code and by an operating point from scratch,
+and ``benches/dac_settle.py`` reports the largest difference in LSB (row biasdac_settled, at most
+0.01 LSB). The row checks the way to the solution, not a settling time. The time a code change
+takes in the cell is given in the review of doc/design_review.rst (RV5).
 
 ``benches/dac_supply.sp`` prints the VDDA to OUT transconductance at 1 MHz and at 1 kHz, code 31.
 
@@ -175,8 +191,9 @@ and VLV. The DC benches use reltol = 1e-4, with which the same operating point a
 1e-5 to seven digits, where the default 1e-3 left it 0.2 uA (0.0004 LSB) away.
 
 The level filter uses res_high_po although the plan asks for res_xhigh_po in filters. The
-res_xhigh_po model scales its body resistance by 1.12 - 0.12 sqrt(1 + (1.3 V / L)^2), which turns
-negative above about 7 V per um of length. With a res_xhigh_po level filter, whose nodes carry no DC
+res_xhigh_po model scales its body resistance by 1.12 - 0.12 sqrt(1 + (1.3 V / L)^2), with the
+voltage V across it in volts and its length L in um, which turns negative above about 7 V per um
+of length. With a res_xhigh_po level filter, whose nodes carry no DC
 current, an operating point at code 0 settled on a chain node at -772 V and VCAS at 4.1 V, and a
 DC sweep found VCAS at -102 V at codes 12 and 20. The res_high_po model is linear.
 
@@ -208,8 +225,10 @@ The column without the filter capacitor is ``signoff sim signoff/lld_sky130.toml
 as usual. It is 2.6 to 3.3 times the figure with the capacitor, the margin that the channel's
 no_filter_cap fault will need.
 
-The VDDA rejection at 1 kHz is not a row. It is 53 uS to 117 uS, because below the level filter's
-corner VCAS follows the mirror output VLV, which follows VDDA by 2 % to 4 %.
+The VDDA rejection below 1 MHz is not a row. At 1 kHz it is 53 uS to 117 uS, and on the
+schematic it peaks at 92 uS to 132 uS between 1 kHz and 1 MHz, because below the level filter's
+corner VCAS follows the mirror output VLV, which follows VDDA by 2 % to 4 %. This is a listed
+weakness for the channel's supply rejection, which the locked limits test only at 1 MHz.
 
 Before the extraction, ``signoff sim ... --schematic`` gave 4.1 uS to 5.6 uS from VDDA to OUT over
 the corners, with VCAS following VDDA by 0.10 % to 0.17 % at 1 MHz.

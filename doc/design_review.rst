@@ -73,17 +73,17 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - The PMOS DAC with its filter capacitor returned to VDDA passed 257 uS to 374 uS from VDDA to OUT at 1 MHz after extraction, because 71 fF of gate-line wiring to the substrate sat against 14.6 pF of filter.
      - high
      - Binary NMOS mirror at OUT with the gate line and filter capacitor referenced to VSS, cascode switches.
-     - biasdac_supply (10 samples) and biasdac_supply_corners on the extracted cell: 6.8 uS to 7.2 uS over the samples and 6.7 uS to 8.7 uS over the corners, against 15 uS
+     - biasdac_supply (10 samples) and biasdac_supply_corners on the extracted cell: 6.8 uS to 7.1 uS over the samples and 6.5 uS to 8.7 uS over the corners, against 15 uS
    * - DR13
      - With moderate units the filter capacitor can be removed without failing the noise row, because the summed unit gate capacitance keeps filtering.
      - high
      - 1/0.5 um units, 5.5 MOhm and 21.8 pF (corner 1.3 kHz), 0.47 pF of summed unit gate capacitance.
-     - biasdac_noise at every corner on the extracted cell, 1.6 uA to 2.5 uA; dac_noise on a copy without the filter capacitors, 5.2 uA to 6.8 uA (doc/biasdac.rst); tests/test_dac_noise_hand.py against a hand calculation. The fault no_filter_cap waits for the channel
+     - biasdac_noise at every corner on the extracted cell, 1.6 uA to 2.5 uA; dac_noise on a copy without the filter capacitors, 5.1 uA to 6.8 uA (doc/biasdac.rst); tests/test_dac_noise_hand.py against a hand calculation. The fault no_filter_cap waits for the channel
    * - DR14
      - A plain reference diode runs at Vds = Vgs against about 0.6 V for the units, so every code is 5 % to 19 % low.
      - high
      - The reference is cascoded with a finger of the units' cascode, always on, and the gate line is taken from its top.
-     - biasdac_lsb (20 samples) and biasdac_lsb_corners: 478 uA to 523 uA over the samples and 501 uA to 505 uA over the corners, against 450 uA to 550 uA
+     - biasdac_lsb (20 samples) and biasdac_lsb_corners: 483 uA to 540 uA over the samples and 501 uA to 505 uA over the corners, against 450 uA to 550 uA
    * - DR15
      - One reference diode feeding the output-tail line and the DAC line reaches OUT along both paths with the same sign, and a quadrature sum reads up to 23 % low.
      - medium
@@ -98,7 +98,7 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - A channel 20 % low in gain, or of the wrong sign, or a bias mirror with a gain of 8, passes every ratio-based row.
      - high
      - Project rows on the extracted circuit: channel_span (5 mA within 5 %, signed) and channel_bias_step (0.5 mA within 10 %) for the channel, biasdac_lsb (450 to 550 uA) for the cell.
-     - biasdac_lsb on lld_biasdac now. A copy with a ratio of 8 gave DNL 0.025 LSB (passes) and 411 uA per code (fails biasdac_lsb). channel_span and channel_bias_step are pending until the channel is built
+     - biasdac_lsb on lld_biasdac now. On the earlier PMOS cell a copy with a mirror ratio of 8 gave DNL 0.025 LSB (passes) and 411 uA per code (fails biasdac_lsb). channel_span and channel_bias_step are pending until the channel is built
    * - R2
      - The worst headroom crossing (ss, 3.0 V, -40 C) was only reported, so a failure there could ship.
      - high
@@ -132,6 +132,64 @@ Building the new cell brought these findings, each with its fix in the cell:
   23.3 uS over the corners after extraction, against 4.2 uS to 6.7 uS on the schematic. VCAS had 15.7 fF to VDDA, from the drivers' PMOS beside the VDDA devices,
   and VG picked up the level's nodes where the two resistor chains shared channels. The drivers'
   PMOS moved into a VCAS well in the drivers' row and the filter chain ends beside the trunks,
-  which gave 6.7 uS to 8.7 uS.
+  which gave 6.5 uS to 8.7 uS.
 * The kit's res_xhigh_po model lets an operating point settle on node voltages of hundreds of
   volts, so the level filter, which carries no DC current, is res_high_po (doc/biasdac.rst).
+
+Review of the VSS-referenced cell
+---------------------------------
+
+One reviewer with no part in the design read the requirements, the plan and the cell, and probed
+the schematic and an extracted netlist of an earlier layout of the same circuit with ngspice. The
+findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix proposed
+     - what was done
+   * - RV1
+     - The filter capacitors deleted from the extracted netlist of the full layout left 4.36 uA to 5.68 uA at code 31 (tt, ss 85 C, ff -40 C), because the VG wiring over the capacitor rows keeps 1.3 pF to VSS. A channel at its budget might then stay under 6.25 uA with the fault planted.
+     - high
+     - Hold a cell fault on biasdac_noise now, and give the figures without the capacitor from the extraction.
+     - The figures without the capacitor in doc/biasdac.rst are from a layout built without them (5.1 uA to 6.8 uA), and the 60 kHz corner claim is replaced by the extracted 20 kHz. No cell fault was added: the plan holds the fault on the channel's noise row, and its margin stays open with nemta:fault:no_filter_cap
+   * - RV2
+     - The LSB follows one 1/0.5 um reference device. 60 schematic samples gave sigma 3.2 %, so a healthy 20-sample LSB run fails about one time in 20.
+     - medium
+     - Enlarge the units and the reference together, or state the failure rate.
+     - The rate is stated in doc/biasdac.rst. A larger unit works against the filter-capacitor margin of RV1 and DR13, and was not tried
+   * - RV3
+     - The reference drain sits 19 mV to 35 mV below the unit drains (DIBL of the 0.5 um cascodes at different Vds), so full scale is high by 0.09 to 0.34 LSB against the plan's 0.1 LSB for systematic errors.
+     - low
+     - Cascodes at L = 1 um (6 mV to 7 mV gap).
+     - Stated in doc/biasdac.rst as a gain error of 0.04 to 0.32 LSB at full scale, which does not enter the DNL. A probe with 1 um cascodes and a quarter of the level current narrowed the gap to 12 mV to 20 mV but raised VDDA to OUT at 1 MHz to 6.1 uS to 8.6 uS on the schematic, and was not kept
+   * - RV4
+     - VCAS follows VDDA by about 4 % up to 30 kHz, and VDDA to OUT reached 148 uS at 5 kHz to 10 kHz (extracted, ss 85 C), where only 1 MHz is tested.
+     - medium
+     - Cascode the level mirror, sweep dac_supply from 1 kHz to 10 MHz.
+     - Listed as a weakness in doc/biasdac.rst with the schematic peak of 92 uS to 132 uS. The locked psrr row is at 1 MHz
+   * - RV5
+     - At the 15 to 16 step the MSB cascode gates draw charge from VCAS, which dips 0.15 V, and OUT dips 0.57 LSB for a few microseconds. A step from 0 to 31 leaves +0.17 LSB that decays with the 120 us filter, 0.04 LSB after 200 us. The row biasdac_settled checks the solver's way, not settling.
+     - low
+     - Rename the row, write the settling time into the doc, add capacitance on VCAS if the tile writes codes while running.
+     - The row's text and doc/biasdac.rst say what it checks. The code-change transient is a figure of this review and was not repeated here
+   * - RV6
+     - The filter chain and the level filter carry no DC current, and only rshunt and the start values keep the operating point on the physical one.
+     - low
+     - Fail a DC bench where V(IREF) - V(VG) or V(VLV) - V(VCAS) exceeds 2 mV.
+     - not done. A run-away operating point so far voided the run or moved every current far outside the LSB row
+   * - RV7
+     - The hand noise model leaves out the level path (about 0.35 uA), and its test allows the hand figure 15 % low where the plan's noise agreement allows 10 %.
+     - low
+     - Add the level term and tighten the low side.
+     - not done. The test catches a factor of 2 and a decade in the corner, which is what this cell's issue asks; the model of the sizer will carry the level path
+   * - RV8
+     - Figures in doc/biasdac.rst differed from the runs (IREF voltage, unit drain voltage, area, the noise at tt).
+     - low
+     - Correct them.
+     - corrected from the final signoff run and schematic operating points
+
