@@ -49,7 +49,7 @@ side. A device narrower than four risers is given a wider outline.
 
 Resistors are drawn without a guard ring, upright, with one end at the top and one at the foot,
 and are placed 0.9 um apart, which their rpm and urpm implants need. Their body terminal is the
-substrate. A MIM capacitor gets a fourth-metal stub above its top plate, and the top plate's riser
+substrate, and a resistor drawn with a guard ring is refused, since nothing wires its ring. A MIM capacitor gets a fourth-metal stub above its top plate, and the top plate's riser
 starts on that stub 1.4 um clear of the bottom plate.
 
 Placement and wiring

@@ -66,3 +66,17 @@ def test_size_that_the_generator_changes_fails(rules, tmp_path):
     small = magic.variant(rules, kit, Device("MN", "nfet", ("D", "G", "S", "VSS"), 0.1, 0.5, 1))
     with pytest.raises(magic.GeneratorError):
         magic.generate(rules, [small], tmp_path)
+
+
+def test_resistor_ends_and_a_ringed_resistor_fails(rules, tmp_path):
+    kit = kits.load("sky130")
+    device = Device("RF", "res_filter", ("A", "B", "VSS"), 0.69, 20.0)
+    plain = magic.variant(rules, kit, device)
+    ringed = magic.Variant("res_filter_ringed", "res_filter", plain.generator,
+                           tuple(dict(plain.values, guard=1, n_guard=0).items()))
+    paths = magic.generate(rules, [plain, ringed], tmp_path)
+    found = devices.footprint(rules, "res_filter", paths[plain.name], plain.name)
+    pins = {pin.terminal: pin for pin in found.pins}
+    assert set(pins) == {"r0", "r1"} and pins["r0"].land.top < pins["r1"].land.bottom
+    with pytest.raises(devices.DeviceError):
+        devices.footprint(rules, "res_filter", paths[ringed.name], ringed.name)

@@ -52,7 +52,7 @@ def test_array_that_cannot_hold_the_bits_fails():
 
 def test_array_rows_follow_the_slots():
     cell = biasdac.build()
-    rows = plan.array_rows(cell)
+    rows = plan.array_rows()
     assert len(rows) == biasdac.ROWS + 2
     assert all(len(line) == biasdac.COLUMNS + 2 for line in rows)
     assert all(name.startswith("MUD_") for name in rows[0] + rows[-1] + [line[0] for line in rows])

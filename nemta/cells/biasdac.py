@@ -100,19 +100,17 @@ def build(sizes=SIZES, kit="sky130"):
     for index in range(LEVEL_CAPS):
         add(f"CL{index}", "cap_filter", ["VCAS", "VSS"], "filter_cap", "level_cap")
 
-    # unit array with the reference diode in its centre
-    counts = {}
-    for (row, column), key in sorted(array_slots().items()):
+    # unit array with the reference diode in its centre, in its ring of dummies
+    slots = array_slots()
+    for place, name in slot_names().items():
+        key = slots.get(place, "s")
         if key == "r":
-            add("MNREF", "nfet", ["NREF", "IREF", "VSS", "VSS"], "unit", "reference")
+            add(name, "nfet", ["NREF", "IREF", "VSS", "VSS"], "unit", "reference")
         elif key == "s":
-            add(f"MUS_{row}_{column}", "nfet", ["VSS", "VSS", "VSS", "VSS"], "unit", "dummy")
+            add(name, "nfet", ["VSS", "VSS", "VSS", "VSS"], "unit", "dummy")
         else:
             bit = int(key)
-            counts[bit] = counts.get(bit, 0) + 1
-            add(f"MU{bit}_{counts[bit]}", "nfet", [f"U{bit}", "VG", "VSS", "VSS"], "unit")
-    for row, column in dummy_ring():
-        add(f"MUD_{row + 1}_{column + 1}", "nfet", ["VSS", "VSS", "VSS", "VSS"], "unit", "dummy")
+            add(name, "nfet", [f"U{bit}", "VG", "VSS", "VSS"], "unit")
 
     # cascode switches, ten unit cascodes to an instance, and their drivers
     for bit in range(BITS):
@@ -123,6 +121,22 @@ def build(sizes=SIZES, kit="sky130"):
         add(f"MDP{bit}", "pfet", [f"GC{bit}", f"BN{bit}", "VCAS", "VCAS"], "logic_p", "driver")
         add(f"MDN{bit}", "nfet", [f"GC{bit}", f"BN{bit}", "VSS", "VSS"], "logic_n", "driver")
     return cell.check()
+
+
+def slot_names(rows=ROWS, columns=COLUMNS):
+    """{(row, column): instance name} of the array, then of its dummy ring at rows and columns -1 and beyond."""
+    names, counts = {}, {}
+    for (row, column), key in sorted(array_slots(rows, columns).items()):
+        if key == "r":
+            names[(row, column)] = "MNREF"
+        elif key == "s":
+            names[(row, column)] = f"MUS_{row}_{column}"
+        else:
+            counts[key] = counts.get(key, 0) + 1
+            names[(row, column)] = f"MU{key}_{counts[key]}"
+    for row, column in dummy_ring(rows, columns):
+        names[(row, column)] = f"MUD_{row + 1}_{column + 1}"
+    return names
 
 
 def dummy_ring(rows=ROWS, columns=COLUMNS):

@@ -29,22 +29,10 @@ def _pack(blocks, limit, size, spacing):
     return [row for row in rows if row]
 
 
-def array_rows(cell):
-    """Unit array and its dummy ring, top row first, by biasdac.array_slots()."""
-    counts, names = {}, {}
-    for (row, column), key in sorted(biasdac.array_slots().items()):
-        if key == "r":
-            names[(row, column)] = "MNREF"
-        elif key == "s":
-            names[(row, column)] = f"MUS_{row}_{column}"
-        else:
-            counts[key] = counts.get(key, 0) + 1
-            names[(row, column)] = f"MU{key}_{counts[key]}"
-    placed = []
-    for row in range(-1, biasdac.ROWS + 1):
-        placed.append([names.get((row, column), f"MUD_{row + 1}_{column + 1}")
-                       for column in range(-1, biasdac.COLUMNS + 1)])
-    return placed
+def array_rows():
+    """Unit array and its dummy ring, top row first, by biasdac.slot_names()."""
+    names = biasdac.slot_names()
+    return [[names[(row, column)] for column in range(-1, biasdac.COLUMNS + 1)] for row in range(-1, biasdac.ROWS + 1)]
 
 
 def _interleaved(cascodes):
@@ -74,20 +62,18 @@ def floorplan(cell, size, spacing):
         return [(device.name, orientation) for device in devices]
 
     array = []
-    for index, line in enumerate(reversed(array_rows(cell))):
+    for index, line in enumerate(reversed(array_rows())):
         array.append([(name, "R0" if index % 2 == 0 else "MX") for name in line])
     limit = max(_width(line, size, spacing) for line in array)
 
     # Every VDDA device is in the bottom row, so that VDDA stays in the bottom channel, away from
-    # the gate line. The drivers' NMOS face them across the logic channel.
-    pmos = [device for device in cell.devices if device.kind == "pfet"]
-    pmos.sort(key=lambda device: (device.group != "level", device.name))
-    rows = _pack([entries(device for device in pmos if "VDDA" in device.nets)], limit, size, spacing)
-    # The drivers' PMOS sit in their own VCAS well beside their NMOS, and the reference cascode at the far
-    # end, away from the mirror gate NL, which follows VDDA.
-    vdda = {device.name for device in pmos if "VDDA" in device.nets}
-    pmos = [device for device in pmos if device.name in vdda]
-    drivers = [device for device in cell.devices if device.group in ("driver", "logic") and device.name not in vdda]
+    # the gate line. The drivers face them across the logic channel, their PMOS in a VCAS well of
+    # their own, and the reference cascode sits at the far end, away from the mirror gate NL, which
+    # follows VDDA.
+    vdda = sorted((device for device in cell.devices if "VDDA" in device.nets),
+                  key=lambda device: (device.group != "level", device.name))
+    rows = _pack([entries(vdda)], limit, size, spacing)
+    drivers = [device for device in cell.devices if device.group in ("driver", "logic") and device not in vdda]
     drivers.sort(key=lambda device: (device.kind, device.name))
     level = [device for device in cell.grouped("level") if device.kind == "nfet"]
     reference = [device for device in cell.grouped("reference") if device.name != "MNREF"]
@@ -105,11 +91,11 @@ def floorplan(cell, size, spacing):
     capacitors.sort(key=lambda device: (device.group != "filter_cap", device.name))
     cap_rows = _pack([entries(capacitors)], limit, size, spacing)
 
-    # filter chain from IREF at the top to VG at the bottom, the level chain and resistor beside it
     chains = [[device for device in cell.devices if device.kind in ("res_filter", "res_load") and device.name.startswith(prefix)]
               for prefix in ("RF", "RC", "RL")]
-    # The filter chain runs right to left, so that its VG end is next to the trunks and the VG track
-    # below does not pass the level chain, whose VLV follows VDDA by a few per cent.
+    # The filter chain runs right to left, from IREF at the top to VG at the bottom, so that its VG end
+    # is next to the trunks and the VG track below does not pass the level chain beside it, whose VLV
+    # follows VDDA by a few per cent.
     resistors = list(reversed(_chain(chains[0], True))) + _chain(chains[1], True) + _chain(chains[2], False)
     if len(cap_rows) > 1 and _width(resistors + cap_rows[-1], size, spacing) <= limit:
         rows += cap_rows[:-1] + [resistors + cap_rows[-1]]

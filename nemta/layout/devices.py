@@ -144,26 +144,16 @@ def mos_footprint(rules, name, outline, shapes, nf, currents):
 
 
 def resistor_footprint(rules, name, outline, shapes):
+    """End pins of a resistor drawn without a guard ring; its body terminal is the substrate."""
     metal = shapes["met1"]
     ends = sorted(touching(metal, shapes["poly"]), key=lambda item: item.bottom)
-    body = [item for item in touching(metal, shapes["tap"]) if item not in ends]
     if len(ends) != 2:
         raise DeviceError(f"{name}: found {len(ends)} resistor ends")
+    if touching(metal, shapes["tap"]):
+        raise DeviceError(f"{name}: a guard ring is drawn, but its body pin is not wired; draw it with guard = 0")
     device = rules.get("route.device")
-    if not body:
-        # no guard ring: the body is the substrate under the resistor
-        footprint = Footprint(name, outline)
-        footprint.pins = [Pin("r0", device, ends[0]), Pin("r1", device, ends[1])]
-        return footprint
-    pad = pad_size(rules, device, rules.get("route.riser"))
-    wide = max(pad, rules.length("route.riser_width")) + rules.length("route.riser_step")
-    ring = max(body, key=lambda item: item.height())
-    middle = (ring.left + ring.right) // 2 // rules.grid * rules.grid
-
-    # the body is taken at the top of the ring, beside the upper end
-    land = box(middle - wide // 2, ring.top - pad, middle - wide // 2 + wide, ring.top)
     footprint = Footprint(name, outline)
-    footprint.pins = [Pin("r0", device, ends[0]), Pin("r1", device, ends[1]), Pin("b", device, land)]
+    footprint.pins = [Pin("r0", device, ends[0]), Pin("r1", device, ends[1])]
     return footprint
 
 
@@ -203,7 +193,6 @@ def footprint(rules, kind, path, name, nf=1, currents=None):
         found.well = bool(rules.get(f"device.{kind}.well", False))
     elif style == "resistor":
         found = resistor_footprint(rules, name, outline, shapes)
-        found.well = bool(rules.get(f"device.{kind}.well", False))
     elif style == "capacitor":
         found = capacitor_footprint(rules, name, outline, shapes, rules.length(f"device.{kind}.stub"),
                                     rules.length(f"device.{kind}.clearance"))

@@ -148,26 +148,17 @@ class Router:
             order = sorted(nets, key=lambda net: (sum(1 if link.row == channel.index else -1 for link in nets[net]), net))
 
             # nets whose pins do not overlap in x share a level; a net with a trunk reaches the left edge
-            levels = []
+            spans, widths = [], []
             for net in order:
                 left = min(link.land.left for link in nets[net])
                 right = max(link.land.right for link in nets[net])
-                if len(self.channels_of(net)) > 1:
-                    left = None
-                width = self.width(self.along(channel.index, net, nets[net]), "route.track_width")
-                for level in levels:
-                    if all(not _overlap(left, right, other_left, other_right, gap) for other_left, other_right in level["spans"]):
-                        break
-                else:
-                    level = {"spans": [], "nets": []}
-                    levels.append(level)
-                level["spans"].append((left, right))
-                level["nets"].append((net, width))
+                spans.append((None if len(self.channels_of(net)) > 1 else left, right))
+                widths.append(self.width(self.along(channel.index, net, nets[net]), "route.track_width"))
             height = max([margin] + self.clearance(channel.index - 1))
-            for level in levels:
-                for net, width in level["nets"]:
-                    channel.tracks[net] = [height, width]
-                height += max(width for _, width in level["nets"]) + space
+            for level in _first_fit(spans, gap):
+                for index in level:
+                    channel.tracks[order[index]] = [height, widths[index]]
+                height += max(widths[index] for index in level) + space
             top = max([margin] + self.clearance(channel.index))
             channel.height = max(least, self.rules.snap(height - space + top, up=True) if nets else least)
 
@@ -309,23 +300,14 @@ class Router:
             planned.append((net, wide, low, high))
 
         # trunks whose spans do not overlap in height share a column, the heaviest nearest the rows
-        columns = []
-        for net, wide, low, high in planned:
-            for column in columns:
-                if all(high + space <= other_low or other_high + space <= low for other_low, other_high in column["spans"]):
-                    break
-            else:
-                column = {"spans": [], "trunks": []}
-                columns.append(column)
-            column["spans"].append((low, high))
-            column["trunks"].append((net, wide, low, high))
         cursor = left_edge - rules.length("route.trunk_margin")
-        for column in columns:
-            for net, wide, low, high in column["trunks"]:
+        for column in _first_fit([(low, high) for _, _, low, high in planned], space):
+            for index in column:
+                net, wide, low, high = planned[index]
                 trunk = box(cursor - wide, low, cursor, high)
                 self.trunks[net] = trunk
                 self.add(trunk_layer, trunk, net)
-            cursor -= max(wide for _, wide, _, _ in column["trunks"]) + space
+            cursor -= max(planned[index][1] for index in column) + space
 
         for net, trunk in self.trunks.items():
             for channel in channels_of[net]:
@@ -397,6 +379,19 @@ def _overlap(left, right, other_left, other_right, gap):
     if other_left is None:
         return left < other_right + gap
     return left < other_right + gap and other_left < right + gap
+
+
+def _first_fit(spans, gap):
+    """Groups of span indices, each span in the first group whose spans all stay gap away from it."""
+    groups = []
+    for index, span in enumerate(spans):
+        for group in groups:
+            if not any(_overlap(*span, *spans[other], gap) for other in group):
+                group.append(index)
+                break
+        else:
+            groups.append([index])
+    return groups
 
 
 def _largest(flows):
