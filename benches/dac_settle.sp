@@ -27,7 +27,7 @@ xdut iref b4 b3 b2 b1 b0 out vdda 0 lld_biasdac
 .nodeset v(iref)=1.45 v(xdut.vg)=1.45 v(xdut.vcas)=2.0 v(xdut.vlv)=2.0
 
 * The codes around the MSB carry are reached twice: by a DC sweep, where each point starts from
-* the previous code's solution, and by an operating point from the start below. dac_settle.py
+* the previous code's solution, and by an operating point from the start above. dac_settle.py
 * gives the largest difference in LSB, so a reading that depends on the way to it shows up.
 .option klu reltol=1e-4
 .control
