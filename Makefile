@@ -1,24 +1,47 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KITS = sky130 sg13g2
+SIZED = lld_gm.sizing.json lld_gm.sizing.txt lld_gm.spice
 
-.PHONY: all netlists layouts design tables tablecheck check test signoff pending clean
+.PHONY: all netlists layouts biasdac sizing compare design stale tables resistors tablecheck check test signoff pending clean
 
 all: netlists layouts
 
-netlists:
+netlists: sizing
 	$(PYTHON) -m nemta.xschem sky130 lld_biasdac build/design/sky130
 
 layouts: netlists
 	$(PYTHON) -m nemta.layout sky130 lld_biasdac build/layout/sky130
 
+# the bias DAC alone, for its fault runs
+biasdac:
+	$(PYTHON) -m nemta.xschem sky130 lld_biasdac build/design/sky130
+	$(PYTHON) -m nemta.layout sky130 lld_biasdac build/layout/sky130
+
+# the transconductor of both kits from spec/lld_channel.toml and the committed tables
+sizing:
+	$(PYTHON) -m nemta.size $(KITS) --out build/design
+
+# the sized transconductor swept in ngspice beside its prediction
+compare: sizing
+	$(PYTHON) -m nemta.compare $(KITS) --design build/design --work build/compare --report build/compare/report.txt
+
 # refresh the committed copies after a design change
 design: netlists
-	mkdir -p design/sky130
+	mkdir -p $(addprefix design/,$(KITS))
 	cp build/design/sky130/lld_biasdac.sch build/design/sky130/lld_biasdac.spice design/sky130/
+	for kit in $(KITS); do for file in $(SIZED); do cp build/design/$$kit/$$file design/$$kit/; done; done
+
+# the committed sizing of every kit must be the one the sizer writes now
+stale: sizing
+	for kit in $(KITS); do for file in $(SIZED); do cmp design/$$kit/$$file build/design/$$kit/$$file || exit 1; done; done
 
 # device tables of both kits; WORKERS sets the number of ngspice processes at once
-tables:
+tables: resistors
 	$(PYTHON) -m nemta.tables build $(if $(WORKERS),--workers $(WORKERS))
+
+resistors:
+	$(PYTHON) -m nemta.tables resistors
 
 tablecheck:
 	$(PYTHON) -m nemta.tables check $(if $(WORKERS),--workers $(WORKERS))
@@ -33,7 +56,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-check: all test tablecheck signoff pending
+check: all stale test tablecheck compare signoff pending
 
 clean:
 	rm -rf build

@@ -54,7 +54,7 @@ axis   values
 ====== ===========================================================
 L      five lengths of the device (um)
 VDS    0.1, 0.3, 0.5, 0.75, 1.0, 1.65, 3.3 V
-VSB    0, 0.4, 0.8, 1.2 V
+VSB    0, 0.4, 0.8, 1.2, 2.0, 2.8 V
 VGS    0 to 3.3 V in 25 mV steps (133 values)
 F      1 Hz, then every decade from 1 kHz to 100 MHz
 ====== ===========================================================

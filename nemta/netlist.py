@@ -8,6 +8,8 @@ def _number(value):
 def device_line(kit, device):
     entry = kit["device"][device.kind]
     nets = " ".join(device.nets)
+    if "line" in entry:
+        return entry["line"].format(name=device.name, nets=nets, w=_number(device.w), l=_number(device.l), nf=device.nf)
     if device.kind in ("nfet", "pfet"):
         return f"X{device.name} {nets} {entry['model']} L={_number(device.l)} W={_number(device.w)} nf={device.nf}"
     if device.kind in ("res_filter", "res_load"):

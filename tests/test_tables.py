@@ -208,7 +208,7 @@ def test_table_axes_are_the_planned_grid():
     table = tables.load("sg13g2", "nfet", "tt")
     assert len(table.axes["L"]) == 5 and table.axes["L"][-1] == 4.0
     assert len(table.axes["VGS"]) == 133 and table.axes["VGS"][-1] == pytest.approx(3.3)
-    assert len(table.axes["VDS"]) == 7 and len(table.axes["VSB"]) == 4
+    assert len(table.axes["VDS"]) == 7 and len(table.axes["VSB"]) == 6
     assert list(table.axes["F"]) == [1.0, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
 
 
@@ -221,7 +221,7 @@ def test_table_axes_are_the_planned_grid():
     (dict(L=1.0, VDS=1.0, VSB=0.0, VGS=1.0, ID_W=1e-6), "exactly one"),
     (dict(L=4.1, VDS=1.0, VSB=0.0, VGS=1.0), "L=4.1 is outside"),
     (dict(L=0.45, VDS=1.0, VSB=0.0, VGS=1.0), "L=0.45 is outside"),
-    (dict(L=1.0, VDS=1.0, VSB=1.3, VGS=1.0), "VSB=1.3 is outside"),
+    (dict(L=1.0, VDS=1.0, VSB=2.9, VGS=1.0), "VSB=2.9 is outside"),
     (dict(L=1.0, VDS=3.31, VSB=0.0, VGS=1.0), "VDS=3.31 is outside"),
     (dict(L=1.0, VDS=0.09, VSB=0.0, VGS=1.0), "VDS=0.09 is outside"),
     (dict(L=1.0, VDS=1.0, VSB=0.0, VGS=3.4), "VGS=3.4 is outside"),

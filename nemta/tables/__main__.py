@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import build, check, sweep
+from . import build, check, resistors, sweep
 from .table import TableError
 from ..kits import KitError
 
@@ -12,14 +12,19 @@ def main(argv=None):
     making = commands.add_parser("build", help="sweep the devices and write the tables")
     making.add_argument("kits", nargs="*", default=list(build.KITS))
     making.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: half the cores)")
+    passive = commands.add_parser("resistors", help="fit the resistors of the kits at every corner")
+    passive.add_argument("kits", nargs="*", default=list(build.KITS))
     checking = commands.add_parser("check", help="re-simulate fixed table points and compare")
     checking.add_argument("kits", nargs="*", default=list(build.KITS))
     checking.add_argument("--workers", type=int, default=None)
     arguments = parser.parse_args(argv)
 
-    if arguments.workers is not None and arguments.workers < 1:
+    if getattr(arguments, "workers", None) is not None and arguments.workers < 1:
         parser.error("--workers must be at least 1")
     try:
+        if arguments.command == "resistors":
+            resistors.build(arguments.kits, stream=sys.stdout)
+            return 0
         if arguments.command == "build":
             build.build(arguments.kits, arguments.workers)
             return 0

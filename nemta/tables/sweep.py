@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 WIDTH = 10.0
 VGS = tuple(round(0.025 * step, 3) for step in range(133))
 VDS = (0.1, 0.3, 0.5, 0.75, 1.0, 1.65, 3.3)
-VSB = (0.0, 0.4, 0.8, 1.2)
+VSB = (0.0, 0.4, 0.8, 1.2, 2.0, 2.8)
 FREQUENCIES = (1.0, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8)
 AC_FREQUENCY = 1e6
 SMALL_SIGNAL = ("id", "gm", "gds", "gmb", "cgg", "cgd")
@@ -99,7 +99,41 @@ def model_lines(kit, corner, mismatch=False):
     spice = kit["spice"]
     fields = dict(model_library=kit.get("model_library", ""), process=corner.process, res=corner.res, cap=corner.cap, hbt=corner.hbt,
                   mismatch=spice["mismatch"] if mismatch else "")
+    swap = spice.get("passives")
+    if swap and (corner.res, corner.cap) != ("typ", "typ"):
+        return _swapped_section(kit, swap, fields)
     return [kits.expand(line.format(**fields)) for line in spice["models"]]
+
+
+def _section(path, name):
+    """The cards of one section of a model library, with the sections it calls written out."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"no model library {path}")
+    found = re.search(rf"^\.lib\s+{re.escape(name)}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M | re.I)
+    if not found:
+        raise SweepError(f"{path} has no section {name}")
+    for line in found[1].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.lower().startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.lower().startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def _swapped_section(kit, swap, fields):
+    # the kit pairs its passive corners with typical transistors only, so the passive files are
+    # swapped into the process section
+    library = kits.expand(swap["library"].format(**fields))
+    section = swap["section"].format(**fields)
+    text = "\n".join(_section(library, section))
+    for old, new in swap["replace"]:
+        if old not in text:
+            raise SweepError(f"section {section} of {library} names no {old} to replace")
+        text = text.replace(old, new.format(**fields))
+    return text.splitlines()
 
 
 def mosfet(kit, device, length, width):

@@ -2,6 +2,7 @@ import functools
 import json
 import math
 import zipfile
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -101,7 +102,7 @@ class Table:
         try:
             with np.load(self.path, allow_pickle=False) as data:
                 arrays = {name: data[name] for name in data.files}
-        except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
+        except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as error:
             raise TableError(f"{self.path}: not a readable table ({error})") from None
 
         missing = [name for name in ("header", "F", *GRID, "VGS", *MEASURED, "noise", *MISMATCH) if name not in arrays]

@@ -1,0 +1,58 @@
+* lld_gm for sg13g2, written by python3 -m nemta.size sg13g2; do not edit
+.subckt lld_gm INP INN OUT IREF VDDA VDDO VSS
+XMR IREF IREF VSS VSS sg13_hv_nmos l=0.45u w=10u ng=1
+XMT2A S1 IREF VSS VSS sg13_hv_nmos l=0.45u w=900u ng=90
+XMT2B S2 IREF VSS VSS sg13_hv_nmos l=0.45u w=900u ng=90
+XMT1A SA IREF VSS VSS sg13_hv_nmos l=0.45u w=100u ng=10
+XMT1B SB IREF VSS VSS sg13_hv_nmos l=0.45u w=100u ng=10
+XMRT RS IREF VSS VSS sg13_hv_nmos l=0.45u w=50u ng=5
+XMCT CT IREF VSS VSS sg13_hv_nmos l=0.45u w=50u ng=5
+XMNB PB IREF VSS VSS sg13_hv_nmos l=0.45u w=10u ng=1
+XMPB PB PB VDDA VDDA sg13_hv_pmos l=1u w=70u ng=7
+XMPLV VLV PB VDDA VDDA sg13_hv_pmos l=1u w=70u ng=7
+XMPQT QT PB VDDA VDDA sg13_hv_pmos l=1u w=30u ng=3
+XMPQ2 VCMR PB VDDA VDDA sg13_hv_pmos l=1u w=30u ng=3
+XMQA QX VLV QT QT sg13_hv_pmos l=1u w=40u ng=4
+XMQB QY RS QT QT sg13_hv_pmos l=1u w=40u ng=4
+XMQLA QX QY VSS VSS sg13_hv_nmos l=1u w=3.69u ng=1
+XMQLB QY QY VSS VSS sg13_hv_nmos l=1u w=3.69u ng=1
+XMQ2 VCMR QX VSS VSS sg13_hv_nmos l=1u w=7.37u ng=1
+XMRI VDDA VCMR RS VSS sg13_hv_nmos l=0.45u w=40u ng=4
+XMA DA INP SA VSS sg13_hv_nmos l=0.75u w=60u ng=6
+XMB DB INN SB VSS sg13_hv_nmos l=0.75u w=60u ng=6
+XMP1A DA CA VDDA VDDA sg13_hv_pmos l=2u w=1380u ng=138
+XMP1B DB CA VDDA VDDA sg13_hv_pmos l=2u w=1380u ng=138
+XMCA CA VCMR CT VSS sg13_hv_nmos l=1u w=130u ng=13
+XMCB CB CM CT VSS sg13_hv_nmos l=1u w=130u ng=13
+XMPCA CA CA VDDA VDDA sg13_hv_pmos l=2u w=340u ng=34
+XMPCB CB CB VDDA VDDA sg13_hv_pmos l=2u w=340u ng=34
+XM1 OUT DB S1 VSS sg13_hv_nmos l=0.45u w=800u ng=80
+XM2 M2D DA S2 VSS sg13_hv_nmos l=0.45u w=800u ng=80
+XMC2 TOP VCO M2D VSS sg13_hv_nmos l=0.45u w=800u ng=80
+XRE1_0 SA SB VSS rppd w=1u l=15.297u b=0
+XRDA_0 DA CM VSS rppd w=1u l=12.068u b=0
+XRDB_0 CM DB VSS rppd w=1u l=12.068u b=0
+XRE2_0 S1 S2 VSS rppd w=1u l=2.647u b=0
+XRE2_1 S1 S2 VSS rppd w=1u l=2.647u b=0
+XRE2_2 S1 S2 VSS rppd w=1u l=2.647u b=0
+XRE2_3 S1 S2 VSS rppd w=1u l=2.647u b=0
+XRE2_4 S1 S2 VSS rppd w=1u l=2.647u b=0
+XRDUM_0 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_1 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_2 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_3 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_4 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_5 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_6 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_7 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_8 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_9 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_10 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_11 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_12 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRDUM_13 VDDO TOP VSS rppd w=1u l=2.648u b=0
+XRLV_0 VLV VSS VSS rppd w=1u l=42.656u b=0
+XRCO_0 VDDO VCO VSS rhigh w=0.5u l=123.431u b=0
+XCQ QX VCMR cap_cmim w=20u l=25u
+XCCO VCO VSS cap_cmim w=50u l=50u
+.ends lld_gm

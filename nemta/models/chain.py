@@ -1,0 +1,216 @@
+import dataclasses
+
+import numpy as np
+
+from ..tables import sweep
+from ..tables.table import TABLES, TableError
+from .devices import Laser, Mos, Resistor
+
+
+class SolveError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Options:
+    """Switches of the INL breakdown: each one replaces a real part of the chain by an ideal one."""
+    linear_drive: bool = False
+    ideal_tails: bool = False
+    fixed_output: bool = False
+
+
+def newton(residual, guess, scale, limit=0.2, iterations=80, tolerance=1e-3, delta=1e-6):
+    """Batched Newton over rows of unknowns; residual(x, strict) returns an array shaped like x."""
+    x = np.array(guess, dtype=float)
+    rows, count = x.shape
+    for _ in range(iterations):
+        value = residual(x, False) / scale
+        if np.max(np.abs(value)) < tolerance:
+            residual(x, True)
+            return x
+        jacobian = np.empty((rows, count, count))
+        for column in range(count):
+            moved = x.copy()
+            moved[:, column] += delta
+            jacobian[:, :, column] = (residual(moved, False) / scale - value) / delta
+        try:
+            step = np.linalg.solve(jacobian, -value[..., None])[..., 0]
+        except np.linalg.LinAlgError:
+            raise SolveError("the operating point has a singular Jacobian") from None
+        largest = np.max(np.abs(step), axis=1, keepdims=True)
+        x += step * np.minimum(1.0, limit / np.maximum(largest, 1e-30))
+    raise SolveError(f"no operating point after {iterations} Newton steps "
+                     f"(largest residual {np.max(np.abs(residual(x, False))):.3g} A)")
+
+
+def bisect(function, low, high, steps=60):
+    """Root of a scalar function that changes sign between low and high."""
+    at_low, at_high = function(low), function(high)
+    if at_low * at_high > 0:
+        raise SolveError(f"no root between {low:g} and {high:g}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        at_middle = function(middle)
+        if (at_middle > 0) == (at_low > 0):
+            low, at_low = middle, at_middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+class Chain:
+    """The transconductor's DC chain at one corner, solved from the device tables."""
+
+    def __init__(self, kit_name, corner, sizing, spec, root=TABLES, mismatch=None):
+        self.kit_name, self.corner, self.sizing, self.spec = kit_name, corner, sizing, spec
+        self.vdd = corner.vdd
+        self.temp = corner.temp
+        mismatch = mismatch or {}
+        self.mos = {}
+        for name, part in sizing["devices"].items():
+            device = Mos(kit_name, part["device"], corner.name, part["w"], part["l"], name=name, root=root)
+            device.offset, device.factor = mismatch.get(name, (0.0, 1.0))
+            self.mos[name] = device
+        self.res = {name: Resistor(kit_name, part["kind"], corner.name, length=part["length"], segments=part["segments"],
+                                   name=name, root=root)
+                    for name, part in sizing["resistors"].items()}
+        for name, factor in mismatch.items():
+            if name in self.res:
+                self.res[name].scale = factor
+        self.laser = Laser(spec["laser"]["saturation_a"], spec["laser"]["emission"], spec["laser"]["series_ohm"])
+        self.iref = spec["bias"]["iref_ua"] * 1e-6
+        self._bias = None
+        self._stages = {}
+
+    def ohms(self, name):
+        resistor = self.res[name]
+        return resistor.ohms * getattr(resistor, "scale", 1.0)
+
+    def current(self, name, vgs, vds, vsb, strict=True):
+        device = self.mos[name]
+        return device.factor * device.current(np.asarray(vgs) - device.offset, vds, vsb, strict)
+
+    # bias chain, the levels and the replica
+
+    def bias(self):
+        if self._bias is not None:
+            return self._bias
+        vdd = self.vdd
+        gate = float(bisect(lambda v: float(self.current("MR", v, max(v, 0.1), 0.0)) - self.iref, 0.3, 3.2))
+        pgate = float(bisect(lambda p: float(self.current("MNB", gate, p, 0.0) - self.current("MPB", vdd - p, vdd - p, 0.0)),
+                             0.3, vdd - 0.3))
+        source_gate = vdd - pgate
+        level_current = lambda v: float(self.current("MPLV", source_gate, vdd - v, 0.0))
+        level = float(bisect(lambda v: v - level_current(v) * self.ohms("RLV"), max(0.1, vdd - 3.3), vdd - 0.1))
+        replica_tail = float(self.current("MRT", gate, level, 0.0))
+        replica = self.mos["MRI"]
+        vcm = level + float(replica.gate_for(replica_tail / self.mos["MRI"].factor, vdd - level, level)) + replica.offset
+        self._bias = dict(gate=gate, pgate=pgate, level=level, level_current=level_current(level), replica_tail=replica_tail,
+                          vcm=vcm)
+        return self._bias
+
+    # input stage with its common-mode loop
+
+    def input_stage(self, vin):
+        vin = np.atleast_1d(np.asarray(vin, dtype=float))
+        key = vin.tobytes()
+        if key not in self._stages:
+            self._stages[key] = self._input_stage(vin)
+        return self._stages[key]
+
+    def _input_stage(self, vin):
+        bias = self.bias()
+        vdd, gate, common = self.vdd, bias["gate"], self.spec["transfer"]["input_common_mode_v"]
+        inp, inn = common + vin / 2, common - vin / 2
+        half = self.ohms("RDA"), self.ohms("RDB")
+        degeneration = self.ohms("RE1")
+
+        def residual(x, strict):
+            sa, sb, da, db, ct, ca, cb = x.T
+            cm = (da * half[1] + db * half[0]) / (half[0] + half[1])
+            ia = self.current("MA", inp - sa, da - sa, sa, strict)
+            ib = self.current("MB", inn - sb, db - sb, sb, strict)
+            ta = self.current("MT1A", gate, sa, 0.0, strict)
+            tb = self.current("MT1B", gate, sb, 0.0, strict)
+            la = self.current("MP1A", vdd - ca, vdd - da, 0.0, strict)
+            lb = self.current("MP1B", vdd - ca, vdd - db, 0.0, strict)
+            ica = self.current("MCA", bias["vcm"] - ct, ca - ct, ct, strict)
+            icb = self.current("MCB", cm - ct, cb - ct, ct, strict)
+            tail = self.current("MCT", gate, ct, 0.0, strict)
+            pa = self.current("MPCA", vdd - ca, vdd - ca, 0.0, strict)
+            pb = self.current("MPCB", vdd - cb, vdd - cb, 0.0, strict)
+            across = (da - db) / (half[0] + half[1])
+            return np.stack([ia - (sa - sb) / degeneration - ta, ib + (sa - sb) / degeneration - tb,
+                             la - ia - across, lb - ib + across, ica + icb - tail, pa - ica, pb - icb], axis=1)
+
+        vcm = bias["vcm"]
+        guess = np.column_stack([np.full_like(vin, 0.7), np.full_like(vin, 0.7), np.full_like(vin, vcm),
+                                 np.full_like(vin, vcm), np.full_like(vin, vcm - 1.1), np.full_like(vin, vdd - 1.1),
+                                 np.full_like(vin, vdd - 1.1)])
+        x = newton(residual, guess, 1e-6)
+        sa, sb, da, db, ct, ca, cb = x.T
+        return dict(vin=vin, inp=inp, inn=inn, sa=sa, sb=sb, da=da, db=db, ct=ct, ca=ca, cb=cb,
+                    cm=(da * half[1] + db * half[0]) / (half[0] + half[1]))
+
+    # output stage into the laser
+
+    def output_stage(self, gate_a, gate_b, dac, options=Options(), quiescent_out=None):
+        """gate_a drives M2 (from DA) and gate_b drives M1 (from DB)."""
+        gate_a, gate_b = np.broadcast_arrays(np.atleast_1d(np.asarray(gate_a, dtype=float)),
+                                             np.atleast_1d(np.asarray(gate_b, dtype=float)))
+        bias = self.bias()
+        vdd, gate = self.vdd, bias["gate"]
+        degeneration, dummy = self.ohms("RE2"), self.ohms("RDUM")
+        if options.ideal_tails:
+            fixed = float(self.current("MT2A", gate, bias["level"], 0.0)), float(self.current("MT2B", gate, bias["level"], 0.0))
+
+        def residual(x, strict):
+            s1, s2, m2d, out = x.T
+            i1 = self.current("M1", gate_b - s1, out - s1, s1, strict)
+            i2 = self.current("M2", gate_a - s2, m2d - s2, s2, strict)
+            if options.ideal_tails:
+                ta, tb = fixed
+            else:
+                ta = self.current("MT2A", gate, s1, 0.0, strict)
+                tb = self.current("MT2B", gate, s2, 0.0, strict)
+            top = vdd - i2 * dummy
+            ic = self.current("MC2", vdd - m2d, top - m2d, m2d, strict)
+            if options.fixed_output:
+                target = quiescent_out
+            else:
+                target = vdd - self.laser.drop(i1 + dac, self.temp)
+            return np.stack([i1 - ta - (s1 - s2) / degeneration, i2 + (s1 - s2) / degeneration - tb, ic - i2,
+                             (out - target) * 1e-3], axis=1)
+
+        level = bias["level"]
+        guess = np.column_stack([np.full_like(gate_a, level), np.full_like(gate_a, level),
+                                 np.full_like(gate_a, vdd - 1.2), np.full_like(gate_a, vdd - 1.1)])
+        x = newton(residual, guess, 1e-6)
+        s1, s2, m2d, out = x.T
+        i1 = self.current("M1", gate_b - s1, out - s1, s1)
+        i2 = self.current("M2", gate_a - s2, m2d - s2, s2)
+        return dict(s1=s1, s2=s2, m2d=m2d, out=out, i1=i1, i2=i2, top=vdd - i2 * dummy)
+
+
+    def transfer(self, vin, dac, options=Options()):
+        """Node voltages and M1 current over the input voltages, with parts of the chain made ideal."""
+        stage = self.input_stage(vin)
+        gate_a, gate_b = stage["da"], stage["db"]
+        if options.linear_drive:
+            gate_a = np.polyval(np.polyfit(stage["vin"], gate_a, 1), stage["vin"])
+            gate_b = np.polyval(np.polyfit(stage["vin"], gate_b, 1), stage["vin"])
+        quiescent = None
+        if options.fixed_output:
+            middle = self.output_stage(np.mean(gate_a), np.mean(gate_b), dac)
+            quiescent = float(middle["out"][0])
+        result = dict(stage)
+        result.update(self.output_stage(gate_a, gate_b, dac, options, quiescent))
+        return result
+
+
+def corner_of(kit_name, name):
+    try:
+        return sweep.corner(kit_name, name)
+    except sweep.SweepError as error:
+        raise TableError(str(error)) from None
+

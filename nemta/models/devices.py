@@ -1,0 +1,180 @@
+import math
+
+import numpy as np
+
+from ..tables import resistors, table
+from ..tables.table import TABLES, TableError
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd")
+
+
+class OutsideTable(TableError):
+    pass
+
+
+def _bracket(axis, values, name, where, strict):
+    values = np.asarray(values, dtype=float)
+    low, high = axis[0], axis[-1]
+    tolerance = 1e-9 * max(abs(low), abs(high), 1.0)
+    bad = ~np.isfinite(values) | (values < low - tolerance) | (values > high + tolerance)
+    if strict and np.any(bad):
+        worst = values[bad][0]
+        raise OutsideTable(f"{where}: {name}={worst:.4g} V is outside the table ({low:g} to {high:g})")
+    values = np.clip(np.nan_to_num(values, nan=low), low, high)
+    index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
+    weight = (values - axis[index]) / (axis[index + 1] - axis[index])
+    return index, weight
+
+
+def _blend(values, weights):
+    """Geometric blend where every weighted value is positive, straight blend elsewhere."""
+    used = weights > 0
+    positive = np.all(np.where(used, values > 0, True), axis=-1)
+    logarithmic = np.exp(np.sum(weights * np.log(np.where(used & (values > 0), values, 1.0)), axis=-1))
+    linear = np.sum(weights * values, axis=-1)
+    return np.where(positive, logarithmic, linear)
+
+
+def _hermite(low, high, low_slope, high_slope, step, share):
+    """Cubic Hermite between two points with their slopes; in log value where both are positive."""
+    t = share
+    h00, h10, h01, h11 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2
+    positive = (low > 0) & (high > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        safe_low, safe_high = np.where(positive, low, 1.0), np.where(positive, high, 1.0)
+        logarithmic = np.exp(h00 * np.log(safe_low) + h10 * step * low_slope / safe_low +
+                             h01 * np.log(safe_high) + h11 * step * high_slope / safe_high)
+    straight = h00 * low + h10 * step * low_slope + h01 * high + h11 * step * high_slope
+    return np.where(positive, logarithmic, straight)
+
+
+class Mos:
+    """One transistor of a tabulated length, evaluated over arrays of bias points.
+
+    Voltages are magnitudes as in the tables (source-referred and positive for the pfet). The
+    interpolation is the one of Table.lookup, vectorised."""
+
+    def __init__(self, kit_name, device, corner, width, length, name="", root=TABLES):
+        self.table = table.load(kit_name, device, corner, root)
+        self.kit, self.device, self.corner = kit_name, device, corner
+        self.width, self.length, self.name = float(width), float(length), name or device
+        if not math.isfinite(self.width) or self.width <= 0:
+            raise TableError(f"{self.name}: width {width} is not positive")
+        lengths = self.table.axes["L"]
+        found = np.nonzero(np.abs(lengths - self.length) < 1e-9)[0]
+        if not len(found):
+            raise TableError(f"{self.name}: L={length:g} um is not a tabulated length of {kit_name} {device} "
+                             f"({', '.join(f'{value:g}' for value in lengths)})")
+        index = int(found[0])
+        self.data = {quantity: self.table.data[quantity][index] / self.table.width for quantity in QUANTITIES}
+
+    def where(self):
+        return f"{self.name} ({self.kit} {self.device} {self.width:g}/{self.length:g} at {self.corner})"
+
+    def per_width(self, quantity, vgs, vds, vsb, strict=True):
+        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+        axes = self.table.axes
+        drain, drain_share = _bracket(axes["VDS"], vds, "VDS", self.where(), strict)
+        body, body_share = _bracket(axes["VSB"], vsb, "VSB", self.where(), strict)
+        gate, gate_share = _bracket(axes["VGS"], vgs, "VGS", self.where(), strict)
+        grid = self.data[quantity]
+        nodes = [(drain + a, body + b, (1 - drain_share if a == 0 else drain_share) * (1 - body_share if b == 0 else body_share))
+                 for a in (0, 1) for b in (0, 1)]
+        weights = np.stack([weight for _, _, weight in nodes], axis=-1)
+        lower = _blend(np.stack([grid[d, b, gate] for d, b, _ in nodes], axis=-1), weights)
+        upper = _blend(np.stack([grid[d, b, gate + 1] for d, b, _ in nodes], axis=-1), weights)
+        both = (lower > 0) & (upper > 0)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            geometric = np.exp((1 - gate_share) * np.log(np.where(both, lower, 1.0)) + gate_share * np.log(np.where(both, upper, 1.0)))
+        return np.where(both, geometric, (1 - gate_share) * lower + gate_share * upper)
+
+    def value(self, quantity, vgs, vds, vsb, strict=True):
+        return self.width * self.per_width(quantity, vgs, vds, vsb, strict)
+
+    def current(self, vgs, vds, vsb, strict=True):
+        """Drain current by cubic Hermite steps along VGS, VDS and VSB with the tabulated gm, gds and
+        -gmb as slopes, in log current where the current is positive. A straight blend between the
+        25 mV gate steps leaves ripples of about 0.1 % in the current, which read as INL."""
+        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+        axes = self.table.axes
+        drain, drain_share = _bracket(axes["VDS"], vds, "VDS", self.where(), strict)
+        body, body_share = _bracket(axes["VSB"], vsb, "VSB", self.where(), strict)
+        gate, gate_share = _bracket(axes["VGS"], vgs, "VGS", self.where(), strict)
+        data = self.data
+        gate_step = axes["VGS"][gate + 1] - axes["VGS"][gate]
+        drains = np.stack([drain, drain, drain + 1, drain + 1])
+        bodies = np.stack([body, body + 1, body, body + 1])
+        pick = lambda name, offset: data[name][drains, bodies, gate + offset]
+        value = _hermite(pick("id", 0), pick("id", 1), pick("gm", 0), pick("gm", 1), gate_step, gate_share)
+        lean = lambda name: (1 - gate_share) * pick(name, 0) + gate_share * pick(name, 1)
+        gds, gmb = lean("gds"), lean("gmb")
+        drain_step = axes["VDS"][drain + 1] - axes["VDS"][drain]
+        sides = _hermite(value[0:2], value[2:4], gds[0:2], gds[2:4], drain_step, drain_share)
+        side_gmb = (1 - drain_share) * gmb[0:2] + drain_share * gmb[2:4]
+        body_step = axes["VSB"][body + 1] - axes["VSB"][body]
+        low, high, low_gmb, high_gmb = sides[0], sides[1], side_gmb[0], side_gmb[1]
+        return self.width * _hermite(low, high, -low_gmb, -high_gmb, body_step, body_share)
+
+    def gm_id(self, vgs, vds, vsb):
+        return self.per_width("gm", vgs, vds, vsb) / self.per_width("id", vgs, vds, vsb)
+
+    def gate_for(self, current, vds, vsb, low=0.0, high=None):
+        """VGS at which the device carries the current, by bisection on the monotonic table."""
+        high = float(self.table.axes["VGS"][-1]) if high is None else high
+        current, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (current, vds, vsb)))
+        top = self.current(np.full(current.shape, high), vds, vsb)
+        if np.any(top < current):
+            raise OutsideTable(f"{self.where()}: {float(np.max(current)) * 1e3:.4g} mA needs VGS above the table's {high:g} V")
+        lower, upper = np.full(current.shape, low), np.full(current.shape, high)
+        for _ in range(48):
+            middle = 0.5 * (lower + upper)
+            above = self.current(middle, vds, vsb) > current
+            upper = np.where(above, middle, upper)
+            lower = np.where(above, lower, middle)
+        return 0.5 * (lower + upper)
+
+
+class Resistor:
+    """A resistor of parallel segments of the kit's drawn width, from the fitted resistor table."""
+
+    def __init__(self, kit_name, kind, corner, value=None, length=None, segments=1, name="", root=TABLES):
+        data = resistors.load(kit_name, root)
+        if corner not in data["corners"]:
+            raise TableError(f"the resistor table of {kit_name} has no corner {corner}")
+        entry = data["corners"][corner][kind]
+        self.kind, self.name, self.segments = kind, name or kind, int(segments)
+        self.width, self.end, self.per_um = entry["width"], entry["end"], entry["per_um"]
+        if length is None:
+            length = (value * self.segments - self.end) / self.per_um
+        self.length = float(length)
+        if self.length <= 0:
+            raise TableError(f"{self.name}: {value:g} ohm in {segments} segments needs a length below zero")
+
+    @property
+    def ohms(self):
+        return (self.end + self.per_um * self.length) / self.segments
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE
+
+
+class Laser:
+    """The bench's laser: a diode (SPICE level 1, EG 1.11 eV, XTI 3) in series with a resistor."""
+
+    def __init__(self, saturation=1e-10, emission=2.0, series=8.0, gap=1.11, xti=3.0, nominal=27.0):
+        self.saturation, self.emission, self.series = saturation, emission, series
+        self.gap, self.xti, self.nominal = gap, xti, nominal
+
+    def saturation_at(self, celsius):
+        ratio = (celsius + ZERO_CELSIUS) / (self.nominal + ZERO_CELSIUS)
+        exponent = (ratio - 1) * self.gap / (self.emission * thermal_voltage(celsius)) + self.xti / self.emission * math.log(ratio)
+        return self.saturation * math.exp(exponent)
+
+    def drop(self, current, celsius):
+        current = np.asarray(current, dtype=float)
+        diode = self.emission * thermal_voltage(celsius) * np.log(np.maximum(current, 0) / self.saturation_at(celsius) + 1)
+        return diode + self.series * current

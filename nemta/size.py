@@ -1,0 +1,557 @@
+import argparse
+import copy
+import dataclasses
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import kits, predict
+from .models.chain import Chain, Options, SolveError, bisect
+from .models.devices import Resistor
+from .spec import SpecError, limits, load
+from .tables import table as tables
+from .tables.table import TABLES, TableError
+
+OUTPUT_WIDTHS = (800.0, 1200.0, 1600.0, 2400.0, 3200.0)
+FINGER = 10.0
+# each INL term is sized to this share of its budget line
+SHARE = 1.0
+MIRROR_GM_ID = 10.0
+PAIR_GM_IDS = (8.0, 6.0, 5.0)
+LOAD_GM_ID = 8.0
+AMPLIFIER_GM_ID = 12.0
+INPUT_TAIL = 500e-6
+REPLICA_RATIO = 20
+CMFB_RATIO = 4
+REPLICA_AMPLIFIER = 20e-6
+LOAD_LENGTH = 2.0
+AMPLIFIER_LENGTH = 1.0
+# poly resistors carry at most this current per um of width (the project's rule for both kits)
+CURRENT_PER_WIDTH = 0.5e-3
+LEVEL_MARGIN = 0.03
+RE2_STEPS = (100.0, 120.0, 150.0, 180.0, 220.0, 270.0)
+RE1_STEPS = (1000.0, 1500.0, 2000.0, 3000.0, 4000.0, 6000.0, 8000.0, 12000.0)
+FILTER = {"RCO": 400e3, "CQ": (20.0, 25.0), "CCO": (50.0, 50.0)}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Corner:
+    corner: object
+    bias: dict
+    transfers: list
+    margins: dict
+    resistors: dict
+    operating: dict
+
+
+@dataclasses.dataclass
+class Design:
+    kit: str
+    sizing: dict
+    corners: list
+    notes: dict
+    seconds: float = 0.0
+
+    def corner(self, name):
+        for entry in self.corners:
+            if entry.corner.name == name:
+                return entry
+        raise KeyError(name)
+
+
+def _device(device, width, length, fingers=None):
+    """Fingers of exactly the tabulated width where the device is wider than one; a narrower finger
+    carries a few per cent more current per um than the table and would upset a mirror."""
+    if fingers is None and width < FINGER:
+        return {"device": device, "w": round(float(width), 2), "l": float(length), "nf": 1}
+    fingers = max(1, round(width / FINGER)) if fingers is None else int(fingers)
+    return {"device": device, "w": round(fingers * FINGER, 2), "l": float(length), "nf": fingers}
+
+
+def _shortest(kit_name, device, root):
+    return float(tables.load(kit_name, device, "tt", root).axes["L"][0])
+
+
+def _density(kit_name, device, length, gm_id, vds, vsb, root, current=None):
+    """Current per um at a gm/ID at the typical corner; a diode (vds None) is solved at VDS = VGS."""
+    table = tables.load(kit_name, device, "tt", root)
+    drain = 1.0 if vds is None else vds
+    for _ in range(4 if vds is None else 1):
+        gate = table.lookup("vgs", L=length, VDS=drain, VSB=vsb, GM_ID=gm_id)
+        drain = gate if vds is None else vds
+    return table.lookup("id_w", L=length, VDS=drain, VSB=vsb, GM_ID=gm_id)
+
+
+def _resistor(kit_name, kind, ohms, current, root, name):
+    width = Resistor(kit_name, kind, "tt", length=1.0, root=root).width
+    segments = max(1, math.ceil(current / (CURRENT_PER_WIDTH * width) - 1e-9))
+    part = Resistor(kit_name, kind, "tt", value=ohms, segments=segments, name=name, root=root)
+    return {"kind": kind, "ohms": float(ohms), "length": round(part.length, 3), "segments": segments, "width": width}
+
+
+class Sizer:
+    def __init__(self, kit_name, spec=None, root=TABLES, corners=None, stream=None):
+        self.kit_name, self.root, self.stream = kit_name, root, stream
+        self.spec = spec if spec is not None else load()
+        self.limit_data = limits(kit_name)
+        self.corners = corners if corners is not None else self.limit_data["corners"]
+        self.codes = self.spec["bias"]["codes"]
+        self.iref = self.spec["bias"]["iref_ua"] * 1e-6
+        kits.load(kit_name)
+        self.nmin = _shortest(kit_name, "nfet", root)
+        self.pmin = _shortest(kit_name, "pfet", root)
+        self.lengths = [float(value) for value in tables.load(kit_name, "nfet", "tt", root).axes["L"]]
+        self.input_tail, self.load_length = INPUT_TAIL, LOAD_LENGTH
+        self.hardest = "tt"
+
+    def say(self, text):
+        if self.stream:
+            print(text, file=self.stream, flush=True)
+
+    def chain(self, sizing, corner):
+        return Chain(self.kit_name, corner, sizing, self.spec, self.root)
+
+    # first sizing of every device from densities
+
+    def initial(self, output_width, mirror_length):
+        kit, root, iref = self.kit_name, self.root, self.iref
+        unit = max(1, round(iref / _density(kit, "nfet", mirror_length, MIRROR_GM_ID, None, 0.0, root) / FINGER))
+        tail = self.spec["transfer"]["m1_min_ma"] * 1e-3 + self.spec["transfer"]["span_ma"] * 0.5e-3
+        pair = self.input_tail / _density(kit, "nfet", self.nmin, PAIR_GM_IDS[0], 1.0, 0.4, root)
+        load = self.input_tail / _density(kit, "pfet", self.load_length, LOAD_GM_ID, 1.0, 0.0, root)
+        half = self.input_tail * 2 / CMFB_RATIO / 2
+        cmfb = half / _density(kit, "nfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.75, root)
+        pdiode = iref / _density(kit, "pfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0, root)
+        amplifier = REPLICA_AMPLIFIER / 2 / _density(kit, "pfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.0, root)
+        sink = REPLICA_AMPLIFIER / 2 / _density(kit, "nfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0, root)
+        devices = {
+            "MR": _device("nfet", 0, mirror_length, unit),
+            "MT2A": _device("nfet", 0, mirror_length, round(unit * tail / iref)),
+            "MT2B": _device("nfet", 0, mirror_length, round(unit * tail / iref)),
+            "MT1A": _device("nfet", 0, mirror_length, round(unit * self.input_tail / iref)),
+            "MT1B": _device("nfet", 0, mirror_length, round(unit * self.input_tail / iref)),
+            "MRT": _device("nfet", 0, mirror_length, round(unit * tail / iref / REPLICA_RATIO)),
+            "MCT": _device("nfet", 0, mirror_length, round(unit * 2 * half / iref)),
+            "MNB": _device("nfet", 0, mirror_length, unit),
+            "M1": _device("nfet", output_width, self.nmin),
+            "M2": _device("nfet", output_width, self.nmin),
+            "MC2": _device("nfet", output_width, self.nmin),
+            "MRI": _device("nfet", output_width / REPLICA_RATIO, self.nmin),
+            "MA": _device("nfet", pair, self.nmin),
+            "MB": _device("nfet", pair, self.nmin),
+            "MP1A": _device("pfet", load, self.load_length),
+            "MP1B": _device("pfet", load, self.load_length),
+            "MPCA": _device("pfet", load / CMFB_RATIO, self.load_length),
+            "MPCB": _device("pfet", load / CMFB_RATIO, self.load_length),
+            "MCA": _device("nfet", cmfb, AMPLIFIER_LENGTH),
+            "MCB": _device("nfet", cmfb, AMPLIFIER_LENGTH),
+            "MPB": _device("pfet", pdiode, AMPLIFIER_LENGTH),
+            "MPLV": _device("pfet", pdiode, AMPLIFIER_LENGTH),
+            "MPQT": _device("pfet", pdiode * REPLICA_AMPLIFIER / iref, AMPLIFIER_LENGTH),
+            "MPQ2": _device("pfet", pdiode * REPLICA_AMPLIFIER / iref, AMPLIFIER_LENGTH),
+            "MQA": _device("pfet", amplifier, AMPLIFIER_LENGTH),
+            "MQB": _device("pfet", amplifier, AMPLIFIER_LENGTH),
+            "MQLA": _device("nfet", sink, AMPLIFIER_LENGTH),
+            "MQLB": _device("nfet", sink, AMPLIFIER_LENGTH),
+            "MQ2": _device("nfet", 2 * sink, AMPLIFIER_LENGTH),
+        }
+        sizing = {"devices": devices, "resistors": {}, "tail": tail}
+        self.set_resistor(sizing, "RE2", 150.0, self.spec["transfer"]["span_ma"] * 0.5e-3)
+        self.set_resistor(sizing, "RDUM", 100.0, tail + self.spec["transfer"]["span_ma"] * 0.5e-3)
+        self.set_resistor(sizing, "RLV", 0.69 / iref, iref)
+        self.set_resistor(sizing, "RE1", 4000.0, self.input_tail)
+        self.set_resistor(sizing, "RDA", 3000.0, self.input_tail)
+        self.set_resistor(sizing, "RDB", 3000.0, self.input_tail)
+        return sizing
+
+    def set_resistor(self, sizing, name, ohms, current, kind="res_load"):
+        sizing["resistors"][name] = _resistor(self.kit_name, kind, ohms, current, self.root, name)
+
+    # output stage alone, driven by a straight differential voltage about the replica's common mode
+
+    def output_curve(self, chain, dac, options, swing, points=121):
+        vcm = chain.bias()["vcm"]
+        drive = np.linspace(-swing / 2, swing / 2, points)
+        quiescent = None
+        if options.fixed_output:
+            quiescent = float(chain.output_stage(vcm, vcm, dac)["out"][0])
+        result = chain.output_stage(vcm - drive / 2, vcm + drive / 2, dac, options, quiescent)
+        return drive, result
+
+    def output_terms(self, sizing, corner, code, count=3):
+        """The first count INL terms of the output stage at the full span (pair, tails, output
+        conductance), each the change of the deviation when one ideal part is made real, and the
+        lowest output-tail VDS of the last curve."""
+        chain = self.chain(sizing, corner)
+        dac = predict.dac_current(self.spec, code)
+        span = self.spec["transfer"]["span_ma"] * 1e-3
+        steps = [Options(ideal_tails=True, fixed_output=True), Options(fixed_output=True), Options()][:count]
+        # the drive reaches a little past the full span, since a cut-off M2 lifts its drain out of the table
+        swing = 2.6 * (span / 2 * chain.ohms("RE2") + 0.25)
+        curves = [self.output_curve(chain, dac, options, swing) for options in steps]
+        drive, result = curves[0]
+        spread = lambda amplitude: float(np.interp(amplitude, drive, result["i1"]) - np.interp(-amplitude, drive, result["i1"]))
+        if min(spread(drive[-1]), *(float(curve[1]["i1"][-1] - curve[1]["i1"][0]) for curve in curves)) < span:
+            raise SizingError(f"output_pair: the output stage cannot swing {span * 1e3:g} mA within "
+                              f"{swing:.2f} V of drive at {corner.name}")
+        amplitude = bisect(lambda value: spread(value) - span, 1e-3, drive[-1])
+        points = predict.inputs(self.spec)
+        straight = points / points[-1] * amplitude
+        deviations = [predict.deviation(points, np.interp(straight, drive, result["i1"]))[0] for drive, result in curves]
+        changes = [deviations[0]] + [after - before for before, after in zip(deviations, deviations[1:])]
+        names = ("output_pair", "output_tails", "output_conductance")
+        terms = {name: float(np.max(np.abs(change)) / span * 100) for name, change in zip(names, changes)}
+        last = curves[-1][1]
+        lowest = min(float(np.min(np.interp(straight, drive, last[node]))) for node in ("s1", "s2"))
+        return terms, amplitude, lowest
+
+    def worst(self, sizing, count, codes=None):
+        """Worst value of each of the first count output-stage terms over the corners, with its corner."""
+        found = {}
+        for corner in self.corners:
+            for code in codes or self.codes:
+                terms, _, _ = self.output_terms(sizing, corner, code, count)
+                for name, value in terms.items():
+                    found[name] = max(found.get(name, (-1.0, "")), (value, corner.name))
+        return found
+
+    def choose_output(self, output_width):
+        """The smallest R_E2 meeting the pair's line at every corner, then the shortest mirror
+        length meeting the tails' line."""
+        budget = self.spec["inl"]
+        current = self.spec["transfer"]["span_ma"] * 0.5e-3
+        tried = []
+        sizing = self.initial(output_width, self.lengths[0])
+        for ohms in RE2_STEPS:
+            self.set_resistor(sizing, "RE2", ohms, current)
+            try:
+                pair = self.worst(sizing, 1, codes=self.codes[:1])["output_pair"]
+            except SizingError as error:
+                tried.append(f"{ohms:g} ohm: {error}")
+                break
+            tried.append(f"{ohms:g} ohm: {pair[0]:.3f} % at {pair[1]}")
+            if pair[0] <= SHARE * budget["output_pair"]:
+                break
+        else:
+            raise SizingError(f"output_pair: no R_E2 meets {SHARE * budget['output_pair']:.3f} % ({'; '.join(tried)})")
+        tried = []
+        for length in self.lengths[:4]:
+            trial = self.initial(output_width, length)
+            trial["resistors"] = copy.deepcopy(sizing["resistors"])
+            self.choose_level(trial)
+            tails = self.worst(trial, 2, codes=self.codes[:1])["output_tails"]
+            tried.append(f"L={length:g} um: {tails[0]:.3f} % at {tails[1]}")
+            if tails[0] <= SHARE * budget["output_tails"]:
+                return trial, length
+        raise SizingError(f"output_tails: no mirror length meets {SHARE * budget['output_tails']:.3f} % ({'; '.join(tried)})")
+
+    def choose_level(self, sizing):
+        """R_LV that keeps the output tails above their line at every corner and code."""
+        line = self.spec["headroom"]["output_tail_v"] + LEVEL_MARGIN
+        for _ in range(4):
+            worst = []
+            for corner in self.corners:
+                level = self.chain(sizing, corner).bias()["level"]
+                for code in self.codes[:1]:
+                    _, _, lowest = self.output_terms(sizing, corner, code, 2)
+                    worst.append((line - lowest, level, corner.name))
+            shortfall, level, _ = max(worst)
+            if abs(shortfall) < 2e-3:
+                break
+            ohms = sizing["resistors"]["RLV"]["ohms"] * (level + shortfall) / level
+            self.set_resistor(sizing, "RLV", round(ohms, 0), self.iref)
+        return max(worst)
+
+    def input_term(self, sizing, target=None):
+        """Worst input-stage term over the corners (the change of the whole chain's deviation when
+        the input stage's straight line is replaced by its real outputs), and the lowest input-pair
+        VDS against its line. With a target, the corner that failed last is tried first and a
+        failure returns at once."""
+        found, room = [], []
+        vin = predict.inputs(self.spec)
+        for corner in sorted(self.corners, key=lambda corner: corner.name != self.hardest):
+            chain = self.chain(sizing, corner)
+            whole = chain.transfer(vin, 0.0)
+            straight = chain.transfer(vin, 0.0, Options(linear_drive=True))
+            change = predict.deviation(vin, whole["i1"])[0] - predict.deviation(vin, straight["i1"])[0]
+            span = abs(whole["i1"][-1] - whole["i1"][0])
+            found.append((float(np.max(np.abs(change)) / span * 100), corner.name))
+            lowest = min(float(np.min(whole["da"] - whole["sa"])), float(np.min(whole["db"] - whole["sb"])))
+            room.append((lowest - self.spec["headroom"]["input_pair_v"], corner.name))
+            if target is not None and (found[-1][0] > target or room[-1][0] < 0):
+                self.hardest = corner.name
+                break
+        return max(found), min(room)
+
+    def choose_input(self, sizing):
+        """The shortest input pair, at the weakest inversion that keeps it above its VDS line, and
+        with it the smallest R_E1 whose input-stage term meets its line (R_D following at a fixed
+        ratio); then R_D trimmed for the gain."""
+        target = SHARE * self.spec["inl"]["input_stage"]
+        ratio = self.fit_gain(sizing) / sizing["resistors"]["RE1"]["ohms"]
+        tried = []
+        for length in self.lengths[:4]:
+            for gm_id in PAIR_GM_IDS:
+                width = self.input_tail / _density(self.kit_name, "nfet", length, gm_id, 1.0, 0.4, self.root)
+                for name in ("MA", "MB"):
+                    sizing["devices"][name] = _device("nfet", width, length)
+                for ohms in RE1_STEPS:
+                    self.set_resistor(sizing, "RE1", ohms, self.input_tail)
+                    for name in ("RDA", "RDB"):
+                        self.set_resistor(sizing, name, round(ohms * ratio / 2, 1), self.input_tail)
+                    (term, corner), (room, tight) = self.input_term(sizing, target)
+                    tried.append(f"L={length:g} um, gm/ID {gm_id:g}, {ohms:g} ohm: {term:.3f} % at {corner}, "
+                                 f"pair VDS {room:+.3f} V at {tight}")
+                    if room < 0:
+                        break
+                    if term <= target:
+                        # the pair's inversion moves the stage gain, so R_D is trimmed and the lines checked again
+                        self.fit_gain(sizing)
+                        (term, corner), (room, tight) = self.input_term(sizing, target)
+                        tried.append(f"  with R_D trimmed: {term:.3f} % at {corner}, pair VDS {room:+.3f} V at {tight}")
+                        if term <= target and room >= 0:
+                            return self.input_term(sizing)
+        raise SizingError(f"input_stage: no input pair and R_E1 meet {target:.3f} % and the pair's VDS line:\n    "
+                          + "\n    ".join(tried))
+
+    def fit_gain(self, sizing, share=1.0):
+        """R_D (both halves) for a share of the specified transconductance at tt, by secant steps."""
+        typical = next(corner for corner in self.corners if corner.name == "tt")
+        target = self.spec["transfer"]["transconductance_ms"] * 1e-3 * share
+        vin = predict.inputs(self.spec)
+
+        def gain(ohms):
+            for name in ("RDA", "RDB"):
+                self.set_resistor(sizing, name, round(ohms / 2, 2), self.input_tail)
+            result = self.chain(sizing, typical).transfer(vin, 0.0)
+            return predict.deviation(vin, result["i1"])[1]
+
+        ohms = sizing["resistors"]["RDA"]["ohms"] * 2
+        value = gain(ohms)
+        for _ in range(8):
+            if abs(value / target - 1) < 2e-4:
+                return ohms
+            trial = ohms * target / value
+            trial_value = gain(trial)
+            slope = (trial_value - value) / (trial - ohms)
+            ohms, value = trial, trial_value
+            if slope > 0:
+                ohms = ohms + (target - value) / slope
+                value = gain(ohms)
+        raise SizingError(f"gain: R_D does not reach {target * 1e3:g} mS at tt (last {value * 1e3:.4g} mS at {ohms:.0f} ohm)")
+
+    def center_gain(self, sizing):
+        """The transconductance follows the sheet resistance over the corners, so the typical value
+        is placed in the middle of the corner spread rather than on the specified value."""
+        self.fit_gain(sizing)
+        vin = predict.inputs(self.spec)
+        gains = [predict.deviation(vin, self.chain(sizing, corner).transfer(vin, 0.0)["i1"])[1] for corner in self.corners]
+        typical = gains[[corner.name for corner in self.corners].index("tt")]
+        share = 2 / (min(gains) / typical + max(gains) / typical)
+        self.fit_gain(sizing, share)
+        return round(share, 4)
+
+    # whole design
+
+    def attempt(self, output_width):
+        self.say(f"{self.kit_name}: output devices {output_width:g} um")
+        sizing, length = self.choose_output(output_width)
+        self.choose_input(sizing)
+        self.choose_level(sizing)
+        sizing["gain_share"] = self.center_gain(sizing)
+        self.set_resistor(sizing, "RDUM", self.dummy(sizing), sizing["tail"] + self.spec["transfer"]["span_ma"] * 0.5e-3)
+        self.set_resistor(sizing, "RCO", FILTER["RCO"], 0.0, kind="res_filter")
+        sizing["capacitors"] = {"CQ": FILTER["CQ"], "CCO": FILTER["CCO"]}
+        sizing["mirror_length"] = length
+        return sizing
+
+    def dummy(self, sizing):
+        """R_DUMMY at half the room the cascode leaves above its line at the largest M2 current."""
+        line = self.spec["headroom"]["output_cascode_v"]
+        largest = sizing["tail"] + self.spec["transfer"]["span_ma"] * 0.5e-3
+        room = []
+        for corner in self.corners:
+            cascode = self.chain(sizing, corner).mos["MC2"]
+            gate = float(cascode.gate_for(largest, 1.0, corner.vdd - 1.4))
+            room.append(gate - line)
+        return round(0.5 * min(room) / largest, 1)
+
+    def evaluate(self, sizing, mismatch=True):
+        found = []
+        for corner in self.corners:
+            chain = self.chain(sizing, corner)
+            transfers = [predict.transfer(chain, self.spec, code) for code in self.codes]
+            if mismatch and corner.name == "tt":
+                for result in transfers:
+                    result.mismatch = predict.mismatch_term(self.kit_name, corner, sizing, self.spec, result.code, result, self.root)
+            found.append(Corner(corner, chain.bias(), transfers, predict.margins(self.spec, transfers),
+                                {name: chain.ohms(name) for name in chain.res},
+                                operating(chain, transfers[0])))
+        return found
+
+    def close(self, corners):
+        """The budget lines that break, with their corners."""
+        broken = []
+        for entry in corners:
+            for group, (worst, margin) in entry.margins.items():
+                if margin < 0:
+                    broken.append(f"headroom {group}: {worst:.3f} V against {self.spec['headroom'][group]:g} V at {entry.corner.name}")
+        return broken
+
+
+def operating(chain, result):
+    """Current and gm/ID of every device at the middle of the sweep."""
+    middle = len(result.vin) // 2
+    nodes = {name: float(values[middle]) for name, values in result.nodes.items() if np.ndim(values)}
+    bias = chain.bias()
+    vdd, gate, level = chain.vdd, bias["gate"], bias["level"]
+    points = {
+        "MR": (gate, gate, 0.0), "MNB": (gate, vdd - bias["pgate"], 0.0),
+        "MT2A": (gate, nodes["s1"], 0.0), "MT2B": (gate, nodes["s2"], 0.0),
+        "MT1A": (gate, nodes["sa"], 0.0), "MT1B": (gate, nodes["sb"], 0.0),
+        "MRT": (gate, level, 0.0), "MCT": (gate, nodes["ct"], 0.0),
+        "M1": (nodes["db"] - nodes["s1"], nodes["out"] - nodes["s1"], nodes["s1"]),
+        "M2": (nodes["da"] - nodes["s2"], nodes["m2d"] - nodes["s2"], nodes["s2"]),
+        "MC2": (vdd - nodes["m2d"], nodes["top"] - nodes["m2d"], nodes["m2d"]),
+        "MRI": (bias["vcm"] - level, vdd - level, level),
+        "MA": (nodes["inp"] - nodes["sa"], nodes["da"] - nodes["sa"], nodes["sa"]),
+        "MB": (nodes["inn"] - nodes["sb"], nodes["db"] - nodes["sb"], nodes["sb"]),
+        "MP1A": (vdd - nodes["ca"], vdd - nodes["da"], 0.0), "MP1B": (vdd - nodes["ca"], vdd - nodes["db"], 0.0),
+        "MPCA": (vdd - nodes["ca"], vdd - nodes["ca"], 0.0), "MPCB": (vdd - nodes["cb"], vdd - nodes["cb"], 0.0),
+        "MCA": (bias["vcm"] - nodes["ct"], nodes["ca"] - nodes["ct"], nodes["ct"]),
+        "MCB": (nodes["cm"] - nodes["ct"], nodes["cb"] - nodes["ct"], nodes["ct"]),
+        "MPB": (vdd - bias["pgate"], vdd - bias["pgate"], 0.0), "MPLV": (vdd - bias["pgate"], vdd - level, 0.0),
+    }
+    found = {}
+    for name, (vgs, vds, vsb) in points.items():
+        device = chain.mos[name]
+        current = float(device.current(vgs, vds, vsb))
+        found[name] = {"id": current, "gm_id": float(device.gm_id(vgs, vds, vsb)), "vgs": vgs, "vds": vds, "vsb": vsb}
+    return found
+
+
+def size(kit_name, spec=None, root=TABLES, stream=None):
+    started = time.monotonic()
+    sizer = Sizer(kit_name, spec, root, stream=stream)
+    failures = []
+    for width in OUTPUT_WIDTHS:
+        try:
+            sizing = sizer.attempt(width)
+            corners = sizer.evaluate(sizing)
+        except (SolveError, SizingError) as error:
+            failures.append(f"{width:g} um: {error}")
+            sizer.say(f"  {failures[-1]}")
+            continue
+        broken = sizer.close(corners)
+        if not broken:
+            return Design(kit_name, sizing, corners, {"tried": failures}, time.monotonic() - started)
+        failures.append(f"{width:g} um: {'; '.join(broken)}")
+        sizer.say(f"  {failures[-1]}")
+    raise SizingError(f"{kit_name}: the chain does not close with any output width:\n  " + "\n  ".join(failures))
+
+
+def _corner_record(entry):
+    record = {"vdd": entry.corner.vdd, "temp": entry.corner.temp, "bias": entry.bias, "resistors": entry.resistors,
+              "margins": {group: {"lowest_v": worst, "margin_v": margin} for group, (worst, margin) in entry.margins.items()},
+              "operating": entry.operating, "codes": {}}
+    for result in entry.transfers:
+        record["codes"][str(result.code)] = {
+            "gain_ms": result.gain * 1e3, "span_ma": result.span * 1e3, "inl_chain_pct": result.inl_chain,
+            "inl_terms_pct": result.inl_terms, "inl_sum_pct": result.inl_sum, "terms_pct": result.terms,
+            "mismatch_pct": None if math.isnan(result.mismatch) else result.mismatch,
+            "lowest_v": result.lowest,
+            "current_ma": [float(value) * 1e3 for value in result.current]}
+    return record
+
+
+def record(design, command):
+    return {"generated_by": command, "kit": design.kit, "sizing": design.sizing,
+            "tried": design.notes["tried"], "corners": {entry.corner.name: _corner_record(entry) for entry in design.corners}}
+
+
+def report(design, command, spec):
+    lines = [f"# generated by {command}; do not edit",
+             f"# lld_gm on {design.kit}, sized from the committed tables and spec/lld_channel.toml",
+             ""]
+    if design.notes["tried"]:
+        lines.append("Output widths that did not close:")
+        lines += [f"  {line}" for line in design.notes["tried"]]
+        lines.append("")
+    names = [entry.corner.name for entry in design.corners]
+    lines.append(f"Transconductance placed at {design.sizing['gain_share'] * 100:.1f} % of "
+                 f"{spec['transfer']['transconductance_ms']:g} mS at tt, the middle of the corner spread.")
+    lines += ["", "Transfer (INL in % of full scale; terms added without regard to sign, mismatch at three sigma at tt)",
+              f"{'corner':13} {'code':>4} {'gain mS':>8} {'span mA':>8} {'input':>6} {'pair':>6} {'tails':>6} {'gds':>6} "
+              f"{'mism':>6} {'sum':>6} {'chain':>6}"]
+    for entry in design.corners:
+        for result in entry.transfers:
+            terms = result.terms
+            mismatch = "-" if math.isnan(result.mismatch) else f"{result.mismatch:.3f}"
+            lines.append(f"{entry.corner.name:13} {result.code:4d} {result.gain * 1e3:8.3f} {result.span * 1e3:8.3f} "
+                         f"{terms['input_stage']:6.3f} {terms['output_pair']:6.3f} {terms['output_tails']:6.3f} "
+                         f"{terms['output_conductance']:6.3f} {mismatch:>6} {result.inl_sum:6.3f} {result.inl_chain:6.3f}")
+    lines += ["", "Headroom: lowest VDS (VSD) of each group over the sweep at both codes, and its margin (V)",
+              f"{'group':18} {'line':>5} " + " ".join(f"{name:>15}" for name in names)]
+    for group in predict.GROUPS:
+        cells = " ".join(f"{entry.margins[group][0]:7.3f} {entry.margins[group][1]:+7.3f}" for entry in design.corners)
+        lines.append(f"{group:18} {spec['headroom'][group]:5.2f} {cells}")
+    lines += ["", "Levels (V)", f"{'level':18} " + " ".join(f"{name:>13}" for name in names)]
+    for key, label in (("gate", "mirror gate"), ("level", "replica source"), ("vcm", "VCM_REF"), ("pgate", "PMOS bias gate")):
+        lines.append(f"{label:18} " + " ".join(f"{entry.bias[key]:13.3f}" for entry in design.corners))
+    lines += ["", "Devices (W, L in um; current in uA and gm/ID at the middle of the sweep, code 0)",
+              f"{'name':5} {'type':4} {'W':>8} {'L':>5} {'nf':>4} " + " ".join(f"{name:>15}" for name in names)]
+    for name, part in design.sizing["devices"].items():
+        cells = []
+        for entry in design.corners:
+            point = entry.operating.get(name)
+            cells.append(f"{point['id'] * 1e6:8.1f} {point['gm_id']:6.2f}" if point else f"{'-':>15}")
+        lines.append(f"{name:5} {part['device']:4} {part['w']:8.2f} {part['l']:5.2f} {part['nf']:4d} " + " ".join(cells))
+    lines += ["", "Resistors (segments in parallel, each of the kit width and the given length in um; value in ohm)",
+              f"{'name':5} {'kind':10} {'seg':>3} {'W':>5} {'L':>8} " + " ".join(f"{name:>13}" for name in names)]
+    for name, part in design.sizing["resistors"].items():
+        lines.append(f"{name:5} {part['kind']:10} {part['segments']:3d} {part['width']:5.2f} {part['length']:8.3f} "
+                     + " ".join(f"{entry.resistors[name]:13.1f}" for entry in design.corners))
+    lines += ["", "Capacitors (MIM, W x L in um): " + ", ".join(f"{name} {width:g} x {length:g}"
+                                                            for name, (width, length) in design.sizing["capacitors"].items())]
+    return "\n".join(lines) + "\n"
+
+
+def write(design, folder, command, spec):
+    from .cells import gm
+    from .netlist import subcircuit
+
+    folder = Path(folder) / design.kit
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lld_gm.sizing.json").write_text(json.dumps(record(design, command), indent=1, sort_keys=True) + "\n")
+    (folder / "lld_gm.sizing.txt").write_text(report(design, command, spec))
+    (folder / "lld_gm.spice").write_text(subcircuit(gm.cell(design.kit, design.sizing), generator=command))
+    return folder
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nemta.size", description="size the transconductor of the channel")
+    parser.add_argument("kits", nargs="+")
+    parser.add_argument("--out", default="build/design", help="folder of the kit folders to write (default build/design)")
+    options = parser.parse_args(argv)
+    try:
+        spec = load()
+        for kit_name in options.kits:
+            design = size(kit_name, spec, stream=sys.stdout)
+            folder = write(design, options.out, f"python3 -m nemta.size {kit_name}", spec)
+            print(f"{kit_name}: sized in {design.seconds:.1f} s, wrote {folder}")
+    except (SizingError, SpecError, TableError, SolveError, kits.KitError) as error:
+        print(f"nemta.size: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
