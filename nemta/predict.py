@@ -15,8 +15,8 @@ GROUPS = {
     "input_pair_v": ("MA", "MB"),
     "load_v": ("MP1A", "MP1B"),
     "cmfb_v": ("MCA", "MCB", "MCT"),
-    "replica_v": ("MRT", "MRI"),
-    "level_source_v": ("MPLV",),
+    "replica_v": ("MRT", "MRI", "MQA", "MQB", "MQLA", "MQ2"),
+    "level_source_v": ("MPLV", "MPQT", "MPQ2"),
 }
 TERMS = ("input_stage", "output_pair", "output_tails", "output_conductance")
 # pairs whose mismatch enters the INL, with the device that carries the offset
@@ -128,6 +128,9 @@ def vds(chain, nodes):
         "MCA": nodes["ca"] - nodes["ct"], "MCB": nodes["cb"] - nodes["ct"], "MCT": nodes["ct"],
         "MRT": np.full_like(nodes["sa"], bias["level"]), "MRI": np.full_like(nodes["sa"], vdd - bias["level"]),
         "MPLV": np.full_like(nodes["sa"], vdd - bias["level"]),
+        "MQA": np.full_like(nodes["sa"], bias["qt"] - bias["qx"]), "MQB": np.full_like(nodes["sa"], bias["qt"] - bias["qy"]),
+        "MQLA": np.full_like(nodes["sa"], bias["qx"]), "MQ2": np.full_like(nodes["sa"], bias["vcm"]),
+        "MPQT": np.full_like(nodes["sa"], vdd - bias["qt"]), "MPQ2": np.full_like(nodes["sa"], vdd - bias["vcm"]),
     }
     return found
 

@@ -12,7 +12,7 @@ import numpy as np
 from . import kits, predict
 from .models.chain import Chain, Options, SolveError, bisect
 from .models.devices import Resistor
-from .spec import SpecError, limits, load
+from .spec import SpecError, limits, load, row_limit
 from .tables import table as tables
 from .tables.table import TABLES, TableError
 
@@ -65,6 +65,14 @@ class Design:
             if entry.corner.name == name:
                 return entry
         raise KeyError(name)
+
+
+def worst_of(values, largest=True):
+    """The (value, corner) pair with the largest value, or the least; an empty list is an error."""
+    if not values:
+        raise SizingError("nothing was evaluated")
+    pick = max if largest else min
+    return pick(values, key=lambda item: item[0])
 
 
 def _device(device, width, length, fingers=None):
@@ -220,8 +228,8 @@ class Sizer:
             for code in codes or self.codes:
                 terms, _, _ = self.output_terms(sizing, corner, code, count)
                 for name, value in terms.items():
-                    found[name] = max(found.get(name, (-1.0, "")), (value, corner.name))
-        return found
+                    found.setdefault(name, []).append((value, corner.name))
+        return {name: worst_of(values) for name, values in found.items()}
 
     def choose_output(self, output_width):
         """The smallest R_E2 meeting the pair's line at every corner, then the shortest mirror
@@ -263,12 +271,12 @@ class Sizer:
                 for code in self.codes[:1]:
                     _, _, lowest = self.output_terms(sizing, corner, code, 2)
                     worst.append((line - lowest, level, corner.name))
-            shortfall, level, _ = max(worst)
+            shortfall, level, _ = max(worst, key=lambda item: item[0])
             if abs(shortfall) < 2e-3:
                 break
             ohms = sizing["resistors"]["RLV"]["ohms"] * (level + shortfall) / level
             self.set_resistor(sizing, "RLV", round(ohms, 0), self.iref)
-        return max(worst)
+        return max(worst, key=lambda item: item[0])
 
     def input_term(self, sizing, target=None):
         """Worst input-stage term over the corners (the change of the whole chain's deviation when
@@ -289,7 +297,7 @@ class Sizer:
             if target is not None and (found[-1][0] > target or room[-1][0] < 0):
                 self.hardest = corner.name
                 break
-        return max(found), min(room)
+        return worst_of(found), worst_of(room, largest=False)
 
     def choose_input(self, sizing):
         """The shortest input pair, at the weakest inversion that keeps it above its VDS line, and
@@ -398,13 +406,32 @@ class Sizer:
         return found
 
     def close(self, corners):
-        """The budget lines that break, with their corners."""
+        """The headroom lines and the INL limit that break, with their corners."""
+        limit = row_limit(self.limit_data, "inl")
         broken = []
         for entry in corners:
             for group, (worst, margin) in entry.margins.items():
                 if margin < 0:
                     broken.append(f"headroom {group}: {worst:.3f} V against {self.spec['headroom'][group]:g} V at {entry.corner.name}")
+            for result in entry.transfers:
+                if result.inl_sum > limit:
+                    broken.append(f"inl: {result.inl_sum:.3f} % against {limit:g} % at {entry.corner.name}, code {result.code}")
         return broken
+
+
+def over_budget(design, spec):
+    """INL terms above their budget lines, which the sum may still absorb."""
+    found = []
+    for entry in design.corners:
+        for result in entry.transfers:
+            for name, value in result.terms.items():
+                if value > spec["inl"][name]:
+                    found.append(f"{name} {value:.3f} % against {spec['inl'][name]:g} % at {entry.corner.name}, code {result.code}")
+            if not math.isnan(result.mismatch) and result.mismatch > spec["inl"]["mismatch"]:
+                found.append(f"mismatch {result.mismatch:.3f} % against {spec['inl']['mismatch']:g} % at {entry.corner.name}, code {result.code}")
+            if entry.corner.name == "tt" and result.inl_sum > spec["inl"]["typical_target"]:
+                found.append(f"sum {result.inl_sum:.3f} % against the typical target of {spec['inl']['typical_target']:g} %, code {result.code}")
+    return found
 
 
 def operating(chain, result):
@@ -429,6 +456,9 @@ def operating(chain, result):
         "MCA": (bias["vcm"] - nodes["ct"], nodes["ca"] - nodes["ct"], nodes["ct"]),
         "MCB": (nodes["cm"] - nodes["ct"], nodes["cb"] - nodes["ct"], nodes["ct"]),
         "MPB": (vdd - bias["pgate"], vdd - bias["pgate"], 0.0), "MPLV": (vdd - bias["pgate"], vdd - level, 0.0),
+        "MPQT": (vdd - bias["pgate"], vdd - bias["qt"], 0.0), "MPQ2": (vdd - bias["pgate"], vdd - bias["vcm"], 0.0),
+        "MQA": (bias["qt"] - level, bias["qt"] - bias["qx"], 0.0), "MQB": (bias["qt"] - level, bias["qt"] - bias["qy"], 0.0),
+        "MQLA": (bias["qy"], bias["qx"], 0.0), "MQLB": (bias["qy"], bias["qy"], 0.0), "MQ2": (bias["qx"], bias["vcm"], 0.0),
     }
     found = {}
     for name, (vgs, vds, vsb) in points.items():
@@ -498,6 +528,8 @@ def report(design, command, spec):
             lines.append(f"{entry.corner.name:13} {result.code:4d} {result.gain * 1e3:8.3f} {result.span * 1e3:8.3f} "
                          f"{terms['input_stage']:6.3f} {terms['output_pair']:6.3f} {terms['output_tails']:6.3f} "
                          f"{terms['output_conductance']:6.3f} {mismatch:>6} {result.inl_sum:6.3f} {result.inl_chain:6.3f}")
+    lines += ["", "INL budget lines exceeded (the limit is on the sum):"]
+    lines += [f"  {line}" for line in over_budget(design, spec)] or ["  none"]
     lines += ["", "Headroom: lowest VDS (VSD) of each group over the sweep at both codes, and its margin (V)",
               f"{'group':18} {'line':>5} " + " ".join(f"{name:>15}" for name in names)]
     for group in predict.GROUPS:

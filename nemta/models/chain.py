@@ -106,8 +106,20 @@ class Chain:
         replica = self.mos["MRI"]
         vcm = level + float(replica.gate_for(replica_tail / self.mos["MRI"].factor, vdd - level, level)) + replica.offset
         self._bias = dict(gate=gate, pgate=pgate, level=level, level_current=level_current(level), replica_tail=replica_tail,
-                          vcm=vcm)
+                          vcm=vcm, **self._amplifier(source_gate, level, vcm))
         return self._bias
+
+    def _amplifier(self, source_gate, level, vcm):
+        """Nodes of the replica loop's amplifier at balance: pair tail QT, mirror diode QY, output QX."""
+        vdd = self.vdd
+        top, low = level + 1.0, 0.8
+        for _ in range(6):
+            tail = float(self.current("MPQT", source_gate, vdd - top, 0.0))
+            low = float(self.mos["MQLB"].gate_for(tail / 2, low, 0.0))
+            top = level + float(self.mos["MQB"].gate_for(tail / 2, max(top - low, 0.1), 0.0))
+        second = float(self.current("MPQ2", source_gate, vdd - vcm, 0.0))
+        out = float(self.mos["MQ2"].gate_for(second, vcm, 0.0))
+        return dict(qt=top, qy=low, qx=out, amplifier_tail=tail, amplifier_second=second)
 
     # input stage with its common-mode loop
 
