@@ -26,7 +26,7 @@ Building
 and ``tables/build.txt``. One worker builds one table, running its sweep and then its pair Monte
 Carlo as ngspice processes of one thread each. ``WORKERS=n`` (``--workers n``) sets how many
 workers run at once, by default half the cores. A progress
-line is printed as each table is written. A table is a compressed NumPy file of about 0.9 MB. Its
+line is printed as each table is written. A table is a compressed NumPy file of about 1.3 MB. Its
 ``header`` entry is JSON and names the command, kit, device, model, corner and ngspice version.
 
 The deck holds one device of W = 10 um (one finger) for every combination of length, VDS and VSB
@@ -64,10 +64,34 @@ small-signal values include the series resistances of the model, which is what a
 differ from the intrinsic operating-point values of BSIM4 (``@m...[gm]``) by 0.26 % at the point of
 the unit test below.
 
-The build of ``make tables WORKERS=6`` on the 8-core design machine took 3 min 6 s wall and
-14.7 CPU-minutes for all 20 tables. ``tables/build.txt`` gives each table's time. The ngspice CPU
-time of one table is 49 s to 54 s for the SKY130 nfet, 51 s to 60 s for the SKY130 pfet and 41 s
-to 52 s for either SG13G2 device, each including its pair Monte Carlo.
+The build of ``python3 -m nemta.tables build --workers 5`` on the 8-core design machine took
+about 7 min wall and 32.5 CPU-minutes for all 20 tables. ``tables/build.txt`` gives each table's
+time. The ngspice CPU time of one table is 102 s to 109 s for either SKY130 device and 83 s to 96 s
+for either SG13G2 device, each including its pair Monte Carlo. The VSB axis reaches 2.8 V because
+the cascode of the output stage (MC2) sits with its source near VDDO less its gate-source voltage.
+
+Resistors
+---------
+
+``make resistors`` (``python -m nemta.tables resistors``) fits the load and filter resistors of
+each kit at every corner and writes ``tables/<kit>/resistors.json``. One ngspice run per corner
+holds segments of the kit's drawn width at five lengths from 2 um to 40 um with 0.1 V across each,
+the passive corner of the limits file swapped into the process section, and a straight line
+R = end + per_um L is fitted (every length within 0.2 % of it). The sizer draws a resistor as
+parallel segments of that width and reads its value at a corner from the fit.
+
+======== ================================ ======= ======== ======================================
+kit      model                            W (um)  end      sheet (ohm/sq): tt, slow_hot, fast_cold,
+                                                  (ohm)    slow_cold, fast_hot_low
+======== ================================ ======= ======== ======================================
+sky130   sky130_fd_pr__res_high_po_0p69      0.69    525.7 325, 376, 273, 311, 341
+sky130   sky130_fd_pr__res_xhigh_po_0p69     0.69     -3.3 2177, 2503, 1850, 2177, 2177
+sg13g2   rppd                                1.00     70.0 257, 286, 229, 254, 260
+sg13g2   rhigh                               0.50    320.0 1619, 1768, 1413, 1884, 1415
+======== ================================ ======= ======== ======================================
+
+The SKY130 res_high_po moves from 273 to 376 ohm/sq over the corners, so any transconductance set
+by it moves by about 16 % each way (doc/sizing.rst).
 
 Mismatch
 --------

@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,8 @@ POINTS = {"sky130": ("tt", "slow_hot", "slow_cold"), "sg13g2": ("tt",)}
 GAIN_AGREEMENT = 3.0
 INL_AGREEMENT = 0.2
 SPAN_TOLERANCE = 5.0
+SPREAD_BOUND = (0.55, 1.50)
+MISMATCH_SAMPLES = 20
 # node voltages written by the bench, in this order after the laser current
 NODES = ("out", "s1", "s2", "m2d", "top", "sa", "sb", "da", "db", "cm", "vcmr", "rs", "vlv")
 
@@ -23,14 +26,15 @@ class CompareError(RuntimeError):
     pass
 
 
-def deck(kit, corner, netlist, spec, code):
+def deck(kit, corner, netlist, spec, code, seed=None):
     transfer = spec["transfer"]
     laser = spec["laser"]
     low, high = transfer["input_min_mv"] * 1e-3, transfer["input_max_mv"] * 1e-3
     step = (high - low) / (transfer["points"] - 1)
     probes = " ".join(["i(vlaser)"] + [f"v(x1.{node})" if node != "out" else "v(out)" for node in NODES])
     lines = [f"* nemta transfer of lld_gm: {kit['name']} at {corner.name}, bias code {code}",
-             *sweep.model_lines(kit, corner), f".temp {corner.temp}", netlist,
+             *sweep.model_lines(kit, corner, mismatch=seed is not None), f".temp {corner.temp}", netlist,
+             *([f".option seed={seed}"] if seed is not None else []),
              f"vdda vdda 0 {corner.vdd:g}", f"vddo vddo 0 {corner.vdd:g}", f"vlas vlas 0 {corner.vdd:g}",
              f"iref 0 iref {spec['bias']['iref_ua']:g}u",
              f"vcm cm 0 {transfer['input_common_mode_v']:g}", "vdiff diff 0 0",
@@ -46,11 +50,11 @@ def deck(kit, corner, netlist, spec, code):
     return "\n".join(lines) + "\n"
 
 
-def simulate(kit_name, corner_name, code, netlist, folder):
+def simulate(kit_name, corner_name, code, netlist, folder, seed=None):
     kit = kits.load(kit_name)
     spec = load()
     corner = sweep.corner(kit_name, corner_name)
-    text = deck(kit, corner, netlist, spec, code)
+    text = deck(kit, corner, netlist, spec, code, seed)
     sweep.run_deck(kit, text, folder, "transfer", "nemta transfer done", minutes=10)
     count = spec["transfer"]["points"]
     rows = sweep._blocks(Path(folder) / "transfer.txt", 2 + len(NODES), count)
@@ -84,8 +88,62 @@ def prediction(record, corner, code):
 
 
 def _job(arguments):
-    kit_name, corner, code, netlist, folder = arguments
-    return simulate(kit_name, corner, code, netlist, folder)
+    return simulate(*arguments)
+
+
+def spread(vin, nominal, samples):
+    """Three sigma of the samples' deviation curves about their mean, largest over the input, in % of
+    the nominal span; and the samples' INL."""
+    vin = np.asarray(vin, dtype=float)
+    if len(samples) < 2:
+        raise CompareError("a spread needs at least two samples")
+    curves = np.array([predict.deviation(vin, np.asarray(current, dtype=float))[0] for current in samples])
+    span = abs(nominal[-1] - nominal[0])
+    sigma = np.std(curves, axis=0, ddof=1)
+    return float(3 * np.max(sigma) / span * 100), [predict.inl_pct(vin, np.asarray(current)) for current in samples]
+
+
+def within_bound(ratio):
+    """The plan's bound for 20 samples: sample sigma within 0.55 to 1.50 times the predicted sigma."""
+    return SPREAD_BOUND[0] <= ratio <= SPREAD_BOUND[1]
+
+
+def montecarlo(kit_names, design, work, workers=1, samples=MISMATCH_SAMPLES, code=0):
+    """Mismatch samples of the sized transconductor at tt against the predicted mismatch term."""
+    jobs, records = [], {}
+    for kit_name in kit_names:
+        folder = Path(design) / kit_name
+        records[kit_name] = json.loads((folder / "lld_gm.sizing.json").read_text())
+        netlist = (folder / "lld_gm.spice").read_text()
+        for seed in range(1, samples + 1):
+            jobs.append((kit_name, "tt", code, netlist, str(Path(work) / kit_name / f"mismatch_{seed}"), seed))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(_job, jobs))
+    rows = []
+    for kit_name in kit_names:
+        found = [result for job, result in zip(jobs, results) if job[0] == kit_name]
+        predicted = records[kit_name]["corners"]["tt"]["codes"][str(code)]
+        nominal = np.array(predicted["current_ma"]) * 1e-3
+        term, inl = spread(found[0]["vin"], nominal, [result["current"] for result in found])
+        rows.append({"kit": kit_name, "samples": len(found), "model": predicted["mismatch_pct"], "ngspice": term,
+                     "inl": (min(inl), max(inl)), "nominal": predicted["inl_chain_pct"]})
+    return rows
+
+
+def spread_table(rows):
+    lines = ["", f"Mismatch term at tt, code 0: three sigma of the deviation over {rows[0]['samples'] if rows else 0} samples "
+             "(% of full scale), and the samples' INL",
+             f"{'kit':7} {'model':>7} {'ngspice':>8} {'ratio':>6} {'INL min':>8} {'INL max':>8}"]
+    listed = []
+    for row in rows:
+        ratio = row["ngspice"] / row["model"]
+        lines.append(f"{row['kit']:7} {row['model']:7.3f} {row['ngspice']:8.3f} {ratio:6.2f} {row['inl'][0]:8.3f} {row['inl'][1]:8.3f}")
+        if not within_bound(ratio):
+            listed.append(f"{row['kit']} tt: mismatch spread {ratio:.2f} times the predicted, outside "
+                          f"{SPREAD_BOUND[0]:g} to {SPREAD_BOUND[1]:g}")
+        if row["inl"][1] > 1.0:
+            listed.append(f"{row['kit']} tt: a mismatch sample reaches INL {row['inl'][1]:.3f} %, above 1 %")
+    return "\n".join(lines) + "\n", listed
 
 
 def compare(kit_names, design, work, workers=1):
@@ -164,16 +222,24 @@ def main(argv=None):
     parser.add_argument("--design", default="build/design")
     parser.add_argument("--work", default="build/compare")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--samples", type=int, default=MISMATCH_SAMPLES, help="mismatch samples at tt (0: none)")
     parser.add_argument("--report", help="also write the table to this file")
     options = parser.parse_args(argv)
     if options.workers < 1:
         parser.error("--workers must be at least 1")
     try:
         rows, spec = compare(options.kits, options.design, options.work, options.workers)
+        spreads = montecarlo(options.kits, options.design, options.work, options.workers, options.samples) if options.samples else []
     except (CompareError, sweep.SweepError, kits.KitError) as error:
         print(f"nemta.compare: {error}", file=sys.stderr)
         return 1
-    text, _ = table(rows, spec)
+    text, listed = table(rows, spec)
+    if spreads:
+        extra, more = spread_table(spreads)
+        text = text.replace("\nListed misses", extra + "\nListed misses")
+        listed += more
+        text = re.sub(r"Listed misses \(\d+\):\n(.*)", lambda match: f"Listed misses ({len(listed)}):\n"
+                      + "".join(f"  {line}\n" for line in listed), text, flags=re.S)
     print(text, end="")
     if options.report:
         Path(options.report).parent.mkdir(parents=True, exist_ok=True)

@@ -9,18 +9,23 @@ xschem schematics and ngspice benches, and generates the layout (Magic device ge
 SKY130, SG13_dev PCells on SG13G2, placed and wired with klayout.db).
 
 What stands today is the bias DAC of the channel on SKY130 (`lld_biasdac`, see
-[doc/biasdac.rst](doc/biasdac.rst)) and the gm/ID, noise and mismatch tables of the four 3.3 V
-devices at five corners (see [doc/tables.rst](doc/tables.rst)). Everything not built yet is listed
-in `signoff/pending`.
+[doc/biasdac.rst](doc/biasdac.rst)), the gm/ID, noise and mismatch tables of the four 3.3 V
+devices and the fitted resistors at five corners (see [doc/tables.rst](doc/tables.rst)), and the
+first part of the sizer: the transconductor `lld_gm` of both kits sized from `spec/lld_channel.toml`,
+with its predicted gain, INL and margins set beside an ngspice sweep (see
+[doc/sizing.rst](doc/sizing.rst)). Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
-    make              # netlists, xschem schematics and layouts from the cell descriptions
-    make tables       # device tables of both kits (WORKERS=n ngspice processes at once)
-    make check        # unit tests, the table check, `signoff run` on every configuration, the open items
+    make              # sizing, netlists, xschem schematics and layouts
+    make sizing       # the transconductor of both kits into build/design/<kit>/
+    make compare      # the sized transconductor swept in ngspice beside its prediction
+    make tables       # device and resistor tables of both kits (WORKERS=n ngspice processes at once)
+    make check        # unit tests, the table check, the comparison, `signoff run`, the open items
 
-`make design` copies the freshly written schematic and netlist into `design/` after a change of a
-cell; the sign-off compares the committed copies with the built ones.
+`make design` copies the freshly written schematic, netlists and sizing reports into `design/`
+after a change of a cell or of the sizer. The sign-off compares the committed SKY130 netlists with
+the built ones, and `make stale` (part of `make check`) compares every committed sizing file.
 
 ## Sign-off
 
