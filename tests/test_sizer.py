@@ -307,3 +307,32 @@ def test_comparison_refuses_a_garbled_sweep(tmp_path):
     (tmp_path / "transfer.txt").write_text("v-sweep i(vlaser)\n0.0 1e-3 oops\n")
     with pytest.raises(sweep.SweepError):
         sweep._blocks(tmp_path / "transfer.txt", 2 + len(compare.NODES), 33)
+
+
+@pytest.mark.parametrize("ratio, inside", [(0.549, False), (0.551, True), (1.499, True), (1.501, False)])
+def test_spread_bound_just_past_each_end(ratio, inside):
+    assert compare.within_bound(ratio) is inside
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_spread_takes_the_largest_sigma_in_both_orders(first):
+    """Two samples whose deviation is a bump of +-b at one input: sigma there is b * sqrt(2), and the
+    least-squares line of a bump at an end or in the middle is worked out by numpy."""
+    vin = np.linspace(-0.4, 0.4, 9)
+    nominal = 6.25e-3 * vin + 4.5e-3
+    bumps = []
+    for size_, where in ((2e-6, 0), (5e-6, 4)) if first else ((5e-6, 4), (2e-6, 0)):
+        bump = np.zeros_like(vin)
+        bump[where] = size_
+        bumps.append(bump)
+    samples = [nominal + bumps[0] + bumps[1], nominal - bumps[0] - bumps[1]]
+    curves = [predict.deviation(vin, sample)[0] for sample in samples]
+    hand = 3 * np.max(np.abs(curves[0] - curves[1]) / np.sqrt(2)) / 5e-3 * 100
+    term, inl = compare.spread(vin, nominal, samples)
+    assert term == pytest.approx(hand, rel=1e-9)
+    assert len(inl) == 2
+
+
+def test_spread_of_one_sample_fails():
+    with pytest.raises(compare.CompareError):
+        compare.spread(np.linspace(-0.4, 0.4, 5), np.linspace(0, 5e-3, 5), [np.linspace(0, 5e-3, 5)])
