@@ -1,0 +1,216 @@
+Sizing of the transconductor (lld_gm)
+=====================================
+
+The transconductor is the channel's signal path: the degenerated NMOS input pair with its PMOS
+loads and common-mode loop, the VCM_REF replica with its loop, and the output pair with split
+tails, R_E2 and the cascoded M2 under R_DUMMY. NEMTA sizes it for each kit from
+``spec/lld_channel.toml`` and the committed tables, predicts its DC transfer at every corner and
+crossing, and writes it as a SPICE subcircuit of kit devices. The bias DAC and the RC filters of
+the tail lines are not part of it yet, so the tails take their gate straight from the reference
+diode MR.
+
+Ports
+-----
+
+====== ============================================================================
+pin    function
+====== ============================================================================
+INP    positive input, common mode 1.8 V
+INN    negative input
+OUT    drain of M1, the laser cathode
+IREF   50 uA into the reference diode MR
+VDDA   input stage, loops, levels and bias
+VDDO   R_DUMMY and the gate filter of the cascode MC2
+VSS    ground and substrate
+====== ============================================================================
+
+Circuit
+-------
+
+Every device and net is listed in ``nemta/cells/gm.py``. The gate of M1 is the drain of MB (the
+INN device), so a positive input raises the laser current.
+
+========================= ==================================================================
+block                     devices
+========================= ==================================================================
+reference and mirrors     MR (diode), MT2A/B (output tails), MT1A/B (input tails), MRT
+                          (replica tail), MCT (CMFB tail), MNB (PMOS bias), all at the
+                          gate of MR and at one length
+input stage               MA/MB, R_E1 between the sources, MP1A/B loads, R_D as RDA and
+                          RDB with the sensed midpoint CM between them
+common-mode loop          NMOS pair MCA (VCM_REF) and MCB (CM) on MCT, PMOS diodes MPCA and
+                          MPCB; the gate of MPCA drives the loads, which carry four times its
+                          current
+replica and its loop      MRI (output device / 20) on MRT (output tail / 20) sets VCM_REF.
+                          The PMOS pair MQA/MQB compares the replica source RS with the level
+                          VLV (50 uA from MPLV into RLV), NMOS mirror MQLA/MQLB, second stage
+                          MQ2 on MPQ2, Miller capacitor CQ
+output stage              M1, M2, R_E2 between the sources, MT2A/B tails, cascode MC2 under
+                          R_DUMMY (RDUM) to VDDO
+cascode gate              RCO (400 kOhm res_xhigh_po or rhigh) from VDDO with CCO to VSS
+========================= ==================================================================
+
+The cascode gate carries no DC current, so M2's drain sits one gate-source voltage below VDDO and
+follows the supply as OUT follows the laser rail. Its filter keeps VDDO ripple off the gate at
+1 MHz. The values of RCO, CCO and CQ are placeholders until the supply-rejection and loop
+stability benches exist.
+
+Resistors are parallel segments of the kit's drawn width (0.69 um res_high_po on SKY130, 1 um rppd
+on SG13G2), as many as a current of 0.5 mA per um of width needs. Transistors wider than 10 um are
+whole fingers of 10 um, the width of the tables. Narrower fingers carry a few per cent more current
+per um and upset the mirrors: a 10.9 um reference of two 5.5 um fingers read its tails 10 % low on
+SG13G2 before this rule.
+
+Specification
+-------------
+
+``spec/lld_channel.toml`` holds what the user asks of the channel, the same for both kits: the
+transconductance and signed span, the input range and common mode, the supply and temperature
+ranges, the reference and the DAC step, the laser, and two budgets. The corners and the INL limit
+come from ``signoff/lld_<kit>.limits.toml``, and the two crossings (slow_cold, fast_hot_low) from
+the plan. A missing or garbled file, a field that is not a number, a span that does not follow
+from the transconductance, an unknown kit and a table without a needed point each stop the sizer
+with a message naming the fault.
+
+The headroom budget gives the smallest VDS (VSD for the pfet) of each device group over the input
+range at both bias codes:
+
+==================== ======= ==========================================
+line                 V       devices
+==================== ======= ==========================================
+output_tail_v        0.50    MT2A, MT2B
+input_tail_v         0.40    MT1A, MT1B
+m1_v                 0.70    M1
+m2_v                 0.50    M2
+output_cascode_v     0.30    MC2
+input_pair_v         0.40    MA, MB
+load_v               0.60    MP1A, MP1B
+cmfb_v               0.30    MCA, MCB, MCT
+replica_v            0.30    MRT, MRI, MQA, MQB, MQLA, MQ2
+level_source_v       0.30    MPLV, MPQT, MPQ2
+==================== ======= ==========================================
+
+The INL budget has the plan's terms: input stage 0.2 %, output pair 0.3 %, output tails 0.25 %,
+output conductance 0.1 %, mismatch at three sigma 0.15 %, and a target of 0.5 % at tt.
+
+Sizing steps
+------------
+
+``make sizing`` (``python3 -m nemta.size sky130 sg13g2 --out build/design``) works from the output
+backwards and tries output widths of 800, 1200, 1600, 2400 and 3200 um in turn:
+
+1. The output tails carry 4.5 mA, the lowest M1 current plus half the span. R_E2 is the smallest
+   of 100 to 270 Ohm whose output-pair term meets its line at every corner.
+2. The mirror length is the shortest tabulated one whose tail term meets its line. The reference
+   MR is a whole number of 10 um fingers near gm/ID 10, and every mirror is a whole multiple of it.
+3. RLV is set so that the lowest output-tail VDS stays 30 mV above its line at the worst corner.
+4. The input pair is the shortest length at the weakest inversion (gm/ID 8, 6 or 5) with R_E1 from
+   1 to 12 kOhm that meets the input-stage term and keeps the pair above its VDS line.
+5. R_D is trimmed for the transconductance. It follows the sheet resistance, so the tt value is
+   placed in the middle of the corner spread (97.4 % of 6.25 mS on SKY130, 98.6 % on SG13G2).
+6. Every corner and both codes (0 and 31, the DAC current taken as an ideal 15.5 mA sink at OUT)
+   are solved over the input range. A headroom line or the INL limit that breaks moves the search
+   to the next width. When no width closes, the error lists each width with the line and corner
+   that broke.
+
+The report ``design/<kit>/lld_gm.sizing.txt`` lists the widths that did not close, the transfer
+with its INL terms, the budget lines exceeded, the headroom margins, the levels, every device
+(W, L, fingers, current and gm/ID) and every resistor (segments, length, value) at each corner.
+``lld_gm.sizing.json`` holds the sizing and the predictions, and ``lld_gm.spice`` the subcircuit.
+All three are generated and committed; ``make stale`` compares them with a fresh sizing.
+
+Prediction
+----------
+
+The DC chain is solved from the device tables at the real VDS and VSB of every device, with no
+saturation approximation. The evaluator of ``nemta/models/devices.py`` steps along VGS, VDS and VSB
+by cubic Hermite interpolation in log current, with the tabulated gm, gds and -gmb as slopes. The
+straight blend of ``Table.lookup`` left ripples of about 0.1 % in the current between the 25 mV gate
+steps, which read as INL, and was 1 % to 3 % off between VDS and VSB nodes. The replica loop and
+the level are taken at balance, and the common-mode loop is solved with its own devices.
+
+The INL is split into the budget's terms by making one part of the chain real at a time: the
+output pair driven by a straight line with ideal tails and a fixed OUT, then real tails, then the
+laser at OUT, then the input stage's real outputs. Each term is the change of the deviation from
+the least-squares line, so the signed terms add up to the whole chain's deviation ("chain" in the
+report). The sum of their magnitudes is the INL the budget is held to. The mismatch term applies
+the Pelgrom coefficients of the tables at one sigma to each of the five matched pairs (input pair,
+input tails, loads, output pair, output tails), adds the changes in power at every input, and
+takes three times the largest.
+
+Results
+-------
+
+From ``make sizing`` at the commit of this page (the widths are the first to close):
+
+=============================== ================ ================
+figure                          SKY130           SG13G2
+=============================== ================ ================
+output devices M1, M2, MC2      2400/0.5 um      800/0.45 um
+mirror length                   0.75 um          0.45 um
+R_E2                            180 Ohm          150 Ohm
+input pair MA, MB               60/0.5 um        60/0.75 um
+R_E1, R_D                       1.50, 3.46 kOhm  4.00, 6.34 kOhm
+gain at tt                      6.09 mS          6.16 mS
+span over the corners           4.10 to 5.81 mA  4.32 to 5.62 mA
+INL sum, worst corner           0.72 % fast_cold 0.62 % tt
+INL sum at tt                   0.60 %           0.62 %
+tightest headroom               output_tail_v    output_tail_v
+                                +29 mV fast_cold +40 mV slow_cold
+sizing time, one core           60 s             35 s
+=============================== ================ ================
+
+The sizing times are those of an idle core; with other runs on the machine they rose to 97 s
+and 94 s.
+
+Second simulation
+-----------------
+
+``make compare`` (``python3 -m nemta.compare``) sweeps ``lld_gm.spice`` in ngspice from -400 mV to
++400 mV with the bench's laser, 1 pF at OUT and an ideal DAC current, at tt, slow_hot and slow_cold
+on SKY130 and at tt on SG13G2, at codes 0 and 31, and sets every figure beside its prediction. It
+also runs 20 mismatch samples at tt (seeds 1 to 20) and sets the spread of their deviation beside
+the mismatch term. Its listed misses are printed and do not fail the run. The run of this page:
+
+======= ========== ===== ============== ================ ===================== ===========
+kit     corner     code  gain model /   INL model /      margins model -       span
+                         ngspice (mS)   ngspice (% FS)   ngspice (tail, M1,    ngspice
+                                                         load)                 (mA)
+======= ========== ===== ============== ================ ===================== ===========
+sky130  tt         0     6.091 / 6.093  0.508 / 0.494    0, 0, 0 mV            4.838
+sky130  tt         31    6.092 / 6.093  0.500 / 0.495    0, 0, 0 mV            4.838
+sky130  slow_hot   0     5.158 / 5.164  0.398 / 0.374    0, 0, -1 mV           4.107
+sky130  slow_hot   31    5.156 / 5.162  0.397 / 0.387    0, 0, -1 mV           4.106
+sky130  slow_cold  0     6.537 / 6.548  0.567 / 0.544    +1, 0, -1 mV          5.198
+sky130  slow_cold  31    6.536 / 6.547  0.561 / 0.547    +1, 0, -1 mV          5.197
+sg13g2  tt         0     6.163 / 6.165  0.429 / 0.417    -1, +1, +1 mV         4.901
+sg13g2  tt         31    6.165 / 6.168  0.417 / 0.415    -1, +1, +1 mV         4.903
+======= ========== ===== ============== ================ ===================== ===========
+
+Gain agrees within 0.2 % and INL within 0.03 % of full scale, against 3 % and 0.2 %. The mismatch
+samples gave a spread of 0.145 % (SKY130) and 0.370 % (SG13G2) at three sigma against predicted
+0.092 % and 0.192 %, and sample INL of 0.39 % to 0.59 % and 0.33 % to 0.72 %. In both kits' models
+a device of ten 10 um fingers shows 0.41 (SKY130) and 0.51 (SG13G2) of the current sigma of one
+finger, where a Pelgrom law gives 0.32 (60 pairs each), so the term reads low for the wide output
+devices.
+
+Tests
+-----
+
+``tests/test_sizer.py`` holds a hand calculation of the degenerated input pair (table gm, gmb and
+gds, the tails' conductance across R_E1 and the loads beside R_D) within 5 % of the chain; second
+simulations of R_E2's segments, the laser drop at -40 C and 85 C, device currents between grid
+nodes and the output tail's curve; the headroom chain at 3.0 V and 10 mV past its closing point at
+slow_hot; worst-corner picks in both orders; a copy of the tables with the two used lengths
+exchanged, which changes the first sizing step and the predicted gain by more than 3 %; and the
+failures of a bad specification, an unknown kit, a missing table and a garbled resistor table.
+
+Open items
+----------
+
+* The span follows the resistor sheet: 4.10 mA at slow_hot on SKY130 against 4.75 mA, and 5.81 mA
+  at fast_cold. No trim or resistor-free reference is in the plan (``nemta:span``).
+* The INL sum at tt is above the 0.5 % target on both kits, and single terms exceed their lines at
+  some corners (``nemta:inl_target``).
+* The mismatch term reads 1.6 to 1.9 times low against the samples (``nemta:prediction:inl_spread``).
+* Noise, filters and the DAC are sized in the second part (``nemta:sizing``).
