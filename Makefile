@@ -20,7 +20,11 @@ biasdac:
 
 # the transconductor of both kits from spec/lld_channel.toml and the committed tables
 sizing:
-	$(PYTHON) -m nemta.size $(KITS) --out build/design
+	mkdir -p build/design
+	$(PYTHON) -m nemta.size sky130 --out build/design > build/design/size-sky130.log 2>&1 & first=$$!; \
+	$(PYTHON) -m nemta.size sg13g2 --out build/design > build/design/size-sg13g2.log 2>&1 & second=$$!; \
+	wait $$first; one=$$?; wait $$second; two=$$?; \
+	cat build/design/size-sky130.log build/design/size-sg13g2.log; test $$one -eq 0 && test $$two -eq 0
 
 # the sized transconductor swept in ngspice beside its prediction
 compare: sizing

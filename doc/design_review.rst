@@ -193,3 +193,77 @@ findings and what became of them:
      - Correct them.
      - corrected from the final signoff run and schematic operating points
 
+
+Findings of the sizer
+---------------------
+
+Sizing the transconductor (doc/sizing.rst) brought these findings:
+
+* The transconductance is set by R_D over R_E1 and by R_E2, and so follows the sheet resistance of
+  res_high_po (273 to 376 ohm/sq over the SKY130 corners) and rppd (229 to 286 ohm/sq). Placed in
+  the middle of the spread, the sized channel spans 4.10 mA to 5.81 mA on SKY130 and 4.32 mA to
+  5.62 mA on SG13G2, against the project's row of 5 mA within 5 % (R1). The plan has no trim and no
+  resistor-free reference, so the row stays open (nemta:span).
+* The cascode MC2 sits with its source near VDDO less its gate-source voltage, 2.4 V at 3.6 V, above
+  the tables' VSB of 1.2 V. The VSB axis now reaches 2.8 V (0, 0.4, 0.8, 1.2, 2.0, 2.8 V).
+* A mirror whose reference is drawn in narrower fingers than its outputs is off by the fingers'
+  current density: a 10.9 um SG13G2 reference of two fingers read its 10 um-finger tails 10 % low.
+  Every device wider than 10 um is now drawn in fingers of exactly 10 um, the width of the tables.
+* The straight blend of the table lookup left 0.1 % ripples in the current between gate steps,
+  which read as INL. The chain uses Hermite steps with the tabulated slopes.
+
+Review of the sizer
+-------------------
+
+One reviewer with no part in the sizer read the requirements, the plan and the code, and probed
+the generated netlists with ngspice. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix proposed
+     - what was done
+   * - SZ1
+     - The VCM_REF loop had a bare 1 pF Miller capacitor. After 20 uA into the replica source it settled into a 10 MHz limit cycle at fast_cold (530 mV p-p on VCM_REF and 2.75 mA p-p at OUT on SKY130, 81 mV p-p on SG13G2) and rang with little damping at tt and slow_cold.
+     - high
+     - Compensate the replica loop and test both loops for stability.
+     - The Miller capacitor is 5 pF with a series resistor of 1/gm of the second stage. tests/test_sizer.py kicks the replica source at fast_cold on both kits and requires under 35 % overshoot and no ripple. The common-mode loop has no own stability test yet (nemta:loops)
+   * - SZ2
+     - The span misses 5 mA within 5 % at slow_hot, fast_cold and fast_hot_low on both kits, and the comparison listed only SKY130 slow_hot, the one corner of the three simulated.
+     - high
+     - Decide on a trim, a resistor-tracking bias or the row.
+     - The sizing report lists the span at every corner and nemta:span holds the row with the spread
+   * - SZ3
+     - The SG13G2 mismatch term is half of the 20 samples' spread (ratio 1.93). Short SG13G2 devices have a mismatch floor from a length spread that does not shrink with area, and the Pelgrom fit of the tables uses lengths of 1 um and more: 100/0.45 um tails mismatch by 3.2 % against 1.5 % from the tables.
+     - high
+     - Tabulate mismatch at the design's lengths.
+     - not done; nemta:prediction:inl_spread names it
+   * - SZ4
+     - The SKY130 mismatch term leaves out the resistors, whose short segments carry a large share of contact resistance (29 % of R_E2). With ideal resistors the sample ratio falls from 1.58 to 1.28.
+     - medium
+     - Model resistor mismatch or lengthen the segments.
+     - not done; named in nemta:prediction:inl_spread
+   * - SZ5
+     - R_E2 is chosen on the output stage alone at code 0 and exactly 5 mA, while the final design spans 5.8 mA at fast_cold, where the pair term reaches 0.339 % against 0.3 %. A 0.002 % miss at 1600 um moved the output devices to 2400 um.
+     - medium
+     - Size R_E2 at each corner's own span.
+     - not done; the report lists every term above its line and nemta:inl_target holds them
+   * - SZ6
+     - The level VLV is a current into RLV and follows the resistor corner (0.746 V to 0.939 V on SKY130), highest at slow_hot where M1 keeps the least room.
+     - medium
+     - A level that does not follow the sheet resistance.
+     - not done. Every corner is solved with its own level and the headroom lines hold (M1 +47 mV at slow_hot, code 31)
+   * - SZ7
+     - The level_error_mv line was read and never checked.
+     - low
+     - Check it.
+     - The sizer predicts the replica loop's offset from its mirror's VDS difference and holds it to 20 mV. The comparison prints the simulated offset beside it (0.01 mV against 0.10 mV at SKY130 tt)
+   * - SZ8
+     - The tail gates have no RC filters, and the report exceeds the 0.5 % typical INL target without saying why.
+     - low
+     - Say so.
+     - doc/sizing.rst says both. The filters come with the sizer's second part

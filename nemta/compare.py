@@ -76,6 +76,7 @@ def figures(vin, current, nodes, vdd):
         "tail_v": float(min(nodes["s1"].min(), nodes["s2"].min())),
         "m1_v": float((nodes["out"] - nodes["s1"]).min()),
         "load_v": float(vdd - max(nodes["da"].max(), nodes["db"].max())),
+        "loop_mv": float(np.max(np.abs(nodes["rs"] - nodes["vlv"])) * 1e3),
     }
 
 
@@ -84,7 +85,7 @@ def prediction(record, corner, code):
     lowest = entry["lowest_v"]
     return {"gain_ms": entry["gain_ms"], "span_ma": entry["span_ma"], "inl_pct": entry["inl_terms_pct"],
             "inl_chain_pct": entry["inl_chain_pct"], "tail_v": lowest["output_tail_v"], "m1_v": lowest["m1_v"],
-            "load_v": lowest["load_v"]}
+            "load_v": lowest["load_v"], "loop_mv": abs(record["corners"][corner]["bias"]["level_error"]) * 1e3}
 
 
 def _job(arguments):
@@ -202,7 +203,8 @@ def table(rows, spec):
              "inl_pct": ("INL %", "{:+.3f}", lambda m, s: m - s),
              "tail_v": ("tail V", "{:+.0f} mV", lambda m, s: (m - s) * 1e3),
              "m1_v": ("M1 V", "{:+.0f} mV", lambda m, s: (m - s) * 1e3),
-             "load_v": ("load V", "{:+.0f} mV", lambda m, s: (m - s) * 1e3)}
+             "load_v": ("load V", "{:+.0f} mV", lambda m, s: (m - s) * 1e3),
+             "loop_mv": ("loop mV", "{:+.2f} mV", lambda m, s: m - s)}
     for row in rows:
         for key, (label, form, difference) in units.items():
             model, simulated = row["model"][key], row["ngspice"][key]

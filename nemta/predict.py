@@ -118,7 +118,7 @@ def mismatch_term(kit_name, corner, sizing, spec, code, base, root):
 
 def vds(chain, nodes):
     """VDS (VSD for the pfet) of every device of the budget over the sweep."""
-    bias = chain.bias()
+    bias = chain.amplifier()
     vdd = chain.vdd
     found = {
         "MT2A": nodes["s1"], "MT2B": nodes["s2"], "MT1A": nodes["sa"], "MT1B": nodes["sb"],

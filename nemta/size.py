@@ -35,7 +35,10 @@ CURRENT_PER_WIDTH = 0.5e-3
 LEVEL_MARGIN = 0.03
 RE2_STEPS = (100.0, 120.0, 150.0, 180.0, 220.0, 270.0)
 RE1_STEPS = (1000.0, 1500.0, 2000.0, 3000.0, 4000.0, 6000.0, 8000.0, 12000.0)
-FILTER = {"RCO": 400e3, "CQ": (20.0, 25.0), "CCO": (50.0, 50.0)}
+FILTER = {"RCO": 400e3, "CCO": 10e-12}
+# Miller capacitor of the replica loop's amplifier, with a resistor of 1/gm of its second stage in
+# series; 1 pF without the resistor let the loop oscillate near 10 MHz at fast_cold
+MILLER = 5e-12
 
 
 class SizingError(RuntimeError):
@@ -377,9 +380,19 @@ class Sizer:
         sizing["gain_share"] = self.center_gain(sizing)
         self.set_resistor(sizing, "RDUM", self.dummy(sizing), sizing["tail"] + self.spec["transfer"]["span_ma"] * 0.5e-3)
         self.set_resistor(sizing, "RCO", FILTER["RCO"], 0.0, kind="res_filter")
-        sizing["capacitors"] = {"CQ": FILTER["CQ"], "CCO": FILTER["CCO"]}
+        typical = self.chain(sizing, next(corner for corner in self.corners if corner.name == "tt"))
+        bias = typical.amplifier()
+        second = typical.mos["MQ2"]
+        self.set_resistor(sizing, "RQ", round(1 / (bias["amplifier_second"] * float(second.gm_id(bias["qx"], bias["vcm"], 0.0))), -1), 0.0)
+        sizing["capacitors"] = {"CQ": self.capacitor(MILLER), "CCO": self.capacitor(FILTER["CCO"])}
         sizing["mirror_length"] = length
         return sizing
+
+    def capacitor(self, farads):
+        """Sides of a square MIM capacitor of about the given value, in um."""
+        density = kits.load(self.kit_name)["device"]["cap_filter"]["density"] * 1e-15
+        side = round(math.sqrt(farads / density), 1)
+        return (side, side)
 
     def dummy(self, sizing):
         """R_DUMMY at half the room the cascode leaves above its line at the largest M2 current."""
@@ -413,6 +426,10 @@ class Sizer:
             for group, (worst, margin) in entry.margins.items():
                 if margin < 0:
                     broken.append(f"headroom {group}: {worst:.3f} V against {self.spec['headroom'][group]:g} V at {entry.corner.name}")
+            error = entry.bias["level_error"] * 1e3
+            if abs(error) > self.spec["headroom"]["level_error_mv"]:
+                broken.append(f"headroom level_error_mv: {error:+.1f} mV against {self.spec['headroom']['level_error_mv']:g} mV "
+                              f"at {entry.corner.name}")
             for result in entry.transfers:
                 if result.inl_sum > limit:
                     broken.append(f"inl: {result.inl_sum:.3f} % against {limit:g} % at {entry.corner.name}, code {result.code}")
@@ -438,7 +455,7 @@ def operating(chain, result):
     """Current and gm/ID of every device at the middle of the sweep."""
     middle = len(result.vin) // 2
     nodes = {name: float(values[middle]) for name, values in result.nodes.items() if np.ndim(values)}
-    bias = chain.bias()
+    bias = chain.amplifier()
     vdd, gate, level = chain.vdd, bias["gate"], bias["level"]
     points = {
         "MR": (gate, gate, 0.0), "MNB": (gate, vdd - bias["pgate"], 0.0),
@@ -530,6 +547,11 @@ def report(design, command, spec):
                          f"{terms['output_conductance']:6.3f} {mismatch:>6} {result.inl_sum:6.3f} {result.inl_chain:6.3f}")
     lines += ["", "INL budget lines exceeded (the limit is on the sum):"]
     lines += [f"  {line}" for line in over_budget(design, spec)] or ["  none"]
+    span, tolerance = spec["transfer"]["span_ma"], 5.0
+    lines += ["", f"Span outside {span:g} mA within {tolerance:g} % (the transconductance follows the sheet resistance):"]
+    lines += [f"  {entry.corner.name} code {result.code}: {result.span * 1e3:.3f} mA ({(result.span * 1e3 / span - 1) * 100:+.1f} %)"
+              for entry in design.corners for result in entry.transfers
+              if abs(result.span * 1e3 / span - 1) * 100 > tolerance] or ["  none"]
     lines += ["", "Headroom: lowest VDS (VSD) of each group over the sweep at both codes, and its margin (V)",
               f"{'group':18} {'line':>5} " + " ".join(f"{name:>15}" for name in names)]
     for group in predict.GROUPS:
@@ -538,6 +560,7 @@ def report(design, command, spec):
     lines += ["", "Levels (V)", f"{'level':18} " + " ".join(f"{name:>13}" for name in names)]
     for key, label in (("gate", "mirror gate"), ("level", "replica source"), ("vcm", "VCM_REF"), ("pgate", "PMOS bias gate")):
         lines.append(f"{label:18} " + " ".join(f"{entry.bias[key]:13.3f}" for entry in design.corners))
+    lines.append(f"{'loop error (mV)':18} " + " ".join(f"{entry.bias['level_error'] * 1e3:13.2f}" for entry in design.corners))
     lines += ["", "Devices (W, L in um; current in uA and gm/ID at the middle of the sweep, code 0)",
               f"{'name':5} {'type':4} {'W':>8} {'L':>5} {'nf':>4} " + " ".join(f"{name:>15}" for name in names)]
     for name, part in design.sizing["devices"].items():

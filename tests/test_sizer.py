@@ -336,3 +336,32 @@ def test_spread_takes_the_largest_sigma_in_both_orders(first):
 def test_spread_of_one_sample_fails():
     with pytest.raises(compare.CompareError):
         compare.spread(np.linspace(-0.4, 0.4, 5), np.linspace(0, 5e-3, 5), [np.linspace(0, 5e-3, 5)])
+
+
+def kick(folder, kit_name, corner_name):
+    """VCM_REF after 20 uA is pushed into the replica source for 2 us, and its p-p over the last 0.5 us."""
+    kit = kits.load(kit_name)
+    corner = sweep.corner(kit_name, corner_name)
+    netlist = (ROOT / "design" / kit_name / "lld_gm.spice").read_text().replace(
+        ".ends lld_gm", "ikick VSS RS pulse(0 20u 1u 1n 1n 2u 10u)\n.ends lld_gm")
+    bench = compare.deck(kit, corner, netlist, spec.load(), 0).split(".control")[0]
+    bench += "\n".join([".control", "set wr_singlescale", "tran 2n 3u", "wrdata kick.txt v(x1.vcmr)",
+                        "echo nemta kick done", ".endc", ".end"]) + "\n"
+    sweep.run_deck(kit, bench.replace("vdiff diff 0 0", "vdiff diff 0 0"), folder, "kick", "nemta kick done", minutes=10)
+    rows = np.loadtxt(folder / "kick.txt")
+    time, level = rows[:, 0], rows[:, 1]
+    before = np.interp(0.95e-6, time, level)
+    final = np.interp(2.95e-6, time, level)
+    window = (time > 1e-6) & (time < 2.95e-6)
+    peak = level[window][np.argmax(np.abs(level[window] - before))] - before
+    late = (time > 2.45e-6) & (time < 2.95e-6)
+    return (peak / (final - before) - 1) * 100, float(np.ptp(level[late]))
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_replica_loop_settles_at_fast_cold(tmp_path, kit):
+    """The VCM_REF loop rang into a 10 MHz limit cycle at fast_cold with a bare 1 pF Miller capacitor.
+    With 5 pF and its series resistor it must settle with under 35 % overshoot."""
+    overshoot, ripple = kick(tmp_path, kit, "fast_cold")
+    assert overshoot < 35
+    assert ripple < 1e-3

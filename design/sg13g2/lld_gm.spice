@@ -53,6 +53,7 @@ XRDUM_12 VDDO TOP VSS rppd w=1u l=2.648u b=0
 XRDUM_13 VDDO TOP VSS rppd w=1u l=2.648u b=0
 XRLV_0 VLV VSS VSS rppd w=1u l=42.656u b=0
 XRCO_0 VDDO VCO VSS rhigh w=0.5u l=123.431u b=0
-XCQ QX VCMR cap_cmim w=20u l=25u
-XCCO VCO VSS cap_cmim w=50u l=50u
+XRQ_0 QX QZ VSS rppd w=1u l=18.683u b=0
+XCQ QZ VCMR cap_cmim w=57.7u l=57.7u
+XCCO VCO VSS cap_cmim w=81.6u l=81.6u
 .ends lld_gm

@@ -66,6 +66,7 @@ XRDUM_19 VDDO TOP VSS sky130_fd_pr__res_high_po_0p69 L=1.345
 XRDUM_20 VDDO TOP VSS sky130_fd_pr__res_high_po_0p69 L=1.345
 XRLV_0 VLV VSS VSS sky130_fd_pr__res_high_po_0p69 L=29.042
 XRCO_0 VDDO VCO VSS sky130_fd_pr__res_xhigh_po_0p69 L=126.8
-XCQ QX VCMR sky130_fd_pr__cap_mim_m3_1 W=20 L=25
-XCCO VCO VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XRQ_0 QX QZ VSS sky130_fd_pr__res_high_po_0p69 L=14.638
+XCQ QZ VCMR sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCCO VCO VSS sky130_fd_pr__cap_mim_m3_1 W=70.7 L=70.7
 .ends lld_gm

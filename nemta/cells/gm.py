@@ -28,9 +28,9 @@ CONNECTIONS = {
 # both ends of every resistor; each is drawn as parallel segments
 RESISTORS = {
     "RE1": ("SA", "SB"), "RDA": ("DA", "CM"), "RDB": ("CM", "DB"), "RE2": ("S1", "S2"),
-    "RDUM": ("VDDO", "TOP"), "RLV": ("VLV", "VSS"), "RCO": ("VDDO", "VCO"),
+    "RDUM": ("VDDO", "TOP"), "RLV": ("VLV", "VSS"), "RCO": ("VDDO", "VCO"), "RQ": ("QX", "QZ"),
 }
-CAPACITORS = {"CQ": ("QX", "VCMR"), "CCO": ("VCO", "VSS")}
+CAPACITORS = {"CQ": ("QZ", "VCMR"), "CCO": ("VCO", "VSS")}
 
 
 def cell(kit, sizing):

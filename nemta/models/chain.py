@@ -106,11 +106,18 @@ class Chain:
         replica = self.mos["MRI"]
         vcm = level + float(replica.gate_for(replica_tail / self.mos["MRI"].factor, vdd - level, level)) + replica.offset
         self._bias = dict(gate=gate, pgate=pgate, level=level, level_current=level_current(level), replica_tail=replica_tail,
-                          vcm=vcm, **self._amplifier(source_gate, level, vcm))
+                          vcm=vcm)
         return self._bias
 
+    def amplifier(self):
+        """Bias with the nodes of the replica loop's amplifier at balance: pair tail QT, mirror diode
+        QY, output QX, and the loop's offset."""
+        bias = self.bias()
+        if "qt" not in bias:
+            bias.update(self._amplifier(self.vdd - bias["pgate"], bias["level"], bias["vcm"]))
+        return bias
+
     def _amplifier(self, source_gate, level, vcm):
-        """Nodes of the replica loop's amplifier at balance: pair tail QT, mirror diode QY, output QX."""
         vdd = self.vdd
         top, low = level + 1.0, 0.8
         for _ in range(6):
@@ -119,7 +126,12 @@ class Chain:
             top = level + float(self.mos["MQB"].gate_for(tail / 2, max(top - low, 0.1), 0.0))
         second = float(self.current("MPQ2", source_gate, vdd - vcm, 0.0))
         out = float(self.mos["MQ2"].gate_for(second, vcm, 0.0))
-        return dict(qt=top, qy=low, qx=out, amplifier_tail=tail, amplifier_second=second)
+        # the mirror output sits at QX, its diode at QY; the pair takes up the ratio by an input offset
+        ratio = float(self.current("MQLA", low, out, 0.0) / self.current("MQLB", low, low, 0.0))
+        pair = self.mos["MQB"]
+        gm = float(pair.gm_id(top - level, top - low, 0.0)) * tail / 2
+        error = tail * (ratio - 1) / (ratio + 1) / gm
+        return dict(qt=top, qy=low, qx=out, amplifier_tail=tail, amplifier_second=second, level_error=error)
 
     # input stage with its common-mode loop
 
