@@ -44,7 +44,8 @@ common-mode loop          NMOS pair MCA (VCM_REF) and MCB (CM) on MCT, PMOS diod
 replica and its loop      MRI (output device / 20) on MRT (output tail / 20) sets VCM_REF.
                           The PMOS pair MQA/MQB compares the replica source RS with the level
                           VLV (50 uA from MPLV into RLV), NMOS mirror MQLA/MQLB, second stage
-                          MQ2 on MPQ2, Miller capacitor CQ
+                          MQ2 on MPQ2, Miller capacitor CQ (5 pF) in series with RQ
+                          (1/gm of MQ2)
 output stage              M1, M2, R_E2 between the sources, MT2A/B tails, cascode MC2 under
                           R_DUMMY (RDUM) to VDDO
 cascode gate              RCO (400 kOhm res_xhigh_po or rhigh) from VDDO with CCO to VSS
@@ -52,8 +53,13 @@ cascode gate              RCO (400 kOhm res_xhigh_po or rhigh) from VDDO with CC
 
 The cascode gate carries no DC current, so M2's drain sits one gate-source voltage below VDDO and
 follows the supply as OUT follows the laser rail. Its filter keeps VDDO ripple off the gate at
-1 MHz. The values of RCO, CCO and CQ are placeholders until the supply-rejection and loop
-stability benches exist.
+1 MHz. RCO and CCO (10 pF) are placeholders until the supply-rejection bench exists.
+
+With a bare 1 pF Miller capacitor the replica loop settled into a 10 MHz limit cycle at fast_cold
+(review SZ1). With 5 pF and RQ, 20 uA pushed into the replica source for 2 us moves VCM_REF with at
+most 1 % overshoot and no ripple at any of the five corners on either kit (transient of
+``lld_gm.spice``, the ``kick`` helper of ``tests/test_sizer.py``). The common-mode loop has no
+stability test of its own yet.
 
 Resistors are parallel segments of the kit's drawn width (0.69 um res_high_po on SKY130, 1 um rppd
 on SG13G2), as many as a current of 0.5 mA per um of width needs. Transistors wider than 10 um are
@@ -157,11 +163,10 @@ INL sum, worst corner           0.72 % fast_cold 0.62 % tt
 INL sum at tt                   0.60 %           0.62 %
 tightest headroom               output_tail_v    output_tail_v
                                 +29 mV fast_cold +40 mV slow_cold
-sizing time, one core           60 s             35 s
+sizing time, one core           60 s             64 s
 =============================== ================ ================
 
-The sizing times are those of an idle core; with other runs on the machine they rose to 97 s
-and 94 s.
+The sizing times are those of ``make sizing``, which runs the two kits at once on an idle machine.
 
 Second simulation
 -----------------
@@ -214,3 +219,6 @@ Open items
   some corners (``nemta:inl_target``).
 * The mismatch term reads 1.6 to 1.9 times low against the samples (``nemta:prediction:inl_spread``).
 * Noise, filters and the DAC are sized in the second part (``nemta:sizing``).
+* The common-mode loop has no stability test (``nemta:loops``).
+* Sizing takes about a minute of CPU per kit, against the plan's minute for sizing, netlists and
+  schematics together (``nemta:time:sizing``).
