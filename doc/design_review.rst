@@ -203,7 +203,7 @@ Sizing the transconductor (doc/sizing.rst) brought these findings:
   res_high_po (273 to 376 ohm/sq over the SKY130 corners) and rppd (229 to 286 ohm/sq). Placed in
   the middle of the spread, the sized channel spans 4.10 mA to 5.81 mA on SKY130 and 4.32 mA to
   5.62 mA on SG13G2, against the project's row of 5 mA within 5 % (R1). The plan has no trim and no
-  resistor-free reference, so the row stays open (nemta:span).
+  resistor-free reference, so the row stays open (miss:span_corners).
 * The cascode MC2 sits with its source near VDDO less its gate-source voltage, 2.4 V at 3.6 V, above
   the tables' VSB of 1.2 V. The VSB axis now reaches 2.8 V (0, 0.4, 0.8, 1.2, 2.0, 2.8 V).
 * A mirror whose reference is drawn in narrower fingers than its outputs is off by the fingers'
@@ -231,12 +231,12 @@ the generated netlists with ngspice. The findings and what became of them:
      - The VCM_REF loop had a bare 1 pF Miller capacitor. After 20 uA into the replica source it settled into a 10 MHz limit cycle at fast_cold (530 mV p-p on VCM_REF and 2.75 mA p-p at OUT on SKY130, 81 mV p-p on SG13G2) and rang with little damping at tt and slow_cold.
      - high
      - Compensate the replica loop and test both loops for stability.
-     - The Miller capacitor is 5 pF with a series resistor of 1/gm of the second stage. tests/test_sizer.py kicks the replica source at fast_cold on both kits and requires under 35 % overshoot and no ripple. The common-mode loop has no own stability test yet (nemta:loops)
+     - The Miller capacitor is 5 pF with a series resistor of 1/gm of the second stage. tests/test_sizer.py kicks the replica source at fast_cold on both kits and requires under 35 % overshoot and no ripple. The common-mode loop has no own stability test yet (miss:cmfb_loop)
    * - SZ2
      - The span misses 5 mA within 5 % at slow_hot, fast_cold and fast_hot_low on both kits, and the comparison listed only SKY130 slow_hot, the one corner of the three simulated.
      - high
      - Decide on a trim, a resistor-tracking bias or the row.
-     - The sizing report lists the span at every corner and nemta:span holds the row with the spread
+     - The sizing report lists the span at every corner and miss:span_corners holds the row with the spread
    * - SZ3
      - The SG13G2 mismatch term is half of the 20 samples' spread (ratio 1.93). Short SG13G2 devices have a mismatch floor from a length spread that does not shrink with area, and the Pelgrom fit of the tables uses lengths of 1 um and more: 100/0.45 um tails mismatch by 3.2 % against 1.5 % from the tables.
      - high
@@ -251,7 +251,7 @@ the generated netlists with ngspice. The findings and what became of them:
      - R_E2 is chosen on the output stage alone at code 0 and exactly 5 mA, while the final design spans 5.8 mA at fast_cold, where the pair term reaches 0.339 % against 0.3 %. A 0.002 % miss at 1600 um moved the output devices to 2400 um.
      - medium
      - Size R_E2 at each corner's own span.
-     - not done; the report lists every term above its line and nemta:inl_target holds them
+     - not done; the report lists every term above its line and miss:inl_target holds them
    * - SZ6
      - The level VLV is a current into RLV and follows the resistor corner (0.746 V to 0.939 V on SKY130), highest at slow_hot where M1 keeps the least room.
      - medium

@@ -214,11 +214,11 @@ Open items
 ----------
 
 * The span follows the resistor sheet: 4.10 mA at slow_hot on SKY130 against 4.75 mA, and 5.81 mA
-  at fast_cold. No trim or resistor-free reference is in the plan (``nemta:span``).
+  at fast_cold. No trim or resistor-free reference is in the plan (``miss:span_corners``).
 * The INL sum at tt is above the 0.5 % target on both kits, and single terms exceed their lines at
-  some corners (``nemta:inl_target``).
+  some corners (``miss:inl_target``).
 * The mismatch term reads 1.6 to 1.9 times low against the samples (``nemta:prediction:inl_spread``).
 * Noise, filters and the DAC are sized in the second part (``nemta:sizing``).
-* The common-mode loop has no stability test (``nemta:loops``).
+* The common-mode loop has no stability test (``miss:cmfb_loop``).
 * Sizing takes about a minute of CPU per kit, against the plan's minute for sizing, netlists and
-  schematics together (``nemta:time:sizing``).
+  schematics together (``miss:sizing_time``).
