@@ -91,7 +91,7 @@ def transfer(chain, spec, code):
                     span, inl_pct(vin, whole["i1"]), lowest)
 
 
-def pair_sigma(chain, first, second):
+def pair_sigma(chain, first):
     """One-sigma threshold difference and relative current-factor difference of a matched pair."""
     device = chain.mos[first]
     area = device.width * device.length
@@ -108,8 +108,8 @@ def mismatch_term(kit_name, corner, sizing, spec, code, base, root):
     reference = deviation(vin, base.current)[0]
     nominal = Chain(kit_name, corner, sizing, spec, root)
     power = np.zeros_like(vin)
-    for first, second in MATCHED:
-        threshold, factor = pair_sigma(nominal, first, second)
+    for first, _ in MATCHED:
+        threshold, factor = pair_sigma(nominal, first)
         for offset in ({first: (threshold, 1.0)}, {first: (0.0, 1.0 + factor)}):
             shifted = Chain(kit_name, corner, sizing, spec, root, mismatch=offset).transfer(vin, dac)
             power += (deviation(vin, shifted["i1"])[0] - reference) ** 2

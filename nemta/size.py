@@ -63,12 +63,6 @@ class Design:
     notes: dict
     seconds: float = 0.0
 
-    def corner(self, name):
-        for entry in self.corners:
-            if entry.corner.name == name:
-                return entry
-        raise KeyError(name)
-
 
 def worst_of(values, largest=True):
     """The (value, corner) pair with the largest value, or the least; an empty list is an error."""
@@ -91,7 +85,7 @@ def _shortest(kit_name, device, root):
     return float(tables.load(kit_name, device, "tt", root).axes["L"][0])
 
 
-def _density(kit_name, device, length, gm_id, vds, vsb, root, current=None):
+def _density(kit_name, device, length, gm_id, vds, vsb, root):
     """Current per um at a gm/ID at the typical corner; a diode (vds None) is solved at VDS = VGS."""
     table = tables.load(kit_name, device, "tt", root)
     drain = 1.0 if vds is None else vds
