@@ -18,12 +18,12 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - At ss, -40 C, 3.0 V the output-pair Vgs at the real source-body voltage leaves the PMOS loads out of saturation.
      - high
      - R_E2 near 150 Ohm, input common mode 1.8 V, isolated p-well as fallback.
-     - planned: operating-point bench of the channel printing every margin at the CI corners and the crossings (channel not built)
+     - The sizer solves the transconductor at the real VDS and VSB of every device at the CI corners and the crossings, and design/<kit>/lld_gm.sizing.txt prints every margin (SKY130 m1_v +47 mV at slow_hot, code 31). make compare sets tail, M1 and load margins beside ngspice within 1 mV. Planned: operating-point bench of the extracted channel
    * - DR2
      - The output tails swing over a Vds range where their output resistance changes 15 times, costing up to 1.4 % INL.
      - high
      - Own INL budget line for the tails, taken from the tables at the real Vds.
-     - planned: INL row at slow_hot and at the crossings, sizer test against a single-device sweep (channel not built)
+     - The tail term is printed per corner in the sizing report (0.125 % to 0.206 % on SKY130). tests/test_sizer.py, test_output_tail_against_a_single_device_sweep, holds the tail's current curve over 0.45 V to 1.2 V to 0.5 % in shape. Planned: INL row of the extracted channel
    * - DR3
      - Removing the tail-line filter capacitor adds only about 2 uA rms, so a noise fault there cannot fail.
      - high
@@ -58,7 +58,7 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - A swapped length index crashes the sizer instead of failing a check.
      - medium
      - The fault exchanges the data of two used lengths silently.
-     - planned: [[fault]] swapped_length held by the prediction check; the named-axis guard of the lookup stands (tests/test_tables.py, test_a_bad_lookup_raises)
+     - tests/test_sizer.py, test_swapped_lengths_change_the_sizing_and_the_prediction: the two used lengths exchanged in a copy of the tables move the first sizing step and the predicted gain by more than 3 %. Planned: [[fault]] swapped_length held by the prediction check; the named-axis guard stands (tests/test_tables.py, test_a_bad_lookup_raises)
    * - DR10
      - A 30 % spread bound cannot be resolved with 10 or 20 samples.
      - medium
