@@ -1,17 +1,15 @@
 import argparse
 import concurrent.futures
 import json
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import kits, predict
-from .spec import load
+from .spec import limits, load, row_limit
 from .tables import sweep
 
-ROOT = Path(__file__).resolve().parents[1]
 POINTS = {"sky130": ("tt", "slow_hot", "slow_cold"), "sg13g2": ("tt",)}
 GAIN_AGREEMENT = 3.0
 INL_AGREEMENT = 0.2
@@ -132,7 +130,7 @@ def montecarlo(kit_names, design, work, workers=1, samples=MISMATCH_SAMPLES, cod
 
 
 def spread_table(rows):
-    lines = ["", f"Mismatch term at tt, code 0: three sigma of the deviation over {rows[0]['samples'] if rows else 0} samples "
+    lines = [f"Mismatch term at tt, code 0: three sigma of the deviation over {rows[0]['samples'] if rows else 0} samples "
              "(% of full scale), and the samples' INL",
              f"{'kit':7} {'model':>7} {'ngspice':>8} {'ratio':>6} {'INL min':>8} {'INL max':>8}"]
     listed = []
@@ -142,9 +140,10 @@ def spread_table(rows):
         if not within_bound(ratio):
             listed.append(f"{row['kit']} tt: mismatch spread {ratio:.2f} times the predicted, outside "
                           f"{SPREAD_BOUND[0]:g} to {SPREAD_BOUND[1]:g}")
-        if row["inl"][1] > 1.0:
-            listed.append(f"{row['kit']} tt: a mismatch sample reaches INL {row['inl'][1]:.3f} %, above 1 %")
-    return "\n".join(lines) + "\n", listed
+        limit = inl_limit(row["kit"])
+        if row["inl"][1] > limit:
+            listed.append(f"{row['kit']} tt: a mismatch sample reaches INL {row['inl'][1]:.3f} %, above {limit:g} %")
+    return lines, listed
 
 
 def compare(kit_names, design, work, workers=1):
@@ -175,6 +174,10 @@ def compare(kit_names, design, work, workers=1):
     return rows, spec
 
 
+def inl_limit(kit_name):
+    return row_limit(limits(kit_name), "inl")
+
+
 def misses(row, spec):
     """What the row leaves unmet: agreement of gain and INL, the signed span and the INL limit."""
     model, simulated = row["model"], row["ngspice"]
@@ -188,12 +191,13 @@ def misses(row, spec):
     span = spec["transfer"]["span_ma"]
     if abs(simulated["span_ma"] / span - 1) * 100 > SPAN_TOLERANCE:
         found.append(f"span {simulated['span_ma']:+.3f} mA is outside {span:g} mA within {SPAN_TOLERANCE:g} %")
-    if simulated["inl_pct"] > 1.0:
-        found.append(f"INL {simulated['inl_pct']:.3f} % is above 1 %")
+    limit = inl_limit(row["kit"])
+    if simulated["inl_pct"] > limit:
+        found.append(f"INL {simulated['inl_pct']:.3f} % is above {limit:g} %")
     return found
 
 
-def table(rows, spec):
+def table(rows, spec, spreads=()):
     lines = ["Transconductor: prediction from the tables against an ngspice DC sweep of design/<kit>/lld_gm.spice",
              "(INL in % of full scale; the prediction's INL is the sum of its four systematic terms, 'chain' is the",
              " deviation of the whole predicted transfer; margins are the lowest VDS over the sweep in V)",
@@ -213,6 +217,10 @@ def table(rows, spec):
         lines.append(f"{row['kit']:7} {row['corner']:10} {row['code']:4d} {'INL chain':9} {row['model']['inl_chain_pct']:9.4f} "
                      f"{row['ngspice']['inl_pct']:9.4f} {row['model']['inl_chain_pct'] - row['ngspice']['inl_pct']:+9.3f}")
     listed = [f"{row['kit']} {row['corner']} code {row['code']}: {miss}" for row in rows for miss in misses(row, spec)]
+    if spreads:
+        more_lines, more = spread_table(spreads)
+        lines += [""] + more_lines
+        listed += more
     lines += ["", f"Listed misses ({len(listed)}):"] + [f"  {line}" for line in listed]
     return "\n".join(lines) + "\n", listed
 
@@ -235,13 +243,7 @@ def main(argv=None):
     except (CompareError, sweep.SweepError, kits.KitError) as error:
         print(f"nemta.compare: {error}", file=sys.stderr)
         return 1
-    text, listed = table(rows, spec)
-    if spreads:
-        extra, more = spread_table(spreads)
-        text = text.replace("\nListed misses", extra + "\nListed misses")
-        listed += more
-        text = re.sub(r"Listed misses \(\d+\):\n(.*)", lambda match: f"Listed misses ({len(listed)}):\n"
-                      + "".join(f"  {line}\n" for line in listed), text, flags=re.S)
+    text, _ = table(rows, spec, spreads)
     print(text, end="")
     if options.report:
         Path(options.report).parent.mkdir(parents=True, exist_ok=True)

@@ -68,6 +68,14 @@ def inl_pct(vin, current):
     return float(np.max(np.abs(error)) / abs(span) * 100)
 
 
+def terms_of(vin, currents, span, names):
+    """INL terms, % of the span: the first curve's deviation, then each change of the deviation
+    from one curve to the next, as one ideal part after another is made real."""
+    curves = [deviation(vin, current)[0] for current in currents]
+    changes = [curves[0]] + [after - before for before, after in zip(curves, curves[1:])]
+    return {name: float(np.max(np.abs(change)) / abs(span) * 100) for name, change in zip(names, changes)}
+
+
 def transfer(chain, spec, code):
     """Whole-chain transfer with the INL split into the budget's terms.
 
@@ -80,13 +88,11 @@ def transfer(chain, spec, code):
     results = [chain.transfer(vin, dac, options) for options in steps]
     whole = results[-1]
     span = float(whole["i1"][-1] - whole["i1"][0])
-    curves = [deviation(vin, result["i1"])[0] for result in results]
-    changes = [curves[0], curves[1] - curves[0], curves[2] - curves[1], curves[3] - curves[2]]
-    names = ("output_pair", "output_tails", "output_conductance", "input_stage")
-    terms = {name: float(np.max(np.abs(change)) / abs(span) * 100) for name, change in zip(names, changes)}
+    terms = terms_of(vin, [result["i1"] for result in results], span,
+                     ("output_pair", "output_tails", "output_conductance", "input_stage"))
     _, gain = deviation(vin, whole["i1"])
     found = vds(chain, whole)
-    lowest = {group: min(float(np.min(found[name])) for name in names) for group, names in GROUPS.items()}
+    lowest = {group: min(float(np.min(found[name])) for name in devices) for group, devices in GROUPS.items()}
     return Transfer(chain.corner.name, code, vin, whole["i1"], whole, {name: terms[name] for name in TERMS}, float(gain),
                     span, inl_pct(vin, whole["i1"]), lowest)
 

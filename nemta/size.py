@@ -112,9 +112,7 @@ class Sizer:
         self.iref = self.spec["bias"]["iref_ua"] * 1e-6
         kits.load(kit_name)
         self.nmin = _shortest(kit_name, "nfet", root)
-        self.pmin = _shortest(kit_name, "pfet", root)
         self.lengths = [float(value) for value in tables.load(kit_name, "nfet", "tt", root).axes["L"]]
-        self.input_tail, self.load_length = INPUT_TAIL, LOAD_LENGTH
         self.hardest = "tt"
 
     def say(self, text):
@@ -130,9 +128,9 @@ class Sizer:
         kit, root, iref = self.kit_name, self.root, self.iref
         unit = max(1, round(iref / _density(kit, "nfet", mirror_length, MIRROR_GM_ID, None, 0.0, root) / FINGER))
         tail = self.spec["transfer"]["m1_min_ma"] * 1e-3 + self.spec["transfer"]["span_ma"] * 0.5e-3
-        pair = self.input_tail / _density(kit, "nfet", self.nmin, PAIR_GM_IDS[0], 1.0, 0.4, root)
-        load = self.input_tail / _density(kit, "pfet", self.load_length, LOAD_GM_ID, 1.0, 0.0, root)
-        half = self.input_tail * 2 / CMFB_RATIO / 2
+        pair = INPUT_TAIL / _density(kit, "nfet", self.nmin, PAIR_GM_IDS[0], 1.0, 0.4, root)
+        load = INPUT_TAIL / _density(kit, "pfet", LOAD_LENGTH, LOAD_GM_ID, 1.0, 0.0, root)
+        half = INPUT_TAIL * 2 / CMFB_RATIO / 2
         cmfb = half / _density(kit, "nfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.75, root)
         pdiode = iref / _density(kit, "pfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0, root)
         amplifier = REPLICA_AMPLIFIER / 2 / _density(kit, "pfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.0, root)
@@ -141,8 +139,8 @@ class Sizer:
             "MR": _device("nfet", 0, mirror_length, unit),
             "MT2A": _device("nfet", 0, mirror_length, round(unit * tail / iref)),
             "MT2B": _device("nfet", 0, mirror_length, round(unit * tail / iref)),
-            "MT1A": _device("nfet", 0, mirror_length, round(unit * self.input_tail / iref)),
-            "MT1B": _device("nfet", 0, mirror_length, round(unit * self.input_tail / iref)),
+            "MT1A": _device("nfet", 0, mirror_length, round(unit * INPUT_TAIL / iref)),
+            "MT1B": _device("nfet", 0, mirror_length, round(unit * INPUT_TAIL / iref)),
             "MRT": _device("nfet", 0, mirror_length, round(unit * tail / iref / REPLICA_RATIO)),
             "MCT": _device("nfet", 0, mirror_length, round(unit * 2 * half / iref)),
             "MNB": _device("nfet", 0, mirror_length, unit),
@@ -152,10 +150,10 @@ class Sizer:
             "MRI": _device("nfet", output_width / REPLICA_RATIO, self.nmin),
             "MA": _device("nfet", pair, self.nmin),
             "MB": _device("nfet", pair, self.nmin),
-            "MP1A": _device("pfet", load, self.load_length),
-            "MP1B": _device("pfet", load, self.load_length),
-            "MPCA": _device("pfet", load / CMFB_RATIO, self.load_length),
-            "MPCB": _device("pfet", load / CMFB_RATIO, self.load_length),
+            "MP1A": _device("pfet", load, LOAD_LENGTH),
+            "MP1B": _device("pfet", load, LOAD_LENGTH),
+            "MPCA": _device("pfet", load / CMFB_RATIO, LOAD_LENGTH),
+            "MPCB": _device("pfet", load / CMFB_RATIO, LOAD_LENGTH),
             "MCA": _device("nfet", cmfb, AMPLIFIER_LENGTH),
             "MCB": _device("nfet", cmfb, AMPLIFIER_LENGTH),
             "MPB": _device("pfet", pdiode, AMPLIFIER_LENGTH),
@@ -172,9 +170,9 @@ class Sizer:
         self.set_resistor(sizing, "RE2", 150.0, self.spec["transfer"]["span_ma"] * 0.5e-3)
         self.set_resistor(sizing, "RDUM", 100.0, tail + self.spec["transfer"]["span_ma"] * 0.5e-3)
         self.set_resistor(sizing, "RLV", 0.69 / iref, iref)
-        self.set_resistor(sizing, "RE1", 4000.0, self.input_tail)
-        self.set_resistor(sizing, "RDA", 3000.0, self.input_tail)
-        self.set_resistor(sizing, "RDB", 3000.0, self.input_tail)
+        self.set_resistor(sizing, "RE1", 4000.0, INPUT_TAIL)
+        self.set_resistor(sizing, "RDA", 3000.0, INPUT_TAIL)
+        self.set_resistor(sizing, "RDB", 3000.0, INPUT_TAIL)
         return sizing
 
     def set_resistor(self, sizing, name, ohms, current, kind="res_load"):
@@ -210,10 +208,8 @@ class Sizer:
         amplitude = bisect(lambda value: spread(value) - span, 1e-3, drive[-1])
         points = predict.inputs(self.spec)
         straight = points / points[-1] * amplitude
-        deviations = [predict.deviation(points, np.interp(straight, drive, result["i1"]))[0] for drive, result in curves]
-        changes = [deviations[0]] + [after - before for before, after in zip(deviations, deviations[1:])]
-        names = ("output_pair", "output_tails", "output_conductance")
-        terms = {name: float(np.max(np.abs(change)) / span * 100) for name, change in zip(names, changes)}
+        terms = predict.terms_of(points, [np.interp(straight, drive, result["i1"]) for drive, result in curves], span,
+                                 ("output_pair", "output_tails", "output_conductance"))
         last = curves[-1][1]
         lowest = min(float(np.min(np.interp(straight, drive, last[node]))) for node in ("s1", "s2"))
         return terms, amplitude, lowest
@@ -305,13 +301,13 @@ class Sizer:
         tried = []
         for length in self.lengths[:4]:
             for gm_id in PAIR_GM_IDS:
-                width = self.input_tail / _density(self.kit_name, "nfet", length, gm_id, 1.0, 0.4, self.root)
+                width = INPUT_TAIL / _density(self.kit_name, "nfet", length, gm_id, 1.0, 0.4, self.root)
                 for name in ("MA", "MB"):
                     sizing["devices"][name] = _device("nfet", width, length)
                 for ohms in RE1_STEPS:
-                    self.set_resistor(sizing, "RE1", ohms, self.input_tail)
+                    self.set_resistor(sizing, "RE1", ohms, INPUT_TAIL)
                     for name in ("RDA", "RDB"):
-                        self.set_resistor(sizing, name, round(ohms * ratio / 2, 1), self.input_tail)
+                        self.set_resistor(sizing, name, round(ohms * ratio / 2, 1), INPUT_TAIL)
                     (term, corner), (room, tight) = self.input_term(sizing, target)
                     tried.append(f"L={length:g} um, gm/ID {gm_id:g}, {ohms:g} ohm: {term:.3f} % at {corner}, "
                                  f"pair VDS {room:+.3f} V at {tight}")
@@ -335,7 +331,7 @@ class Sizer:
 
         def gain(ohms):
             for name in ("RDA", "RDB"):
-                self.set_resistor(sizing, name, round(ohms / 2, 2), self.input_tail)
+                self.set_resistor(sizing, name, round(ohms / 2, 2), INPUT_TAIL)
             result = self.chain(sizing, typical).transfer(vin, 0.0)
             return predict.deviation(vin, result["i1"])[1]
 

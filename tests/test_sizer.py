@@ -281,14 +281,15 @@ def test_netlist_repeats_segments_and_carries_no_multiplier(kit):
 # the comparison's own checks
 
 def row(gain=6.25, inl=0.5, span=5.0, simulated_inl=0.5):
-    return {"model": {"gain_ms": gain, "inl_pct": inl}, "ngspice": {"gain_ms": 6.25, "inl_pct": simulated_inl, "span_ma": span}}
+    return {"kit": "sky130", "model": {"gain_ms": gain, "inl_pct": inl},
+            "ngspice": {"gain_ms": 6.25, "inl_pct": simulated_inl, "span_ma": span}}
 
 
 @pytest.mark.parametrize("values, expected", [
     (dict(gain=6.25 * 1.0299), []), (dict(gain=6.25 * 1.0301), ["gain"]), (dict(gain=6.25 * 0.9699), ["gain"]),
     (dict(inl=0.699), []), (dict(inl=0.701), ["INL differs"]), (dict(inl=0.299), ["INL differs"]),
     (dict(span=5.249), []), (dict(span=5.251), ["span"]), (dict(span=4.749), ["span"]), (dict(span=-5.0), ["span"]),
-    (dict(simulated_inl=1.001, inl=1.001), ["above 1 %"]),
+    (dict(simulated_inl=1.001, inl=1.001), ["above 1 %"]), (dict(simulated_inl=0.999, inl=0.999), []),
 ])
 def test_comparison_misses_just_past_each_limit(values, expected):
     found = compare.misses(row(**values), spec.load())
@@ -346,7 +347,7 @@ def kick(folder, kit_name, corner_name):
     bench = compare.deck(kit, corner, netlist, spec.load(), 0).split(".control")[0]
     bench += "\n".join([".control", "set wr_singlescale", "tran 2n 3u", "wrdata kick.txt v(x1.vcmr)",
                         "echo nemta kick done", ".endc", ".end"]) + "\n"
-    sweep.run_deck(kit, bench.replace("vdiff diff 0 0", "vdiff diff 0 0"), folder, "kick", "nemta kick done", minutes=10)
+    sweep.run_deck(kit, bench, folder, "kick", "nemta kick done", minutes=10)
     rows = np.loadtxt(folder / "kick.txt")
     time, level = rows[:, 0], rows[:, 1]
     before = np.interp(0.95e-6, time, level)

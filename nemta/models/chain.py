@@ -2,8 +2,7 @@ import dataclasses
 
 import numpy as np
 
-from ..tables import sweep
-from ..tables.table import TABLES, TableError
+from ..tables.table import TABLES
 from .devices import Laser, Mos, Resistor
 
 
@@ -74,17 +73,13 @@ class Chain:
         self.res = {name: Resistor(kit_name, part["kind"], corner.name, length=part["length"], segments=part["segments"],
                                    name=name, root=root)
                     for name, part in sizing["resistors"].items()}
-        for name, factor in mismatch.items():
-            if name in self.res:
-                self.res[name].scale = factor
         self.laser = Laser(spec["laser"]["saturation_a"], spec["laser"]["emission"], spec["laser"]["series_ohm"])
         self.iref = spec["bias"]["iref_ua"] * 1e-6
         self._bias = None
         self._stages = {}
 
     def ohms(self, name):
-        resistor = self.res[name]
-        return resistor.ohms * getattr(resistor, "scale", 1.0)
+        return self.res[name].ohms
 
     def current(self, name, vgs, vds, vsb, strict=True):
         device = self.mos[name]
@@ -215,7 +210,6 @@ class Chain:
         i2 = self.current("M2", gate_a - s2, m2d - s2, s2)
         return dict(s1=s1, s2=s2, m2d=m2d, out=out, i1=i1, i2=i2, top=vdd - i2 * dummy)
 
-
     def transfer(self, vin, dac, options=Options()):
         """Node voltages and M1 current over the input voltages, with parts of the chain made ideal."""
         stage = self.input_stage(vin)
@@ -230,11 +224,4 @@ class Chain:
         result = dict(stage)
         result.update(self.output_stage(gate_a, gate_b, dac, options, quiescent))
         return result
-
-
-def corner_of(kit_name, name):
-    try:
-        return sweep.corner(kit_name, name)
-    except sweep.SweepError as error:
-        raise TableError(str(error)) from None
 

@@ -8,7 +8,7 @@ from ..tables.table import TABLES, TableError
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgd")
+QUANTITIES = ("id", "gm", "gds", "gmb")
 
 
 class OutsideTable(TableError):
@@ -29,15 +29,6 @@ def _bracket(axis, values, name, where, strict):
     return index, weight
 
 
-def _blend(values, weights):
-    """Geometric blend where every weighted value is positive, straight blend elsewhere."""
-    used = weights > 0
-    positive = np.all(np.where(used, values > 0, True), axis=-1)
-    logarithmic = np.exp(np.sum(weights * np.log(np.where(used & (values > 0), values, 1.0)), axis=-1))
-    linear = np.sum(weights * values, axis=-1)
-    return np.where(positive, logarithmic, linear)
-
-
 def _hermite(low, high, low_slope, high_slope, step, share):
     """Cubic Hermite between two points with their slopes; in log value where both are positive."""
     t = share
@@ -54,8 +45,7 @@ def _hermite(low, high, low_slope, high_slope, step, share):
 class Mos:
     """One transistor of a tabulated length, evaluated over arrays of bias points.
 
-    Voltages are magnitudes as in the tables (source-referred and positive for the pfet). The
-    interpolation is the one of Table.lookup, vectorised."""
+    Voltages are magnitudes as in the tables (source-referred and positive for the pfet)."""
 
     def __init__(self, kit_name, device, corner, width, length, name="", root=TABLES):
         self.table = table.load(kit_name, device, corner, root)
@@ -73,26 +63,6 @@ class Mos:
 
     def where(self):
         return f"{self.name} ({self.kit} {self.device} {self.width:g}/{self.length:g} at {self.corner})"
-
-    def per_width(self, quantity, vgs, vds, vsb, strict=True):
-        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-        axes = self.table.axes
-        drain, drain_share = _bracket(axes["VDS"], vds, "VDS", self.where(), strict)
-        body, body_share = _bracket(axes["VSB"], vsb, "VSB", self.where(), strict)
-        gate, gate_share = _bracket(axes["VGS"], vgs, "VGS", self.where(), strict)
-        grid = self.data[quantity]
-        nodes = [(drain + a, body + b, (1 - drain_share if a == 0 else drain_share) * (1 - body_share if b == 0 else body_share))
-                 for a in (0, 1) for b in (0, 1)]
-        weights = np.stack([weight for _, _, weight in nodes], axis=-1)
-        lower = _blend(np.stack([grid[d, b, gate] for d, b, _ in nodes], axis=-1), weights)
-        upper = _blend(np.stack([grid[d, b, gate + 1] for d, b, _ in nodes], axis=-1), weights)
-        both = (lower > 0) & (upper > 0)
-        with np.errstate(divide="ignore", invalid="ignore"):
-            geometric = np.exp((1 - gate_share) * np.log(np.where(both, lower, 1.0)) + gate_share * np.log(np.where(both, upper, 1.0)))
-        return np.where(both, geometric, (1 - gate_share) * lower + gate_share * upper)
-
-    def value(self, quantity, vgs, vds, vsb, strict=True):
-        return self.width * self.per_width(quantity, vgs, vds, vsb, strict)
 
     def current(self, vgs, vds, vsb, strict=True):
         """Drain current by cubic Hermite steps along VGS, VDS and VSB with the tabulated gm, gds and
@@ -119,7 +89,7 @@ class Mos:
         return self.width * _hermite(low, high, -low_gmb, -high_gmb, body_step, body_share)
 
     def gm_id(self, vgs, vds, vsb):
-        return self.per_width("gm", vgs, vds, vsb) / self.per_width("id", vgs, vds, vsb)
+        return self.table.lookup("gm_id", L=self.length, VDS=vds, VSB=vsb, VGS=vgs)
 
     def gate_for(self, current, vds, vsb, low=0.0, high=None):
         """VGS at which the device carries the current, by bisection on the monotonic table."""

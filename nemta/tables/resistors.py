@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kits
+from .. import kits, netlist
+from ..circuit import Device
 from . import sweep
 from .table import TABLES, TableError
 
@@ -20,11 +21,7 @@ def resistor_path(kit_name, root=TABLES):
 
 
 def resistor_line(kit, kind, name, nets, length):
-    entry = kit["device"][kind]
-    width = float(entry["width"])
-    if "line" in entry:
-        return entry["line"].format(name=name, nets=nets, w=f"{width:.6g}", l=f"{length:.6g}", nf=1)
-    return f"X{name} {nets} {entry['model']} L={length:.6g}"
+    return netlist.device_line(kit, Device(name, kind, tuple(nets.split()), float(kit["device"][kind]["width"]), length))
 
 
 def deck(kit, corner):
