@@ -93,6 +93,26 @@ sg13g2   rhigh                               0.50    320.0 1619, 1768, 1413, 188
 The SKY130 res_high_po moves from 273 to 376 ohm/sq over the corners, so any transconductance set
 by it moves by about 16 % each way (doc/sizing.rst).
 
+The same run places four filter capacitor plates (10 x 10, 20 x 20, 30 x 30 and 10 x 40 um) with a
+1 V AC source across each. Their capacitance at 1 kHz is fitted as C = area W L + edge 2 (W + L),
+and the build refuses a fit that misses any plate by more than 0.5 %. ``make resistors`` stores
+the two terms per corner under ``cap_filter`` and ``Capacitor`` in nemta/models/devices.py reads
+them.
+
+======== ========================== ============= =========== ============================
+kit      model                      area (fF/um2) edge        area over the corners
+                                    at tt         (fF/um) tt  (fast_cold to slow_hot)
+======== ========================== ============= =========== ============================
+sky130   sky130_fd_pr__cap_mim_m3_1 2.000         0.151       1.780 to 2.230
+sg13g2   cap_cmim                   1.500         0.040       1.350 to 1.650
+======== ========================== ============= =========== ============================
+
+The SKY130 edge term follows the corner's growth of the drawn plate (sw_cap_mim_dw, 0.055 um to
+0.245 um), from 0.049 fF/um at fast_cold to 0.276 fF/um at slow_hot. The SG13G2 edge term stays at
+0.040 fF/um because its model scales only the area term with the corner. A 30 x 30 um plate
+therefore spans 1.61 pF to 2.04 pF in SKY130 and 1.22 pF to 1.49 pF in SG13G2. The two crossings
+(slow_cold, fast_hot_low) keep the typical capacitor.
+
 Mismatch
 --------
 

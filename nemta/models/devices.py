@@ -128,6 +128,24 @@ class Resistor:
         return (self.end + self.per_um * self.length) / self.segments
 
 
+class Capacitor:
+    """A filter capacitor plate of width x length um, from the area and edge fit of the resistor table."""
+
+    def __init__(self, kit_name, corner, width, length, root=TABLES):
+        data = resistors.load(kit_name, root)
+        if corner not in data["corners"]:
+            raise TableError(f"the resistor table of {kit_name} has no corner {corner}")
+        entry = data["corners"][corner][resistors.CAPACITOR]
+        self.width, self.length = float(width), float(length)
+        if not (math.isfinite(self.width) and math.isfinite(self.length)) or self.width <= 0 or self.length <= 0:
+            raise TableError(f"{kit_name} capacitor: {width} x {length} um is not a plate")
+        self.area, self.edge = entry["area_ff_um2"], entry["edge_ff_um"]
+
+    @property
+    def farads(self):
+        return 1e-15 * (self.area * self.width * self.length + self.edge * 2 * (self.width + self.length))
+
+
 def thermal_voltage(celsius):
     return BOLTZMANN * (celsius + ZERO_CELSIUS) / CHARGE
 
