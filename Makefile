@@ -1,7 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KITS = sky130 sg13g2
-SIZED = lld_gm.sizing.json lld_gm.sizing.txt lld_gm.spice
+SIZED = lld_gm.sizing.json lld_gm.sizing.txt lld_gm.spice lld_biasdac.sizing.json lld_biasdac.sizing.txt \
+        lld_channel.noise.json lld_channel.noise.txt
 
 .PHONY: all netlists layouts biasdac sizing compare design stale tables resistors tablecheck check test signoff pending clean
 
@@ -18,7 +19,10 @@ biasdac:
 	$(PYTHON) -m nemta.xschem sky130 lld_biasdac build/design/sky130
 	$(PYTHON) -m nemta.layout sky130 lld_biasdac build/layout/sky130
 
-# the transconductor of both kits from spec/lld_channel.toml and the committed tables
+# the channel of both kits from spec/lld_channel.toml and the committed tables; each kit takes one
+# core, so numpy keeps to one thread
+sizing: export OMP_NUM_THREADS = 1
+sizing: export OPENBLAS_NUM_THREADS = 1
 sizing:
 	mkdir -p build/design
 	$(PYTHON) -m nemta.size sky130 --out build/design > build/design/size-sky130.log 2>&1 & first=$$!; \

@@ -12,6 +12,7 @@ import numpy as np
 from . import kits, predict
 from .models.chain import Chain, Options, SolveError, bisect
 from .models.devices import Resistor
+from .size_noise import BiasSizer, NoiseSizingError, dac_report, noise_report, prediction_record
 from .spec import SpecError, limits, load, row_limit
 from .tables import table as tables
 from .tables.table import TABLES, TableError
@@ -62,6 +63,7 @@ class Design:
     corners: list
     notes: dict
     seconds: float = 0.0
+    chain: dict = None
 
 
 def worst_of(values, largest=True):
@@ -489,10 +491,28 @@ def size(kit_name, spec=None, root=TABLES, stream=None):
             continue
         broken = sizer.close(corners)
         if not broken:
-            return Design(kit_name, sizing, corners, {"tried": failures}, time.monotonic() - started)
+            design = Design(kit_name, sizing, corners, {"tried": failures})
+            design.chain = size_bias(design, sizer, stream)
+            design.seconds = time.monotonic() - started
+            return design
         failures.append(f"{width:g} um: {'; '.join(broken)}")
         sizer.say(f"  {failures[-1]}")
     raise SizingError(f"{kit_name}: the chain does not close with any output width:\n  " + "\n  ".join(failures))
+
+
+def size_bias(design, sizer, stream=None):
+    """The bias chain, filters and DAC from the noise and DNL budgets, with the channel's noise."""
+    gains = {(entry.corner.name, result.code): result.gain for entry in design.corners for result in entry.transfers}
+    bias = BiasSizer(design.kit, sizer.spec, sizer.corners, sizer.limit_data, sizer.root, stream)
+    try:
+        result = bias.size(design.sizing, gains)
+    except (NoiseSizingError, SolveError, TableError) as error:
+        raise SizingError(f"{design.kit}: bias chain: {error}") from None
+    broken = bias.broken(result["predictions"])
+    if broken:
+        raise SizingError(f"{design.kit}: the sized channel misses its noise row:\n  " + "\n  ".join(broken))
+    result["limit_mv"] = bias.limit_mv
+    return result
 
 
 def _corner_record(entry):
@@ -578,6 +598,15 @@ def write(design, folder, command, spec):
     (folder / "lld_gm.sizing.json").write_text(json.dumps(record(design, command), indent=1, sort_keys=True) + "\n")
     (folder / "lld_gm.sizing.txt").write_text(report(design, command, spec))
     (folder / "lld_gm.spice").write_text(subcircuit(gm.cell(design.kit, design.sizing), generator=command))
+    chain = design.chain
+    dac = {"generated_by": command, "kit": design.kit, "sizes": chain["dac"]["sizes"], "counts": chain["dac"]["counts"],
+           "unit": chain["unit"], "filter": chain["dac_filter"]}
+    (folder / "lld_biasdac.sizing.json").write_text(json.dumps(dac, indent=1, sort_keys=True, default=float) + "\n")
+    (folder / "lld_biasdac.sizing.txt").write_text(dac_report(design.kit, chain, command))
+    predicted = {"generated_by": command, "kit": design.kit, "limit_mv": chain["limit_mv"], "link": chain["link"],
+                 "filters": chain["filters"], "predictions": [prediction_record(entry) for entry in chain["predictions"]]}
+    (folder / "lld_channel.noise.json").write_text(json.dumps(predicted, indent=1, sort_keys=True, default=float) + "\n")
+    (folder / "lld_channel.noise.txt").write_text(noise_report(design.kit, chain, spec, chain["limit_mv"], command))
     return folder
 
 

@@ -17,6 +17,9 @@ FIELDS = {
     "headroom": ("output_tail_v", "input_tail_v", "m1_v", "m2_v", "output_cascode_v", "input_pair_v", "load_v",
                  "cmfb_v", "replica_v", "level_source_v", "level_error_mv"),
     "inl": ("input_stage", "output_pair", "output_tails", "output_conductance", "mismatch", "typical_target"),
+    "noise": ("band_hz", "input_stage", "output_pair", "bias_chain", "common_mode_loop"),
+    "dac": ("dnl_random", "dnl_systematic", "filter_corner_hz", "gate_share"),
+    "tail_lines": ("output_capacitor_pf",),
 }
 
 
@@ -66,6 +69,10 @@ def load(path=SPEC):
         raise SpecError(f"{path}: [transfer] points must be a whole number of at least 5")
     transfer["points"] = int(transfer["points"])
     spec["bias"]["codes"] = [int(code) for code in spec["bias"]["codes"]]
+    for section, key in (("noise", "band_hz"), ("dac", "filter_corner_hz")):
+        low, high = (spec[section][key] + [0.0, 0.0])[:2] if isinstance(spec[section][key], list) else (0.0, 0.0)
+        if not (isinstance(spec[section][key], list) and len(spec[section][key]) == 2 and 0 < low < high):
+            raise SpecError(f"{path}: [{section}] {key} must be a rising pair of frequencies above zero")
     return spec
 
 

@@ -314,6 +314,33 @@ def test_a_damaged_table_fails(copy, changes, message):
         tables.load_file(copy)
 
 
+def test_a_spectrum_without_a_decade_fails(copy):
+    with np.load(copy) as data:
+        frequencies, noise = data["F"], data["noise"]
+    keep = ~np.isclose(frequencies, 1e5)
+    rewrite(copy, F=frequencies[keep], noise=noise[..., keep])
+    with pytest.raises(tables.TableError, match=r"lacks 1e\+05 Hz"):
+        tables.load_file(copy)
+
+
+def test_a_garbled_noise_value_fails(copy):
+    with np.load(copy) as data:
+        noise = data["noise"].copy()
+    noise[2, 3, 1, 60, 4] = np.nan
+    rewrite(copy, noise=noise)
+    with pytest.raises(tables.TableError, match="noise holds values that are not numbers"):
+        tables.load_file(copy)
+
+
+def test_a_negative_noise_value_still_loads(copy):
+    # the SKY130 nfet fully on in triode gives negative thermal noise, refused only where integrated
+    with np.load(copy) as data:
+        noise = data["noise"].copy()
+    noise[2, 3, 1, 60, 4] = -abs(noise[2, 3, 1, 60, 4])
+    rewrite(copy, noise=noise)
+    assert tables.load_file(copy).data["noise"][2, 3, 1, 60, 4] < 0
+
+
 def test_a_table_of_another_corner_fails(tmp_path):
     folder = tmp_path / "sg13g2"
     folder.mkdir()
@@ -330,9 +357,9 @@ def synthetic(path, first, second):
     current = np.empty(shape)
     current[0], current[1] = first, second
     arrays = {"L": np.array([1.0, 4.0]), "VDS": np.array([0.5, 1.5]), "VSB": np.array([0.0, 1.0]),
-              "VGS": np.array([0.0, 1.0, 2.0]), "F": np.array([1.0, 10.0]),
+              "VGS": np.array([0.0, 1.0, 2.0]), "F": np.array(sweep.FREQUENCIES),
               "id": current, "gm": np.ones(shape), "gds": np.full(shape, -1e-6), "gmb": np.ones(shape),
-              "cgg": np.ones(shape), "cgd": np.ones(shape), "noise": np.ones(shape + (2,)),
+              "cgg": np.ones(shape), "cgd": np.ones(shape), "noise": np.ones(shape + (len(sweep.FREQUENCIES),)),
               "mc_width": np.ones(3), "mc_length": np.ones(3), "sigma_dvt": np.ones(3), "sigma_dbeta": np.ones(3),
               "avt": np.array(0.01), "abeta": np.array(0.01),
               "header": np.array(json.dumps({"command": "test", "kit": "sky130", "device": "nfet", "width": 1.0,

@@ -1,28 +1,56 @@
+import json
+from pathlib import Path
+
 from ..circuit import Cell
 
 PORTS = ["IREF", "B4", "B3", "B2", "B1", "B0", "OUT", "VDDA", "VSS"]
 BITS = 5
 RATIO = 10
+DESIGN = Path(__file__).resolve().parents[2] / "design"
 
-# hand sizing of doc/biasdac.rst, in um (W, L, fingers)
-SIZES = {
-    "unit": (1.0, 0.5, 1),
-    "cascode": (40.0, 0.5, 5),
-    "ref_cascode": (4.0, 0.5, 1),
-    "level_sink": (4.0, 2.0, 1),
-    "level_shield": (16.0, 0.5, 2),
-    "level_mirror": (96.0, 4.0, 8),
-    "level_res": (0.69, 38.0, 1),
-    "level_filter": (0.69, 50.0, 1),
-    "logic_n": (1.0, 0.5, 1),
-    "logic_p": (2.0, 0.5, 1),
-    "filter_res": (0.69, 50.0, 1),
-    "filter_cap": (30.0, 30.0, 1),
+# Hand-sized parts in um (W, L, fingers). The sizer chooses the unit (which is also the reference),
+# the filter resistor and capacitor and their counts, and writes them with these into the cell's sizing.
+PARTS = {
+    "sky130": {
+        "cascode": (40.0, 0.5, 5),
+        "ref_cascode": (4.0, 0.5, 1),
+        "level_sink": (4.0, 2.0, 1),
+        "level_shield": (16.0, 0.5, 2),
+        "level_mirror": (96.0, 4.0, 8),
+        "level_res": (0.69, 38.0, 1),
+        "level_filter": (0.69, 50.0, 1),
+        "logic_n": (1.0, 0.5, 1),
+        "logic_p": (2.0, 0.5, 1),
+    },
+    "sg13g2": {
+        "cascode": (40.0, 0.45, 5),
+        "ref_cascode": (4.0, 0.45, 1),
+        "level_sink": (4.0, 2.0, 1),
+        "level_shield": (16.0, 0.45, 2),
+        "level_mirror": (96.0, 4.0, 8),
+        "level_res": (1.0, 70.0, 1),
+        "level_filter": (1.0, 50.0, 1),
+        "logic_n": (1.0, 0.45, 1),
+        "logic_p": (2.0, 0.4, 1),
+    },
 }
-FILTER_RES = 35
-FILTER_CAPS = 12
+PLATE = (30.0, 30.0)
 LEVEL_CAPS = 4
 LEVEL_FILTER = 20
+
+
+def sizing_path(kit, root=DESIGN):
+    return Path(root) / kit / "lld_biasdac.sizing.json"
+
+
+def load_sizing(kit, root=DESIGN):
+    """The committed sizing of the cell, written by nemta.size."""
+    path = sizing_path(kit, root)
+    if not path.is_file():
+        raise FileNotFoundError(f"no sizing of lld_biasdac for {kit} ({path}); run make sizing")
+    data = json.loads(path.read_text())
+    return {"sizes": {name: tuple(value) for name, value in data["sizes"].items()}, "counts": data["counts"]}
+
 
 # Unit array of ROWS x COLUMNS slots. Slots pair up point-symmetrically about the centre, the centre pair
 # holds the reference and a spare, and the other pairs are dealt to the bits by the ruler sequence (the
@@ -62,7 +90,9 @@ def array_slots(rows=ROWS, columns=COLUMNS):
     return slots
 
 
-def build(sizes=SIZES, kit="sky130"):
+def build(kit="sky130", sizing=None):
+    sizing = load_sizing(kit) if sizing is None else sizing
+    sizes, counts = sizing["sizes"], sizing["counts"]
     cell = Cell("lld_biasdac", list(PORTS), kit)
     w = {name: value[0] for name, value in sizes.items()}
     l = {name: value[1] for name, value in sizes.items()}
@@ -73,10 +103,10 @@ def build(sizes=SIZES, kit="sky130"):
 
     # cascoded reference diode, the unit gate line taken from its top through the filter
     add("MNREFC", "nfet", ["IREF", "VCAS", "NREF", "VSS"], "ref_cascode", "reference")
-    for index in range(FILTER_RES):
-        ends = ["IREF" if index == 0 else f"RF{index}", "VG" if index == FILTER_RES - 1 else f"RF{index + 1}"]
+    for index in range(counts["filter_res"]):
+        ends = ["IREF" if index == 0 else f"RF{index}", "VG" if index == counts["filter_res"] - 1 else f"RF{index + 1}"]
         add(f"RF{index}", "res_filter", [*ends, "VSS"], "filter_res")
-    for index in range(FILTER_CAPS):
+    for index in range(counts["filter_cap"]):
         add(f"CF{index}", "cap_filter", ["VG", "VSS"], "filter_cap")
 
     # Cascode level: a copy of the reference current through a PMOS mirror into a diode and a resistor.
@@ -94,10 +124,10 @@ def build(sizes=SIZES, kit="sky130"):
     # with a corner near 50 kHz, keeps the cascode line VCAS within 0.3 % of VDDA at 1 MHz. It is
     # res_high_po because VCAS carries no DC current, and with res_xhigh_po, whose model turns negative
     # at a few hundred volts, an operating point could settle on a chain node near -770 V.
-    for index in range(LEVEL_FILTER):
-        ends = ["VLV" if index == 0 else f"RC{index}", "VCAS" if index == LEVEL_FILTER - 1 else f"RC{index + 1}"]
+    for index in range(counts["level_filter"]):
+        ends = ["VLV" if index == 0 else f"RC{index}", "VCAS" if index == counts["level_filter"] - 1 else f"RC{index + 1}"]
         add(f"RC{index}", "res_load", [*ends, "VSS"], "level_filter", "level")
-    for index in range(LEVEL_CAPS):
+    for index in range(counts["level_cap"]):
         add(f"CL{index}", "cap_filter", ["VCAS", "VSS"], "filter_cap", "level_cap")
 
     # unit array with the reference diode in its centre, in its ring of dummies

@@ -1,3 +1,5 @@
+import copy
+import functools
 import os
 import tomllib
 from pathlib import Path
@@ -9,14 +11,18 @@ class KitError(ValueError):
     pass
 
 
+@functools.lru_cache(maxsize=16)
+def _read(path, stamp):
+    with path.open("rb") as stream:
+        return tomllib.load(stream)
+
+
 def load(name):
     path = HERE / f"{name}.toml"
     if not path.is_file():
         known = ", ".join(sorted(p.stem for p in HERE.glob("*.toml")))
         raise KitError(f"no kit named {name!r} (known: {known})")
-    with path.open("rb") as stream:
-        kit = tomllib.load(stream)
-    return kit
+    return copy.deepcopy(_read(path, path.stat().st_mtime_ns))
 
 
 def expand(text):

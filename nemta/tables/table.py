@@ -131,6 +131,10 @@ class Table:
         self.axes = {name: _axis(arrays, name, self.path) for name in (*GRID, "VGS", "F")}
         if np.any(self.axes["L"] <= 0) or np.any(self.axes["F"] <= 0):
             raise TableError(f"{self.path}: lengths and frequencies must be above zero")
+        absent = [wanted for wanted in sweep.FREQUENCIES
+                  if not np.any(np.isclose(self.axes["F"], wanted, rtol=1e-6, atol=0))]
+        if absent:
+            raise TableError(f"{self.path}: axis F lacks {', '.join(f'{value:.0e}' for value in absent)} Hz")
         shape = tuple(len(self.axes[name]) for name in (*GRID, "VGS"))
         self.data = {}
         for name in MEASURED:

@@ -1,0 +1,322 @@
+import dataclasses
+import math
+
+import numpy as np
+
+from .. import kits
+from ..tables import sweep
+from ..tables.table import TABLES, TableError
+from .chain import Chain, SolveError, bisect, newton
+from .devices import CHARGE, Capacitor, Laser, Mos, Resistor, thermal_voltage
+from .network import Network, grid, spectrum
+
+BAND = (1e3, 100e6)
+SMALL = ("gm", "gds", "gmb", "cgg", "cgd")
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+def rising_root(function, low, high, steps=32):
+    """The first root of a function that rises through zero between low and high. The scan keeps
+    the bisection off the far end, where a device deep below threshold leaves its table."""
+    points = np.linspace(low, high, steps + 1)
+    values = [function(point) for point in points]
+    for index in range(steps):
+        if values[index] <= 0 < values[index + 1]:
+            return bisect(function, points[index], points[index + 1])
+    raise SolveError(f"no rising root between {low:g} and {high:g}")
+
+
+def plate(kit_name, corner, width, length, root=TABLES):
+    """Capacitance of one filter capacitor plate (F)."""
+    return Capacitor(kit_name, corner, width, length, root=root).farads
+
+
+def small_signal(device, vgs, vds, vsb):
+    """gm, gds, gmb, cgg and cgd of a device at a bias point, and its drain noise at the table's
+    frequencies."""
+    table, width = device.table, device.width
+    axes = dict(L=device.length, VDS=vds, VSB=vsb, VGS=vgs)
+    values = {name: width * table.lookup(f"{name}_w", **axes) for name in SMALL}
+    frequencies = table.axes["F"]
+    density = np.array([width * table.lookup("sid_w", F=frequency, **axes) for frequency in frequencies])
+    return values, frequencies, density
+
+
+@dataclasses.dataclass
+class Block:
+    """One cell placed in a network: its devices, the DC voltage of every net after merging, nets
+    merged into others, the groups left out, and a name for each source's category."""
+    cell: object
+    voltages: dict
+    merge: dict
+    skip: tuple
+    category: object
+    prefix: str = ""
+    ports: dict = dataclasses.field(default_factory=dict)
+
+    def net(self, name):
+        name = self.merge.get(name, name)
+        if name in self.ports:
+            return self.ports[name]
+        return f"{self.prefix}{name}" if self.prefix else name
+
+    def voltage(self, name):
+        name = self.merge.get(name, name)
+        if name not in self.voltages:
+            raise NoiseError(f"{self.cell.name}: no operating voltage for net {name}")
+        return self.voltages[name]
+
+
+def stamp(network, block, kit_name, corner, root=TABLES):
+    """Every device of a block as small-signal elements with its noise; a transistor whose drain and
+    source are one node carries no current and keeps only its gate capacitance."""
+    kit = kits.load(kit_name)
+    frequencies = network.frequencies
+    for device in block.cell.devices:
+        if device.group in block.skip:
+            continue
+        nets = [block.net(name) for name in device.nets]
+        name = f"{block.prefix}{device.name}"
+        entry = kit["device"][device.kind]
+        if device.kind == "cap_filter":
+            network.capacitor(nets[0], nets[1], plate(kit_name, corner.name, device.w, device.l, root))
+            continue
+        category = block.category(device)
+        if device.kind in ("nfet", "pfet"):
+            drain, gate, source, body = nets
+            volts = [block.voltage(net) for net in device.nets]
+            sign = 1.0 if entry["polarity"] == "n" else -1.0
+            vgs = sign * (volts[1] - volts[2])
+            vds = sign * (volts[0] - volts[2])
+            vsb = sign * (volts[2] - volts[3])
+            mos = Mos(kit_name, device.kind, corner.name, device.w, device.l, name=name, root=root)
+            if drain == source:
+                lowest = float(mos.table.axes["VDS"][0])
+                values, _, _ = small_signal(mos, max(vgs, 0.0), lowest, max(vsb, 0.0))
+                network.capacitor(gate, source, values["cgg"])
+                continue
+            values, tabulated, density = small_signal(mos, max(vgs, 0.0), vds, max(vsb, 0.0))
+            network.mos(name, category, drain, gate, source, body, values, spectrum(frequencies, tabulated, density))
+        elif device.kind.startswith("res_"):
+            ohms = Resistor(kit_name, device.kind, corner.name, length=device.l, root=root).ohms
+            network.resistor(name, category, nets[0], nets[1], ohms)
+        else:
+            raise NoiseError(f"{block.cell.name}: no small-signal form for {device.name} ({device.kind})")
+
+
+def laser(network, spec, current, celsius, out="OUT", rail="VLAS"):
+    """The bench's laser between OUT and its rail, with its shot and series-resistor noise; the
+    sensed current is the one in its series resistor."""
+    model = Laser(spec["laser"]["saturation_a"], spec["laser"]["emission"], spec["laser"]["series_ohm"])
+    diode = current / (model.emission * thermal_voltage(celsius)) + model.saturation_at(celsius) / (model.emission * thermal_voltage(celsius))
+    network.conductance(rail, "LASER_K", diode)
+    network.noise("laser_shot", "bench", rail, "LASER_K", 2 * CHARGE * current)
+    network.sense("LASER_K", out, 1 / model.series)
+    network.noise("laser_series", "bench", "LASER_K", out, 4 * 1.380649e-23 * network.kelvin / model.series, direct=1.0)
+    network.capacitor(out, "VSS", spec["laser"]["output_capacitance_pf"] * 1e-12)
+
+
+# bias DAC
+
+def dac_voltages(kit_name, corner, cell, code, iref, out=None, spec=None, root=TABLES):
+    """DC voltages of every net of the bias DAC at a code, from the device tables; OUT is given, or
+    set by the bench's laser carrying the DAC current."""
+    devices = {device.name: device for device in cell.devices}
+    mos = lambda name: Mos(kit_name, devices[name].kind, corner.name, devices[name].w, devices[name].l, name=name, root=root)
+    reference, cascode, sink, shield = mos("MNREF"), mos("MNREFC"), mos("MNL"), mos("MNLS")
+    mirror, copy, diode = mos("MPL"), mos("MPLO"), mos("MNLC")
+    level = sum(Resistor(kit_name, device.kind, corner.name, length=device.l, root=root).ohms
+                for device in cell.devices if device.name.startswith("RL"))
+    vdd = corner.vdd
+
+    def residual(x, strict):
+        gate, nref, vcas, nl, nls, nlr = x.T
+        through = shield.current(gate - nls, nl - nls, nls, strict)
+        copied = copy.current(vdd - nl, vdd - vcas, 0.0, strict)
+        return np.stack([reference.current(gate, nref, 0.0, strict) - iref,
+                         cascode.current(vcas - nref, gate - nref, nref, strict) - iref,
+                         sink.current(gate, nls, 0.0, strict) - through,
+                         mirror.current(vdd - nl, vdd - nl, 0.0, strict) - through,
+                         copied - diode.current(vcas - nlr, vcas - nlr, nlr, strict),
+                         nlr / level - copied], axis=1)
+
+    guess = np.array([[1.45, 0.7, 1.9, vdd - 1.2, 0.9, 0.6]])
+    gate, nref, vcas, nl, nls, nlr = newton(residual, guess, 1e-6)[0]
+    voltages = {"IREF": gate, "VG": gate, "NREF": nref, "VCAS": vcas, "VLV": vcas, "NL": nl, "NLS": nls, "NLR": nlr,
+                "VDDA": vdd, "VSS": 0.0}
+    voltages.update({net: gate for net in {n for d in cell.devices if d.name.startswith("RF") for n in d.nets} - {"IREF", "VG", "VSS"}})
+    voltages.update({net: vcas for net in {n for d in cell.devices if d.name.startswith("RC") for n in d.nets} - {"VLV", "VCAS", "VSS"}})
+    bits = sorted({int(d.nets[0][1:]) for d in cell.devices if d.group == "unit"})
+    units = {bit: [d for d in cell.devices if d.group == "unit" and d.nets[0] == f"U{bit}"] for bit in bits}
+    cascodes = {bit: [d for d in cell.devices if d.group == "cascode" and d.nets[2] == f"U{bit}"] for bit in bits}
+    unit = Mos(kit_name, "nfet", corner.name, units[0][0].w, units[0][0].l, name="unit", root=root)
+    stage = Mos(kit_name, "nfet", corner.name, cascodes[0][0].w, cascodes[0][0].l, name="cascode", root=root)
+    on = [bit for bit in bits if code >> bit & 1]
+    output = vdd - 1.3 if out is None else out
+    for _ in range(3 if out is None else 1):
+        total = 0.0
+        for bit in bits:
+            if bit not in on:
+                voltages[f"U{bit}"] = 0.0
+                continue
+            count, stages = len(units[bit]), len(cascodes[bit])
+            drain = rising_root(lambda u: float(count * unit.current(gate, u, 0.0, False)
+                                                - stages * stage.current(vcas - u, output - u, u, False)), 0.05, vcas - 0.2)
+            voltages[f"U{bit}"] = drain
+            total += count * float(unit.current(gate, drain, 0.0))
+        if out is None:
+            model = Laser(spec["laser"]["saturation_a"], spec["laser"]["emission"], spec["laser"]["series_ohm"])
+            output = vdd - float(model.drop(total, corner.temp))
+    voltages["OUT"] = output
+    for bit in bits:
+        voltages[f"GC{bit}"] = vcas if bit in on else 0.0
+    return voltages, total if on else 0.0
+
+
+DAC_CATEGORY = {"reference": "reference", "unit": "units", "cascode": "unit cascodes", "filter_res": "filter resistor",
+                "level": "cascode level", "level_cap": "cascode level", "filter_cap": "filter capacitor"}
+
+
+def dac_category(device):
+    if device.name == "MNREFC":
+        return "reference cascode"
+    return DAC_CATEGORY.get(device.group, device.group)
+
+
+def dac_block(kit_name, corner, cell, code, iref, out=None, spec=None, prefix="", ports=None, root=TABLES):
+    voltages, current = dac_voltages(kit_name, corner, cell, code, iref, out, spec, root)
+    bits = sorted({int(d.nets[0][1:]) for d in cell.devices if d.group == "unit"})
+    merge = {f"GC{bit}": "VCAS" if code >> bit & 1 else "VSS" for bit in bits}
+    merge.update({f"U{bit}": "VSS" for bit in bits if not code >> bit & 1})
+    return Block(cell, voltages, merge, ("logic", "driver", "dummy"), dac_category, prefix, ports or {}), current
+
+
+def dac_noise(kit_name, corner, cell, code, spec, iref=None, frequencies=None, root=TABLES):
+    """Output current noise of the bias DAC alone in its bench (laser at OUT, ideal reference current):
+    {source: A^2} and {source: category}."""
+    iref = spec["bias"]["iref_ua"] * 1e-6 if iref is None else iref
+    frequencies = grid(*BAND) if frequencies is None else frequencies
+    block, current = dac_block(kit_name, corner, cell, code, iref, spec=spec, root=root)
+    network = Network(frequencies, grounds=("VSS", "VDDA", "VLAS"), celsius=corner.temp)
+    stamp(network, block, kit_name, corner, root)
+    laser(network, spec, current, corner.temp)
+    return network
+
+
+# the whole channel: transconductor, bias DAC and the link between them
+
+def gm_voltages(chain, code, spec, cell):
+    """DC voltages of every net of the transconductor at zero input, and M1's current."""
+    from ..predict import dac_current
+
+    result = chain.transfer(np.array([0.0]), dac_current(spec, code))
+    bias = chain.amplifier()
+    node = {name: float(values[0]) for name, values in result.items() if np.ndim(values)}
+    gate, vdd = bias["gate"], chain.vdd
+    voltages = {name.upper(): value for name, value in node.items() if name not in ("vin", "i1", "i2")}
+    voltages.update({"IREF": gate, "VT1": gate, "VT2": gate, "PB": bias["pgate"], "VLV": bias["level"], "RS": bias["level"],
+                     "VCMR": bias["vcm"], "QT": bias["qt"], "QX": bias["qx"], "QY": bias["qy"], "QZ": bias["qx"],
+                     "VCO": vdd, "VDDA": vdd, "VDDO": vdd, "VSS": 0.0})
+    voltages.update({net: gate for device in cell.devices if device.group in ("RT1", "RT2") for net in device.nets[:2]})
+    return voltages, node["i1"]
+
+
+def link_voltages(kit_name, corner, cell, gate, vcas, igm, root=TABLES):
+    devices = {device.name: device for device in cell.devices}
+    mos = lambda name: Mos(kit_name, devices[name].kind, corner.name, devices[name].w, devices[name].l, name=name, root=root)
+    copy, cascode, diode = mos("MCP"), mos("MCPC"), mos("MPA")
+    vdd = corner.vdd
+    drain = vdd - 1.2
+    for _ in range(4):
+        source = rising_root(lambda v: float(copy.current(gate, v, 0.0, False) - cascode.current(vcas - v, drain - v, v, False)),
+                             0.05, vcas - 0.2)
+        current = float(copy.current(gate, source, 0.0))
+        drain = vdd - float(diode.gate_for(current, 1.0, 0.0))
+        drain = vdd - float(diode.gate_for(current, vdd - drain, 0.0))
+    return {"VG": gate, "VCAS": vcas, "CD": source, "PD": drain, "IGM": igm, "VDDA": vdd, "VSS": 0.0}, current
+
+
+def terminate(network, spec):
+    """The bench's source: 50 ohm from each input to the source and 100 ohm across, noiseless, since
+    the figure is the channel's own noise."""
+    network.conductance("INP", "VSS", 1 / 50.0)
+    network.conductance("INN", "VSS", 1 / 50.0)
+    network.conductance("INP", "INN", 1 / 100.0)
+
+
+def channel_network(kit_name, corner, gm_sizing, dac_cell, link_cell, code, spec, frequencies=None, root=TABLES, cache=None):
+    """The channel's small-signal network with every noise source, sensing the laser current. The
+    transconductor's operating point does not depend on its filters, so a cache given here keeps it
+    from one call to the next of the same sizing."""
+    from ..cells import bias, gm
+
+    frequencies = grid(*BAND) if frequencies is None else frequencies
+    gm_cell = gm.cell(kit_name, gm_sizing)
+    key = (corner.name, code)
+    if cache is None or key not in cache:
+        chain = Chain(kit_name, corner, gm_sizing, spec, root)
+        found = (chain, *gm_voltages(chain, code, spec, gm_cell))
+        if cache is not None:
+            cache[key] = found
+    chain, gm_volts, output_current = found if cache is None or key not in cache else cache[key]
+    gm_volts = dict(gm_volts)
+    gm_volts.update({net: gm_volts["IREF"] for device in gm_cell.devices if device.group in ("RT1", "RT2")
+                     for net in device.nets[:2]})
+    dac, dac_current = dac_block(kit_name, corner, dac_cell, code, spec["bias"]["iref_ua"] * 1e-6, out=gm_volts["OUT"],
+                                 spec=spec, prefix="dac.", ports={"IREF": "IREF", "OUT": "OUT", "VDDA": "VDDA", "VSS": "VSS"},
+                                 root=root)
+    dac.category = lambda device: f"DAC {dac_category(device)}"
+    link_volts, _ = link_voltages(kit_name, corner, link_cell, dac.voltages["VG"], dac.voltages["VCAS"], gm_volts["IREF"], root)
+    network = Network(frequencies, grounds=("VSS", "VDDA", "VDDO", "VLAS"), celsius=corner.temp)
+    blocks = [
+        Block(gm_cell, gm_volts, {}, (), gm.source_of, "gm.",
+              {"INP": "INP", "INN": "INN", "OUT": "OUT", "IREF": "IGM", "VDDA": "VDDA", "VDDO": "VDDO", "VSS": "VSS"}),
+        dac,
+        Block(link_cell, link_volts, {}, (), bias.source_of, "link.",
+              {"VG": "dac.VG", "VCAS": "dac.VCAS", "IGM": "IGM", "VDDA": "VDDA", "VSS": "VSS"}),
+    ]
+    for block in blocks:
+        stamp(network, block, kit_name, corner, root)
+    terminate(network, spec)
+    laser(network, spec, output_current + dac_current, corner.temp)
+    return network, chain
+
+
+# budget lines of the plan and the sources each holds
+LINES = {
+    "input stage and loads": ("input pair", "input loads", "input resistors", "input tails"),
+    "output pair and R_E2": ("output pair", "R_E2", "output cascode"),
+    "bias chain": ("output tails", "tail reference", "tail filter", "link copy", "link mirror", "DAC reference",
+                   "DAC reference cascode", "DAC units", "DAC unit cascodes", "DAC filter resistor", "DAC cascode level"),
+    "common-mode loop": ("common-mode loop", "replica and level"),
+    "bench": ("bench",),
+}
+
+
+def breakdown(network):
+    """{source: rms A} summed in power over the devices of each source, whose transfers already add
+    their paths as amplitudes; {line: rms A}; and the total."""
+    powers, groups = network.contributions()
+    sources = {}
+    for name, power in powers.items():
+        sources[groups[name]] = sources.get(groups[name], 0.0) + power
+    line_of = {source: line for line, members in LINES.items() for source in members}
+    unknown = sorted(set(sources) - set(line_of))
+    if unknown:
+        raise NoiseError(f"sources in no budget line: {', '.join(unknown)}")
+    lines = {}
+    for source, power in sources.items():
+        lines[line_of[source]] = lines.get(line_of[source], 0.0) + power
+    total = math.sqrt(sum(sources.values()))
+    return ({name: math.sqrt(power) for name, power in sources.items()},
+            {name: math.sqrt(power) for name, power in lines.items()}, total)
+
+
+def largest(values):
+    """The (name, value) with the largest value; an empty mapping is an error."""
+    if not values:
+        raise NoiseError("no noise source to pick from")
+    return max(values.items(), key=lambda item: item[1])
