@@ -18,7 +18,7 @@ def read(path):
         for number, line in enumerate(stream, 1):
             if not line.strip():
                 continue
-            match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+            match = re.fullmatch(r"\s*(\S.*?)\s*=\s*(\S+)\s*", line)
             if not match:
                 raise Garbled(f"{path}:{number}: expected name = value, got {line.strip()!r}")
             name, text = match.groups()

@@ -249,6 +249,9 @@ def test_unknown_kit_fails():
     (lambda text: text.replace("iref_ua = 50.0", 'iref_ua = "fifty"'), "not a number"),
     (lambda text: text.replace("span_ma = 5.0", "span_ma = 4.0"), "not the span"),
     (lambda text: text.replace("span_ma = 5.0", "span_ma = -5.0"), "above zero"),
+    (lambda text: text.replace("bias_chain = 3.5\n", ""), "bias_chain is missing"),
+    (lambda text: text.replace("band_hz = [1e3, 1e8]", "band_hz = [1e8, 1e3]"), "rising pair"),
+    (lambda text: text.replace("filter_corner_hz = [1e3, 2e3]", 'filter_corner_hz = [1e3, "fast"]'), "not a number"),
 ])
 def test_bad_specification_fails(tmp_path, edit, message):
     path = tmp_path / "spec.toml"

@@ -1,13 +1,13 @@
 * lld_gm for sg13g2, written by python3 -m nemta.size sg13g2; do not edit
 .subckt lld_gm INP INN OUT IREF VDDA VDDO VSS
 XMR IREF IREF VSS VSS sg13_hv_nmos l=0.45u w=10u ng=1
-XMT2A S1 IREF VSS VSS sg13_hv_nmos l=0.45u w=900u ng=90
-XMT2B S2 IREF VSS VSS sg13_hv_nmos l=0.45u w=900u ng=90
-XMT1A SA IREF VSS VSS sg13_hv_nmos l=0.45u w=100u ng=10
-XMT1B SB IREF VSS VSS sg13_hv_nmos l=0.45u w=100u ng=10
-XMRT RS IREF VSS VSS sg13_hv_nmos l=0.45u w=50u ng=5
-XMCT CT IREF VSS VSS sg13_hv_nmos l=0.45u w=50u ng=5
-XMNB PB IREF VSS VSS sg13_hv_nmos l=0.45u w=10u ng=1
+XMT2A S1 VT2 VSS VSS sg13_hv_nmos l=0.45u w=900u ng=90
+XMT2B S2 VT2 VSS VSS sg13_hv_nmos l=0.45u w=900u ng=90
+XMT1A SA VT1 VSS VSS sg13_hv_nmos l=0.45u w=100u ng=10
+XMT1B SB VT1 VSS VSS sg13_hv_nmos l=0.45u w=100u ng=10
+XMRT RS VT2 VSS VSS sg13_hv_nmos l=0.45u w=50u ng=5
+XMCT CT VT1 VSS VSS sg13_hv_nmos l=0.45u w=50u ng=5
+XMNB PB VT1 VSS VSS sg13_hv_nmos l=0.45u w=10u ng=1
 XMPB PB PB VDDA VDDA sg13_hv_pmos l=1u w=70u ng=7
 XMPLV VLV PB VDDA VDDA sg13_hv_pmos l=1u w=70u ng=7
 XMPQT QT PB VDDA VDDA sg13_hv_pmos l=1u w=30u ng=3
@@ -56,4 +56,36 @@ XRCO_0 VDDO VCO VSS rhigh w=0.5u l=123.431u b=0
 XRQ_0 QX QZ VSS rppd w=1u l=18.683u b=0
 XCQ QZ VCMR cap_cmim w=57.7u l=57.7u
 XCCO VCO VSS cap_cmim w=81.6u l=81.6u
+XRT1_0 IREF VT1 VSS rhigh w=0.5u l=50u b=0
+XCT1_0 VT1 VSS cap_cmim w=30u l=30u
+XRT2_0 IREF VT2 VSS rhigh w=0.5u l=50u b=0
+XCT2_0 VT2 VSS cap_cmim w=30u l=30u
+XCT2_1 VT2 VSS cap_cmim w=30u l=30u
+XCT2_2 VT2 VSS cap_cmim w=30u l=30u
+XCT2_3 VT2 VSS cap_cmim w=30u l=30u
+XCT2_4 VT2 VSS cap_cmim w=30u l=30u
+XCT2_5 VT2 VSS cap_cmim w=30u l=30u
+XCT2_6 VT2 VSS cap_cmim w=30u l=30u
+XCT2_7 VT2 VSS cap_cmim w=30u l=30u
+XCT2_8 VT2 VSS cap_cmim w=30u l=30u
+XCT2_9 VT2 VSS cap_cmim w=30u l=30u
+XCT2_10 VT2 VSS cap_cmim w=30u l=30u
+XCT2_11 VT2 VSS cap_cmim w=30u l=30u
+XCT2_12 VT2 VSS cap_cmim w=30u l=30u
+XCT2_13 VT2 VSS cap_cmim w=30u l=30u
+XCT2_14 VT2 VSS cap_cmim w=30u l=30u
+XCT2_15 VT2 VSS cap_cmim w=30u l=30u
+XCT2_16 VT2 VSS cap_cmim w=30u l=30u
+XCT2_17 VT2 VSS cap_cmim w=30u l=30u
+XCT2_18 VT2 VSS cap_cmim w=30u l=30u
+XCT2_19 VT2 VSS cap_cmim w=30u l=30u
+XCT2_20 VT2 VSS cap_cmim w=30u l=30u
+XCT2_21 VT2 VSS cap_cmim w=30u l=30u
+XCT2_22 VT2 VSS cap_cmim w=30u l=30u
+XCT2_23 VT2 VSS cap_cmim w=30u l=30u
+XCT2_24 VT2 VSS cap_cmim w=30u l=30u
+XCT2_25 VT2 VSS cap_cmim w=30u l=30u
+XCT2_26 VT2 VSS cap_cmim w=30u l=30u
+XCT2_27 VT2 VSS cap_cmim w=30u l=30u
+XCT2_28 VT2 VSS cap_cmim w=30u l=30u
 .ends lld_gm

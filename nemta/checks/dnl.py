@@ -10,7 +10,9 @@ import numpy as np
 from .. import spec
 from ..cells import biasdac
 from ..compare import SPREAD_BOUND, within_bound
-from ..tables import table
+from ..models import noise
+from ..models.chain import SolveError
+from ..tables import sweep, table
 
 ROOT = Path(__file__).resolve().parents[2]
 SAMPLES = 20
@@ -105,7 +107,7 @@ def spread(predicted, samples):
 
 def report(rows, samples, sigma_u, vds):
     lines = [f"Bias DAC DNL at {CORNER}: predicted sigma against {len(samples)} mismatch samples (LSB), "
-             f"sigma_u {sigma_u * 100:.3f} % at VDS {vds:g} V",
+             f"sigma_u {sigma_u * 100:.3f} % at VDS {vds:.3f} V",
              f"{'from':>4} {'to':>3} {'predicted':>10} {'samples':>10} {'ratio':>6} {'bound':>6}"]
     for row in rows:
         lines.append(f"{row['transition'] - 1:4d} {row['transition']:3d} {row['predicted']:10.5f} {row['sample']:10.5f} "
@@ -127,16 +129,22 @@ def main(argv=None):
                                      description="predicted DNL sigma of the bias DAC against its mismatch samples")
     parser.add_argument("--signoff", required=True, help="signoff build folder, such as build/signoff/lld_sky130")
     parser.add_argument("--kit", default="sky130")
-    parser.add_argument("--vds", type=float, required=True, help="drain-source voltage of a unit in the cell (V)")
+    parser.add_argument("--design", default="design", help="folder of the kit folders with the cell's sizing")
+    parser.add_argument("--vds", type=float, help="drain-source voltage of a unit (V); by default the DC model's at tt")
     parser.add_argument("--report", help="also write the table to this file")
     options = parser.parse_args(argv)
-    width, length, _ = biasdac.SIZES["unit"]
-    current = spec.load()["bias"]["iref_ua"] * 1e-6
     try:
-        sigma_u = unit_sigma(options.kit, width, length, current, options.vds)
+        cell = biasdac.build(options.kit, biasdac.load_sizing(options.kit, options.design))
+        unit = next(device for device in cell.devices if device.group == "unit" and device.nets[1] == "VG")
+        current = spec.load()["bias"]["iref_ua"] * 1e-6
+        if options.vds is None:
+            voltages, _ = noise.dac_voltages(options.kit, sweep.corner(options.kit, CORNER), cell, 2 ** biasdac.BITS - 1,
+                                             current, spec=spec.load())
+            options.vds = float(voltages[f"U{biasdac.BITS - 1}"])
+        sigma_u = unit_sigma(options.kit, unit.w, unit.l, current, options.vds)
         samples = read_samples(options.signoff)
         rows = spread(predicted_sigma(sigma_u), samples)
-    except (DnlError, table.TableError) as error:
+    except (DnlError, table.TableError, OSError, KeyError, SolveError) as error:
         print(f"nemta.checks.dnl: {error}", file=sys.stderr)
         return 1
     text, _ = report(rows, samples, sigma_u, options.vds)

@@ -40,6 +40,10 @@ def small_signal(device, vgs, vds, vsb):
     table, width = device.table, device.width
     axes = dict(L=device.length, VDS=vds, VSB=vsb, VGS=vgs)
     values = {name: width * table.lookup(f"{name}_w", **axes) for name in SMALL}
+    # an off device reads a few 1e-14 S either side of zero in the table
+    for name in ("gm", "gds", "gmb"):
+        if -1e-9 < values[name] < 0:
+            values[name] = 0.0
     frequencies = table.axes["F"]
     density = np.array([width * table.lookup("sid_w", F=frequency, **axes) for frequency in frequencies])
     return values, frequencies, density
@@ -177,7 +181,8 @@ def dac_voltages(kit_name, corner, cell, code, iref, out=None, spec=None, root=T
 
 
 DAC_CATEGORY = {"reference": "reference", "unit": "units", "cascode": "unit cascodes", "filter_res": "filter resistor",
-                "level": "cascode level", "level_cap": "cascode level", "filter_cap": "filter capacitor"}
+                "level": "cascode level", "level_cap": "cascode level", "filter_cap": "filter capacitor",
+                "logic": "switch drivers", "driver": "switch drivers", "dummy": "dummies"}
 
 
 def dac_category(device):
