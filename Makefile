@@ -4,7 +4,7 @@ KITS = sky130 sg13g2
 SIZED = lld_gm.sizing.json lld_gm.sizing.txt lld_gm.spice lld_biasdac.sizing.json lld_biasdac.sizing.txt \
         lld_channel.noise.json lld_channel.noise.txt
 
-.PHONY: all netlists layouts biasdac sizing compare design stale tables resistors tablecheck check test signoff pending clean
+.PHONY: all netlists layouts biasdac sizing compare design stale tables resistors tablecheck check test signoff prediction pending clean
 
 all: netlists layouts
 
@@ -34,11 +34,12 @@ sizing:
 compare: sizing
 	$(PYTHON) -m nemta.compare $(KITS) --design build/design --work build/compare --report build/compare/report.txt
 
-# refresh the committed copies after a design change
-design: netlists
+# refresh the committed copies after a design change; the DAC's schematic follows its new sizing
+design: sizing
 	mkdir -p $(addprefix design/,$(KITS))
-	cp build/design/sky130/lld_biasdac.sch build/design/sky130/lld_biasdac.spice design/sky130/
 	for kit in $(KITS); do for file in $(SIZED); do cp build/design/$$kit/$$file design/$$kit/; done; done
+	$(PYTHON) -m nemta.xschem sky130 lld_biasdac build/design/sky130
+	cp build/design/sky130/lld_biasdac.sch build/design/sky130/lld_biasdac.spice design/sky130/
 
 # the committed sizing of every kit must be the one the sizer writes now
 stale: sizing
@@ -60,11 +61,17 @@ test:
 signoff: all
 	$(SIGNOFF) run signoff/lld_sky130.toml
 
+# the noise model and the DNL prediction against ngspice and the samples of the last signoff run
+prediction:
+	$(PYTHON) -m nemta.checks.noise --kit sky130 --signoff build/signoff/lld_sky130 --report build/checks/noise-sky130.txt
+	$(PYTHON) -m nemta.checks.noise --kit sg13g2 --report build/checks/noise-sg13g2.txt
+	$(PYTHON) -m nemta.checks.dnl --kit sky130 --signoff build/signoff/lld_sky130 --report build/checks/dnl-sky130.txt
+
 pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-check: all stale test tablecheck compare signoff pending
+check: all stale test tablecheck compare signoff prediction pending
 
 clean:
 	rm -rf build
