@@ -10,8 +10,11 @@ adds to the filter instead of coupling a supply into it.
 
 The cell is described once in ``nemta/cells/biasdac.py``. ``make`` writes its xschem schematic and
 the netlist that xschem makes from it (``build/design/sky130``, committed copies in
-``design/sky130``) and its layout (``build/layout/sky130/lld_biasdac.gds``). The sizes below are a
-hand calculation, and the sizer will replace them.
+``design/sky130``) and its layout (``build/layout/sky130/lld_biasdac.gds``). The sizer chooses the
+unit (which is also the reference) and the filter from the DNL and noise budgets and writes them to
+``design/sky130/lld_biasdac.sizing.json``, from which the cell is built (doc/noise.rst). The other
+parts are hand-sized in ``PARTS`` of the cell description, and the sizer writes them into the same
+file.
 
 Ports
 -----
@@ -35,9 +38,10 @@ Reference and filter.
    IREF enters a cascoded NMOS diode. The reference device MNREF (1/0.5 um) is a unit in the centre
    of the unit array, and its cascode MNREFC (4/0.5 um) runs at the current density of the units'
    cascodes, always on at the cascode level VCAS. The gate of MNREF is taken from the top of the cascode, so MNREF runs at the
-   units' drain voltage. The unit gate line VG is reached through 35 res_xhigh_po_0p69 segments of
-   50 um (5.5 MOhm), and twelve cap_mim_m3_1 capacitors of 30 x 30 um (21.8 pF) hold VG to VSS.
-   With the 0.47 pF of summed unit gate capacitance the filter corner is 1.3 kHz.
+   units' drain voltage. The unit gate line VG is reached through 53 res_xhigh_po_0p69 segments of
+   50 um (8.36 MOhm at tt), and seven cap_mim_m3_1 capacitors of 30 x 30 um (12.7 pF) hold VG to
+   VSS. With the 0.48 pF of summed unit gate capacitance the filter corner is 1.44 kHz at tt and
+   1.16 kHz to 1.99 kHz over the corners.
 
 Units and cascodes.
    Each unit is an nfet_g5v0d10v5 of 1/0.5 um carrying 50 uA. The units of bit b share the drain
@@ -98,22 +102,28 @@ Filter from the noise budget
 Below the filter corner the reference's own noise reaches OUT multiplied by 310, and most of it is
 flicker noise. A larger unit lowers that noise, but its summed gate capacitance also stays on VG
 without the filter capacitor and keeps the noise low then too, so the filter capacitor could be
-removed without a trace. The filter is therefore sized with the small unit: a corner near 1.3 kHz
-at every corner, and 21.8 pF against 0.47 pF of summed unit gate capacitance. The wiring of VG
-adds to that. In the extracted copy without the filter capacitors VG keeps 0.29 pF to VSS and
-0.54 pF to the unit drains, so the corner moves to about 20 kHz rather than the 60 kHz that the
-gates alone would give.
+removed without a trace. The sizer therefore keeps the smallest unit that meets the DNL budget and
+takes the filter of least area whose corner stays within 1 kHz to 2 kHz at every corner and whose
+capacitor holds the summed unit gate capacitance to 5 % or less (doc/noise.rst). The hand-sized
+cell of the previous landing had 35 segments and twelve plates (5.5 MOhm, 21.8 pF, 1.3 kHz); the
+sizer's filter takes about a sixth less area and its corner is about a tenth higher at tt.
+
+The model of ``nemta/models/noise.py`` predicts the cell's noise at code 31 as 1.80 uA to 2.72 uA
+over the corners and 5.80 uA to 7.02 uA without the seven plates. It follows the extracted cell within
+1.5 % at every corner (doc/noise.rst). It also shows a path that a plain hand calculation misses:
+MNL's gate sits on VG, so the level carries the filtered reference noise into VCAS with a gain of
+about 2.7 at low frequency, and the units' output conductance (15 uS each at L = 0.5 um) passes it
+to OUT. Below the filter corner the reference drain moves with VCAS and cancels most of it, above
+it the level adds about a tenth to the reference's transfer.
 
 The hand calculation of ``tests/test_dac_noise_hand.py`` integrates the table spectra from 1 kHz to
 100 MHz at tt and code 31: the reference's drain noise times 310 through the filter gives
-1.70 uA rms, the 310 units' own noise 0.71 uA and the filter resistor's thermal noise 0.36 uA,
-1.88 uA in all. ngspice ``.noise`` of the schematic cell with the same bench gives 2.07 uA, 10 %
-more, and the test requires agreement within 15 %. In ngspice the reference contributes 1.92 uA,
-the units 0.67 uA, and the level chain, the reference cascode and the drivers together about
-0.4 uA. Note that ngspice gives the res_xhigh_po body no thermal noise, because the kit's model
-makes it a voltage-dependent resistance: all 35 segments together contribute 0.014 uA in ngspice,
-from their contact heads, against 0.36 uA by hand. Every ngspice noise figure of this cell reads
-low by that term, about 0.03 uA in quadrature at tt.
+1.82 uA rms, the 310 units' own noise 0.71 uA and the filter resistor's thermal noise 0.48 uA,
+2.01 uA in all. ngspice ``.noise`` of the schematic cell with the same bench gives 2.19 uA, 8 %
+more, and the test requires agreement within 15 %. Note that ngspice gives the res_xhigh_po body
+no thermal noise, because the kit's model makes it a voltage-dependent resistance: the segments
+contribute only their contact heads in ngspice, about 0.02 uA, so every ngspice noise figure of this
+cell reads low by the resistor's term.
 
 Layout
 ------
@@ -126,12 +136,13 @@ spare, and the other pairs are dealt to the bits so that the MSB takes every oth
 every fourth, and so on. Every bit is then centred on the array and spread over all five rows
 (``tests/test_layout_floorplan.py``). Nine spares and the 142 ring dummies are shorted to VSS.
 
-The cell measures 283.6 x 308.1 um (87,375 um2, ``lld_biasdac.area_um2`` of ``signoff run``). The
-16 MIM capacitors (29.1 pF) take about a fifth of that, and the unit array with its channels
+The cell measures 283.6 x 305.6 um (86,666 um2, ``lld_biasdac.area_um2`` of ``signoff run``). The
+11 MIM capacitors (20.0 pF) take about an eighth of that, and the unit array with its channels
 another fifth.
 
 The gate line runs only over the unit array, the filter capacitors and the end of the filter
-chain, on the substrate. In the extracted netlist of the tt run of ``signoff run`` VG has
+chain, on the substrate. In the extracted netlist of the hand-sized cell of the previous landing
+(tt run of ``signoff run``) VG has
 0.011 fF of wiring capacitance to VDDA, 0.37 fF to NL and 20 fF to VLV, against 1.33 pF to VSS,
 and VCAS has none to VDDA. The 0.011 fF against 21.8 pF would pass about 0.02 uS from VDDA to OUT.
 
@@ -184,7 +195,7 @@ codes and fell back to gmin stepping for about 190 steps at others, and in two o
 samples the gmin stepping drove the res_xhigh_po model of a filter segment into an overflow, which
 voids the run. The configuration therefore puts a 1e15 Ohm shunt on every node
 (``options = "rshunt=1e15"``). Every operating point then converged in 11 to 14 steps. The shunts
-drain the roughly 500 extracted nodes of VG through the 5.5 MOhm filter, which moved OUT by 8.6 uA
+drain the roughly 500 extracted nodes of VG through the filter, which moved OUT by 8.6 uA
 with 1e13 Ohm and by 0.08 uA with 1e15 Ohm (sample 4 of the faulted cell, code 20), so the
 remaining error is below 0.0002 LSB. The benches start from ``.nodeset`` values for IREF, VG, VCAS
 and VLV. The DC benches use reltol = 1e-4, with which the same operating point agreed with
@@ -206,24 +217,27 @@ layout.
 ================ ========= ========= =========== =========== ============= ==============
 corner           DNL (LSB) LSB (uA)  VDDA to OUT VDDA to OUT noise at OUT  noise without
                                      1 MHz (uS)  1 kHz (uS)  (uA)          the filter
-                                                                           capacitor (uA)
+                                                                           capacitor,
+                                                                           model (uA)
 ================ ========= ========= =========== =========== ============= ==============
-tt               0.0070    503.1     6.91        72.4        2.01          5.84
-slow_hot         0.0056    501.6     6.52        116.7       1.63          5.19
-fast_cold        0.0088    505.1     8.71        52.9        2.47          6.61
-slow_cold        0.0050    500.6     7.85        92.5        2.08          6.79
-fast_hot_low     0.0096    503.4     8.00        84.1        1.94          5.14
+tt               0.0070    503.1     8.61        76.6        2.14          6.32
+slow_hot         0.0056    501.6     8.22        124.1       1.74          5.80
+fast_cold        0.0088    505.1     10.69       55.9        2.61          7.02
+slow_cold        0.0050    500.6     10.32       102.0       2.22          6.75
+fast_hot_low     0.0096    503.4     9.48        86.1        2.06          5.83
 ================ ========= ========= =========== =========== ============= ==============
 
-Over 20 mismatch samples at tt the DNL stayed between 0.019 and 0.071 LSB and the LSB between
-482.8 uA and 540.3 uA (sample sigma 13.3 uA, 2.6 %). Over 10 samples the VDDA to OUT
-transconductance was 6.82 uS to 7.09 uS. The sweep and the operating points of dac_settle agreed to
-7e-6 LSB or better, and the negative noise shares stayed at or below 1.4 ppm.
+Over 20 mismatch samples at tt the DNL stayed between 0.014 and 0.134 LSB and the LSB between
+486.0 uA and 527.3 uA (sample sigma 11.8 uA, 2.4 %). Over 10 samples the VDDA to OUT
+transconductance was 8.46 uS to 8.82 uS. The sweep and the operating points of dac_settle agreed to
+6e-8 LSB or better, and the negative noise shares stayed at or below 1.5 ppm. The predicted DNL
+sigma lies within the plan's spread bound of the samples at every transition (doc/noise.rst).
 
-The column without the filter capacitor is ``signoff sim signoff/lld_sky130.toml dac_noise
---samples 0`` on a copy with ``FILTER_CAPS = 0`` in ``nemta/cells/biasdac.py``, built and extracted
-as usual. It is 2.6 to 3.3 times the figure with the capacitor, the margin that the channel's
-no_filter_cap fault will need.
+The last column is the noise model's, for the sized cell without its seven plates. The hand-sized
+cell of the previous landing, built and extracted without its twelve plates, gave 5.1 uA to 6.8 uA
+(``signoff sim ... dac_noise --samples 0``), 2.6 to 3.3 times its figure with them. The smaller
+filter capacitor of the sized cell leaves the VDDA to OUT figure at 1 MHz 1.2 to 1.3 times that
+of the hand-sized cell, within the 15 uS line.
 
 The VDDA rejection below 1 MHz is not a row. At 1 kHz it is 53 uS to 117 uS, and on the
 schematic it peaks at 92 uS to 132 uS between 1 kHz and 1 MHz, because below the level filter's
@@ -233,7 +247,7 @@ weakness for the channel's supply rejection, which the locked limits test only a
 Before the extraction, ``signoff sim ... --schematic`` gave 4.1 uS to 5.6 uS from VDDA to OUT over
 the corners, with VCAS following VDDA by 0.10 % to 0.17 % at 1 MHz.
 
-The whole ``signoff run signoff/lld_sky130.toml`` of these figures took 7 min 7 s on 8 cores and
-29.5 CPU-minutes (1722 s user, 46 s sys). One extracted dac_cell run alone on one core took 34.2 s
-(33.6 s user), about 12 s of it reading and expanding the netlist, and one dac_noise run 182 s, of
-which 150 s went into factoring the matrix. The aim of 20 CPU-minutes for the cell is missed.
+In the ``signoff run signoff/lld_sky130.toml`` of these figures, run on 8 cores beside other
+work, the spec rows took 472 s and the fault 87 s (report.json). For the hand-sized cell, one
+extracted dac_cell run alone on one core took 34.2 s, about 12 s of it reading and expanding the
+netlist, and one dac_noise run 182 s, of which 150 s went into factoring the matrix.

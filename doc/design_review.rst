@@ -28,7 +28,7 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - Removing the tail-line filter capacitor adds only about 2 uA rms, so a noise fault there cannot fail.
      - high
      - The noise fault removes the DAC reference filter capacitor, the only filter of the gain-310 chain.
-     - planned: [[fault]] no_filter_cap, fails = spec:noise, on both kits. The filter sits in lld_biasdac (RF0..RF34, CF0..CF11).
+     - planned: [[fault]] no_filter_cap, fails = spec:noise, on both kits. The filter sits in lld_biasdac (RF0..RF52, CF0..CF6 as sized). The noise model predicts 1.80 uA to 2.72 uA at code 31 with it and 5.80 uA to 7.02 uA without it on SKY130, 1.34 uA to 1.56 uA and 5.01 uA to 5.26 uA on SG13G2 (design/<kit>/lld_biasdac.sizing.txt)
    * - DR4
      - A fault planted in the sizing rule is compensated by the sizer.
      - high
@@ -53,7 +53,7 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - A two-point 1/f fit reads 28 % low on SKY130.
      - medium
      - Noise stored at every decade and integrated from the table.
-     - tests/test_tables.py, test_integrated_noise_matches_an_ngspice_noise_run: the table reads +2.6 % in rms against .noise from 1 kHz to 100 MHz (limit 5 %), and the two-point fit reads 28 % low in power
+     - tests/test_tables.py, test_integrated_noise_matches_an_ngspice_noise_run: the table reads +2.6 % in rms against .noise from 1 kHz to 100 MHz (limit 5 %), and the two-point fit reads 28 % low in power. A table whose spectrum lacks a decade or holds a value that is not a number is refused (test_a_damaged_table_fails). The noise model integrates the tabulated spectra through the network and agrees with ngspice within 10 % at three points (doc/noise.rst)
    * - DR9
      - A swapped length index crashes the sizer instead of failing a check.
      - medium
@@ -78,7 +78,7 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - With moderate units the filter capacitor can be removed without failing the noise row, because the summed unit gate capacitance keeps filtering.
      - high
      - 1/0.5 um units, 5.5 MOhm and 21.8 pF (corner 1.3 kHz), 0.47 pF of summed unit gate capacitance.
-     - biasdac_noise at every corner on the extracted cell, 1.6 uA to 2.5 uA; dac_noise on a copy without the filter capacitors, 5.1 uA to 6.8 uA (doc/biasdac.rst); tests/test_dac_noise_hand.py against a hand calculation. The fault no_filter_cap waits for the channel
+     - The sizer now chooses the filter: least area with its corner within 1 kHz to 2 kHz at every corner and the summed unit gate capacitance at most 5 % of the capacitor (0.48 pF against 12.7 pF on SKY130). biasdac_noise at every corner on the sized, extracted cell, 1.74 uA to 2.61 uA, with the model within 1.5 % of it (python3 -m nemta.checks.noise); the hand-sized cell gave 5.1 uA to 6.8 uA without its capacitors (doc/biasdac.rst); tests/test_dac_noise_hand.py against a hand calculation. The fault no_filter_cap waits for the channel
    * - DR14
      - A plain reference diode runs at Vds = Vgs against about 0.6 V for the units, so every code is 5 % to 19 % low.
      - high
@@ -88,7 +88,7 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - One reference diode feeding the output-tail line and the DAC line reaches OUT along both paths with the same sign, and a quadrature sum reads up to 23 % low.
      - medium
      - One linear budget line of 3.5 uA for the bias chain after the filters, shared terms added as amplitudes.
-     - biasdac_noise holds the DAC alone under that ceiling. planned: unit test of the noise model with two paths from one source (issue of the sizer's noise model)
+     - The noise model gives each source one transfer, the sum of its paths, so shared terms add as amplitudes without a rule (doc/noise.rst). The sized DAC, link, MR and output tails at code 31 against ngspice .noise: the reference reads 2.47 uA against 2.54 uA as amplitudes and 2.11 uA (-17 %) in power on SKY130, 1.91 uA against 2.06 uA and 1.41 uA (-32 %) on SG13G2 (python3 -m nemta.checks.noise). tests/test_noise_model.py, test_shared_terms_add_as_amplitudes. The sizer holds the bias chain's line at 3.5 uA with it
    * - DR16
      - The cascode level sets the unit Vds, so the level must follow VDDA by less than 0.3 % at 1 MHz for the 15 uS line.
      - low
@@ -267,3 +267,30 @@ the generated netlists with ngspice. The findings and what became of them:
      - low
      - Say so.
      - doc/sizing.rst says both. The filters come with the sizer's second part
+
+Findings of the noise model
+---------------------------
+
+Building the noise model and sizing the bias chain from it brought these findings:
+
+* The cascode level carries the filtered reference noise into VCAS with a gain of about 2.7 at
+  low frequency, because MNL's gate sits on VG and its cascode's gate on IREF. The units' output
+  conductance (15 uS each at L = 0.5 um) passes VCAS to OUT. Below the filter corner the reference
+  drain follows VCAS through MNREFC and cancels most of it; above, the level adds about a tenth to
+  the reference's transfer. A hand calculation without the level reads 8 % to 10 % below ngspice
+  (tests/test_dac_noise_hand.py); the network model follows the extracted cell within 1.5 %.
+* The kit's res_xhigh_po model gives the resistor body no thermal noise. With every resistor noisy
+  the model reads a filtered SKY130 tail mirror 18.7 % above ngspice, all of it the filter
+  resistor's 4kT/R. The comparison judges the total as the kit models the devices and prints the
+  other beside it; the sizer keeps the resistor's noise.
+* The SG13G2 models print a device's noise total above the whole circuit's in ngspice's per-source
+  list, so the comparison sums each device from its parts. Their gate, bulk and well resistance
+  noise grows with the finger count, which the tables, swept on one 10 um finger, do not follow:
+  one 90-finger output tail reads 0.29 uA in the model against 0.50 uA in ngspice, and a filtered
+  SG13G2 tail mirror reads 9.3 % low, close to the 10 % bound (miss:noise_fingers).
+* A filter chain of rhigh segments with no DC current leaves an SG13G2 operating point at
+  1e12 V unless a shunt and start values are given, as for res_xhigh_po in the DAC. The comparison
+  benches carry the signoff configuration's rshunt and .nodeset values.
+* The common-mode loop's line reads 0.72 uA to 1.10 uA against 0.5 uA on both kits, mostly the
+  replica and its VDDA-referenced level (DR19), and the SG13G2 input stage 2.04 uA to 2.16 uA against
+  1.9 uA. The channel's total stays within the row at every corner (0.53 mV and 0.57 mV at worst).

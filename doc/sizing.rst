@@ -5,9 +5,9 @@ The transconductor is the channel's signal path: the degenerated NMOS input pair
 loads and common-mode loop, the VCM_REF replica with its loop, and the output pair with split
 tails, R_E2 and the cascoded M2 under R_DUMMY. NEMTA sizes it for each kit from
 ``spec/lld_channel.toml`` and the committed tables, predicts its DC transfer at every corner and
-crossing, and writes it as a SPICE subcircuit of kit devices. The bias DAC and the RC filters of
-the tail lines are not part of it yet, so the tails take their gate straight from the reference
-diode MR.
+crossing, and writes it as a SPICE subcircuit of kit devices. The second part of the sizer sizes
+the bias chain from the noise and DNL budgets: MR's two filtered tail lines, which the subcircuit
+carries, the bias DAC and the link between them (doc/noise.rst).
 
 Ports
 -----
@@ -34,8 +34,9 @@ INN device), so a positive input raises the laser current.
 block                     devices
 ========================= ==================================================================
 reference and mirrors     MR (diode), MT2A/B (output tails), MT1A/B (input tails), MRT
-                          (replica tail), MCT (CMFB tail), MNB (PMOS bias), all at the
-                          gate of MR and at one length
+                          (replica tail), MCT (CMFB tail), MNB (PMOS bias), all at one
+                          length; MT2A/B and MRT on the filtered line VT2 (RT2, CT2), MT1A/B,
+                          MCT and MNB on VT1 (RT1, CT1)
 input stage               MA/MB, R_E1 between the sources, MP1A/B loads, R_D as RDA and
                           RDB with the sensed midpoint CM between them
 common-mode loop          NMOS pair MCA (VCM_REF) and MCB (CM) on MCT, PMOS diodes MPCA and
@@ -218,7 +219,8 @@ Open items
 * The INL sum at tt is above the 0.5 % target on both kits, and single terms exceed their lines at
   some corners (``miss:inl_target``).
 * The mismatch term reads 1.6 to 1.9 times low against the samples (``nemta:prediction:inl_spread``).
-* Noise, filters and the DAC are sized in the second part (``nemta:sizing``).
+* Noise, filters and the DAC are sized in the second part (doc/noise.rst). Settling and supply
+  rejection are not sized yet (``nemta:sizing``).
 * The common-mode loop has no stability test (``miss:cmfb_loop``).
 * Sizing takes about a minute of CPU per kit, against the plan's minute for sizing, netlists and
   schematics together (``miss:sizing_time``).
