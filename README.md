@@ -10,18 +10,21 @@ SKY130, SG13_dev PCells on SG13G2, placed and wired with klayout.db).
 
 What stands today is the bias DAC of the channel on SKY130 (`lld_biasdac`, see
 [doc/biasdac.rst](doc/biasdac.rst)), the gm/ID, noise and mismatch tables of the four 3.3 V
-devices and the fitted resistors at five corners (see [doc/tables.rst](doc/tables.rst)), and the
-first part of the sizer: the transconductor `lld_gm` of both kits sized from `spec/lld_channel.toml`,
-with its predicted gain, INL and margins set beside an ngspice sweep (see
-[doc/sizing.rst](doc/sizing.rst)). Everything not built yet is listed in `signoff/pending`.
+devices and the fitted resistors and capacitors at five corners (see [doc/tables.rst](doc/tables.rst)),
+and two parts of the sizer: the transconductor `lld_gm` of both kits sized from
+`spec/lld_channel.toml`, with its predicted gain, INL and margins set beside an ngspice sweep (see
+[doc/sizing.rst](doc/sizing.rst)), and the bias chain sized from the noise and DNL budgets, with the
+channel's noise predicted source by source and set beside ngspice `.noise` (see
+[doc/noise.rst](doc/noise.rst)). Everything not built yet is listed in `signoff/pending`.
 
 ## Commands
 
     make              # sizing, netlists, xschem schematics and layouts
-    make sizing       # the transconductor of both kits into build/design/<kit>/
+    make sizing       # transconductor, bias chain and DAC of both kits into build/design/<kit>/
     make compare      # the sized transconductor swept in ngspice beside its prediction
     make tables       # device and resistor tables of both kits (WORKERS=n ngspice processes at once)
-    make check        # unit tests, the table check, the comparison, `signoff run`, the open items
+    make prediction   # noise model and DNL sigma against ngspice and the last signoff run
+    make check        # unit tests, the table check, the comparison, `signoff run`, the prediction, the open items
 
 `make design` copies the freshly written schematic, netlists and sizing reports into `design/`
 after a change of a cell or of the sizer. The sign-off compares the committed SKY130 netlists with
@@ -48,6 +51,6 @@ The locked limits in `signoff/*.limits.toml` are copies of the shared lock and a
 | netgen, KLayout | LVS and DRC inside signoff | installed on the design machines |
 | SKY130 and SG13G2 PDKs | models, symbols, generators, rules | installed on the design machines, found through `PDK_ROOT` |
 | Python 3.11 with numpy, klayout and pytest | the tool, layout assembly, tests | PyPI, installed by `.ci/run` |
-| matplotlib | the table figures of doc/tables.rst, not used in CI | PyPI |
+| matplotlib | the figures of doc/tables.rst and doc/noise.rst, not used in CI | PyPI |
 
 Every package named in the plan is served on the design machines, so none is replaced.
