@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kits, predict
+from .checks import publish
 from .spec import limits, load, row_limit
 from .tables import sweep
 
@@ -244,10 +245,7 @@ def main(argv=None):
         print(f"nemta.compare: {error}", file=sys.stderr)
         return 1
     text, _ = table(rows, spec, spreads)
-    print(text, end="")
-    if options.report:
-        Path(options.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(options.report).write_text(text)
+    publish(text, options.report)
     return 0
 
 

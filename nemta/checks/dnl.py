@@ -1,5 +1,4 @@
 import argparse
-import importlib.util
 import math
 import re
 import sys
@@ -7,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import bench, publish
 from .. import spec
 from ..cells import biasdac
 from ..compare import SPREAD_BOUND, within_bound
@@ -14,21 +14,12 @@ from ..models import noise
 from ..models.chain import SolveError
 from ..tables import sweep, table
 
-ROOT = Path(__file__).resolve().parents[2]
 SAMPLES = 20
 CORNER = "tt"
 
 
 class DnlError(RuntimeError):
     pass
-
-
-def _bench():
-    path = ROOT / "benches" / "dac_linearity.py"
-    loader = importlib.util.spec_from_file_location("dac_linearity", path)
-    module = importlib.util.module_from_spec(loader)
-    loader.loader.exec_module(module)
-    return module
 
 
 def unit_sigma(kit, width, length, current, vds, corner=CORNER):
@@ -74,13 +65,13 @@ def read_samples(folder, samples=SAMPLES):
         found[int(match.group(1))] = path
     if sorted(found) != list(range(1, samples + 1)):
         raise DnlError(f"{base}: found {len(found)} samples {sorted(found)}, need exactly 1 to {samples}")
-    bench = _bench()
+    script = bench("dac_linearity")
     rows = []
     for number in range(1, samples + 1):
         path = found[number] / "dac_codes.txt"
         try:
-            rows.append(dnl(bench.read(path)))
-        except (OSError, bench.Garbled) as error:
+            rows.append(dnl(script.read(path)))
+        except (OSError, script.Garbled) as error:
             raise DnlError(str(error)) from None
     return np.array(rows)
 
@@ -148,10 +139,7 @@ def main(argv=None):
         print(f"nemta.checks.dnl: {error}", file=sys.stderr)
         return 1
     text, _ = report(rows, samples, sigma_u, options.vds)
-    print(text, end="")
-    if options.report:
-        Path(options.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(options.report).write_text(text)
+    publish(text, options.report)
     return 0
 
 

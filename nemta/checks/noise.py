@@ -1,23 +1,21 @@
 import argparse
-import importlib.util
 import json
 import math
 import re
 import sys
 from pathlib import Path
 
+from . import bench, publish
 from .. import kits, spec as specification
 from ..cells import bias, biasdac, gm
 from ..circuit import Cell
 from ..models import noise
 from ..models.chain import Chain, SolveError
-from ..models.devices import Mos
 from ..models.network import Network, NetworkError, grid
 from ..netlist import subcircuit
 from ..tables import sweep
 from ..tables.table import TableError
 
-ROOT = Path(__file__).resolve().parents[2]
 AGREEMENT = 0.15
 LOW = 0.10
 CORNER = "tt"
@@ -27,14 +25,6 @@ TOP = 2 ** biasdac.BITS - 1
 
 class NoiseCheckError(RuntimeError):
     pass
-
-
-def _bench():
-    path = ROOT / "benches" / "dac_noise.py"
-    loader = importlib.util.spec_from_file_location("dac_noise", path)
-    module = importlib.util.module_from_spec(loader)
-    loader.loader.exec_module(module)
-    return module
 
 
 def verdict(model, simulated):
@@ -49,14 +39,14 @@ def verdict(model, simulated):
 def read_sources(path):
     """Total output noise power and {device: power} from a file that a .noise run printed with
     'print all', each device's parts summed and the bench's own elements left out."""
-    bench = _bench()
+    script = bench("dac_noise")
     try:
-        values = bench.read(path)
-    except (OSError, bench.Garbled) as error:
+        values = script.read(path)
+    except (OSError, script.Garbled) as error:
         raise NoiseCheckError(str(error)) from None
     # Each device's parts are summed from the leaves: the OSDI models of SG13G2 print a device total
     # that is not the sum of its parts and can stand above the whole circuit's noise.
-    names = sorted(name for name in values if name.startswith(bench.TOTAL) and name != bench.TOTAL)
+    names = sorted(name for name in values if name.startswith(script.TOTAL) and name != script.TOTAL)
     leaves = {name: values[name] for index, name in enumerate(names)
               if not (index + 1 < len(names) and names[index + 1].startswith((name + "_", name + ".", name + " ")))}
     devices = {}
@@ -65,7 +55,7 @@ def read_sources(path):
         if found:
             device = re.sub(r"_(1overf|thermal)$", "", found.group(1))
             devices[device] = devices.get(device, 0.0) + power
-    return values[bench.TOTAL], devices
+    return values[script.TOTAL], devices
 
 
 # where each device of an extracted or written netlist of the DAC stands in the breakdown
@@ -366,10 +356,7 @@ def main(argv=None):
         print(f"nemta.checks.noise: {error}", file=sys.stderr)
         return 1
     text, _ = report(rows)
-    print(text, end="")
-    if options.report:
-        Path(options.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(options.report).write_text(text)
+    publish(text, options.report)
     return 0
 
 

@@ -4,8 +4,7 @@ import math
 import numpy as np
 
 from .. import kits
-from ..tables import sweep
-from ..tables.table import TABLES, TableError
+from ..tables.table import TABLES
 from .chain import Chain, SolveError, bisect, newton
 from .devices import CHARGE, Capacitor, Laser, Mos, Resistor, thermal_voltage
 from .network import Network, grid, spectrum
