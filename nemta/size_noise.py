@@ -57,7 +57,6 @@ class BiasSizer:
         self.iref = spec["bias"]["iref_ua"] * 1e-6
         self.frequencies = grid(*spec["noise"]["band_hz"], per_decade=20)
         self.limit_mv = row_limit(limit_data, "noise")
-        self.limit = self.limit_mv * 1e-3 * spec["transfer"]["transconductance_ms"] * 1e-3
         self.nfet_lengths = [float(value) for value in tables.load(kit_name, "nfet", "tt", root).axes["L"]]
         self.pfet_lengths = [float(value) for value in tables.load(kit_name, "pfet", "tt", root).axes["L"]]
         self.typical = next(corner for corner in corners if corner.name == "tt")
