@@ -275,8 +275,7 @@ def shared_source(kit_name, corner, gm_sizing, dac_cell, link_cell, spec, folder
     reference = "reference"
     quadrature = units[reference] + tail[reference]
     rows.append({"point": point, "source": "reference in power", "model_ua": math.sqrt(quadrature) * 1e6,
-                 "ngspice_ua": math.sqrt(simulated[reference]) * 1e6, "total": True,
-                 **dict(zip(("error", "inside"), verdict(math.sqrt(quadrature), math.sqrt(simulated[reference]))))})
+                 "ngspice_ua": math.sqrt(simulated[reference]) * 1e6, "total": True, "inside": None})
     rows.append({"point": point, "source": "reference as amplitudes", "model_ua": math.sqrt(both[reference]) * 1e6,
                  "ngspice_ua": math.sqrt(simulated[reference]) * 1e6, "total": True,
                  **dict(zip(("error", "inside"), verdict(math.sqrt(both[reference]), math.sqrt(simulated[reference]))))})
@@ -321,7 +320,7 @@ def report(rows):
         text = f"{difference * 100:+10.1f} %" if math.isfinite(difference) else f"{'not in ngspice':>12}"
         lines.append(f"  {row['source']:28} {row['model_ua']:8.3f} {row['ngspice_ua']:8.3f} {text}{mark}")
     misses = [f"{row['point']}: {row['source']} {row['model_ua']:.3f} uA against {row['ngspice_ua']:.3f} uA"
-              for row in rows if row["total"] and row["inside"] is False and row["source"] != "reference in power"]
+              for row in rows if row["total"] and row["inside"] is False]
     lines += ["", "The row 'reference in power' adds the two paths of the shared reference in quadrature, as a model "
               "should not; it is printed to show how far that reads low, and is not judged. Where the kit's model "
               "gives a resistor body no thermal noise, the total as the kit models it leaves that noise out and is "
