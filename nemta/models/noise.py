@@ -6,7 +6,7 @@ import numpy as np
 from .. import kits
 from ..tables.table import TABLES
 from .chain import Chain, SolveError, bisect, newton
-from .devices import CHARGE, Capacitor, Laser, Mos, Resistor, thermal_voltage
+from .devices import BOLTZMANN, CHARGE, Capacitor, Laser, Mos, Resistor, thermal_voltage
 from .network import Network, grid, spectrum
 
 BAND = (1e3, 100e6)
@@ -118,7 +118,7 @@ def laser(network, spec, current, celsius, out="OUT", rail="VLAS"):
     network.conductance(rail, "LASER_K", diode)
     network.noise("laser_shot", "bench", rail, "LASER_K", 2 * CHARGE * current)
     network.sense("LASER_K", out, 1 / model.series)
-    network.noise("laser_series", "bench", "LASER_K", out, 4 * 1.380649e-23 * network.kelvin / model.series, direct=1.0)
+    network.noise("laser_series", "bench", "LASER_K", out, 4 * BOLTZMANN * network.kelvin / model.series, direct=1.0)
     network.capacitor(out, "VSS", spec["laser"]["output_capacitance_pf"] * 1e-12)
 
 
