@@ -87,16 +87,6 @@ def _shortest(kit_name, device, root):
     return float(tables.load(kit_name, device, "tt", root).axes["L"][0])
 
 
-def _density(kit_name, device, length, gm_id, vds, vsb, root):
-    """Current per um at a gm/ID at the typical corner; a diode (vds None) is solved at VDS = VGS."""
-    table = tables.load(kit_name, device, "tt", root)
-    drain = 1.0 if vds is None else vds
-    for _ in range(4 if vds is None else 1):
-        gate = table.lookup("vgs", L=length, VDS=drain, VSB=vsb, GM_ID=gm_id)
-        drain = gate if vds is None else vds
-    return table.lookup("id_w", L=length, VDS=drain, VSB=vsb, GM_ID=gm_id)
-
-
 def _resistor(kit_name, kind, ohms, current, root, name):
     width = Resistor(kit_name, kind, "tt", length=1.0, root=root).width
     segments = max(1, math.ceil(current / (CURRENT_PER_WIDTH * width) - 1e-9))
@@ -128,15 +118,15 @@ class Sizer:
 
     def initial(self, output_width, mirror_length):
         kit, root, iref = self.kit_name, self.root, self.iref
-        unit = max(1, round(iref / _density(kit, "nfet", mirror_length, MIRROR_GM_ID, None, 0.0, root) / FINGER))
+        unit = max(1, round(iref / tables.density(kit, "nfet", mirror_length, MIRROR_GM_ID, None, 0.0, root) / FINGER))
         tail = self.spec["transfer"]["m1_min_ma"] * 1e-3 + self.spec["transfer"]["span_ma"] * 0.5e-3
-        pair = INPUT_TAIL / _density(kit, "nfet", self.nmin, PAIR_GM_IDS[0], 1.0, 0.4, root)
-        load = INPUT_TAIL / _density(kit, "pfet", LOAD_LENGTH, LOAD_GM_ID, 1.0, 0.0, root)
+        pair = INPUT_TAIL / tables.density(kit, "nfet", self.nmin, PAIR_GM_IDS[0], 1.0, 0.4, root)
+        load = INPUT_TAIL / tables.density(kit, "pfet", LOAD_LENGTH, LOAD_GM_ID, 1.0, 0.0, root)
         half = INPUT_TAIL * 2 / CMFB_RATIO / 2
-        cmfb = half / _density(kit, "nfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.75, root)
-        pdiode = iref / _density(kit, "pfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0, root)
-        amplifier = REPLICA_AMPLIFIER / 2 / _density(kit, "pfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.0, root)
-        sink = REPLICA_AMPLIFIER / 2 / _density(kit, "nfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0, root)
+        cmfb = half / tables.density(kit, "nfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.75, root)
+        pdiode = iref / tables.density(kit, "pfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0, root)
+        amplifier = REPLICA_AMPLIFIER / 2 / tables.density(kit, "pfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.0, root)
+        sink = REPLICA_AMPLIFIER / 2 / tables.density(kit, "nfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0, root)
         devices = {
             "MR": _device("nfet", 0, mirror_length, unit),
             "MT2A": _device("nfet", 0, mirror_length, round(unit * tail / iref)),
@@ -303,7 +293,7 @@ class Sizer:
         tried = []
         for length in self.lengths[:4]:
             for gm_id in PAIR_GM_IDS:
-                width = INPUT_TAIL / _density(self.kit_name, "nfet", length, gm_id, 1.0, 0.4, self.root)
+                width = INPUT_TAIL / tables.density(self.kit_name, "nfet", length, gm_id, 1.0, 0.4, self.root)
                 for name in ("MA", "MB"):
                     sizing["devices"][name] = _device("nfet", width, length)
                 for ohms in RE1_STEPS:

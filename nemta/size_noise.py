@@ -119,7 +119,7 @@ class BiasSizer:
             found.append(values["cgg"] * len(units))
         return max(found)
 
-    def filter_corner(self, cell, corner, segments, plates):
+    def filter_corner(self, corner, segments, plates):
         resistance = segments * Resistor(self.kit_name, "res_filter", corner.name, length=SEGMENT, root=self.root).ohms
         capacitance = plates * Capacitor(self.kit_name, corner.name, *biasdac.PLATE, root=self.root).farads
         return 1 / (2 * math.pi * resistance * capacitance)
@@ -145,7 +145,7 @@ class BiasSizer:
         candidates = []
         for plates in range(first, MAXIMUM_PLATES + 1):
             for segments in range(1, MAXIMUM_SEGMENTS + 1):
-                corners = [self.filter_corner(cell, corner, segments, plates) for corner in self.corners]
+                corners = [self.filter_corner(corner, segments, plates) for corner in self.corners]
                 if max(corners) <= high and min(corners) >= low:
                     candidates.append((segments * segment_area + plates * plate_area, segments, plates, corners))
         candidates.sort()
@@ -171,11 +171,7 @@ class BiasSizer:
     # link and MR's lines
 
     def link_sizing(self, unit, length):
-        density = tables.load(self.kit_name, "pfet", "tt", self.root)
-        gate = 1.0
-        for _ in range(4):
-            current = density.lookup("id_w", L=length, VDS=gate, VSB=0.0, GM_ID=LINK_GM_ID)
-            gate = density.lookup("vgs", L=length, VDS=gate, VSB=0.0, GM_ID=LINK_GM_ID)
+        current = tables.density(self.kit_name, "pfet", length, LINK_GM_ID, None, 0.0, self.root)
         fingers = max(1, round(self.iref / current / 10.0))
         parts = {"unit": _part(unit), "ref_cascode": biasdac.PARTS[self.kit_name]["ref_cascode"],
                  "link_mirror": (10.0 * fingers, length, fingers)}

@@ -70,8 +70,8 @@ def load(path=SPEC):
     transfer["points"] = int(transfer["points"])
     spec["bias"]["codes"] = [int(code) for code in spec["bias"]["codes"]]
     for section, key in (("noise", "band_hz"), ("dac", "filter_corner_hz")):
-        low, high = (spec[section][key] + [0.0, 0.0])[:2] if isinstance(spec[section][key], list) else (0.0, 0.0)
-        if not (isinstance(spec[section][key], list) and len(spec[section][key]) == 2 and 0 < low < high):
+        pair = spec[section][key]
+        if not (isinstance(pair, list) and len(pair) == 2 and 0 < pair[0] < pair[1]):
             raise SpecError(f"{path}: [{section}] {key} must be a rising pair of frequencies above zero")
     return spec
 

@@ -106,7 +106,6 @@ def test_the_dac_unit_just_inside_and_just_past_its_dnl_line(sizer):
 
 def test_the_filter_corner_is_the_hand_value(sizer):
     corner = sweep.corner("sky130", "tt")
-    cell = sizer.dac_cell(sizer.dac_sizing((1.0, 0.5, 1), 35, 12))
     # one 50 um res_xhigh_po segment and one 30 x 30 um plate at tt, from ngspice (doc/biasdac.rst)
     hand = 1 / (2 * math.pi * 35 * 157.7e3 * 12 * 1.818e-12)
-    assert sizer.filter_corner(cell, corner, 35, 12) == pytest.approx(hand, rel=0.01)
+    assert sizer.filter_corner(corner, 35, 12) == pytest.approx(hand, rel=0.01)

@@ -307,5 +307,15 @@ def lookup(kit_name, device, corner, quantity, **axes):
     return load(kit_name, device, corner).lookup(quantity, **axes)
 
 
+def density(kit_name, device, length, gm_id, vds, vsb, root=TABLES):
+    """Current per um at a gm/ID at the typical corner; a diode (vds None) is solved at VDS = VGS."""
+    table = load(kit_name, device, "tt", root)
+    drain = 1.0 if vds is None else vds
+    for _ in range(4 if vds is None else 1):
+        gate = table.lookup("vgs", L=length, VDS=drain, VSB=vsb, GM_ID=gm_id)
+        drain = gate if vds is None else vds
+    return table.lookup("id_w", L=length, VDS=drain, VSB=vsb, GM_ID=gm_id)
+
+
 def drain_noise(kit_name, device, corner, width, low, high, **axes):
     return load(kit_name, device, corner).drain_noise(width, low, high, **axes)
