@@ -4,7 +4,7 @@ KITS = sky130 sg13g2
 SIZED = lld_gm.sizing.json lld_gm.sizing.txt lld_gm.spice lld_biasdac.sizing.json lld_biasdac.sizing.txt \
         lld_channel.noise.json lld_channel.noise.txt
 
-.PHONY: all netlists layouts biasdac sizing compare design stale tables resistors tablecheck check test signoff prediction pending clean
+.PHONY: all netlists layouts biasdac sizing compare dynamic design stale tables resistors junctions tablecheck check test signoff prediction pending clean
 
 all: netlists layouts
 
@@ -34,6 +34,11 @@ sizing:
 compare: sizing
 	$(PYTHON) -m nemta.compare $(KITS) --design build/design --work build/compare --report build/compare/report.txt
 
+# settling, supply rejection and overdrive of the sized transconductor with an ideal bias DAC
+dynamic: sizing
+	$(PYTHON) -m nemta.dynamic $(KITS) --design build/design --work build/dynamic --report build/dynamic/report.txt \
+	    $(if $(WORKERS),--workers $(WORKERS))
+
 # refresh the committed copies after a design change; the DAC's schematic follows its new sizing
 design: sizing
 	mkdir -p $(addprefix design/,$(KITS))
@@ -46,11 +51,14 @@ stale: sizing
 	for kit in $(KITS); do for file in $(SIZED); do cmp design/$$kit/$$file build/design/$$kit/$$file || exit 1; done; done
 
 # device tables of both kits; WORKERS sets the number of ngspice processes at once
-tables: resistors
+tables: resistors junctions
 	$(PYTHON) -m nemta.tables build $(if $(WORKERS),--workers $(WORKERS))
 
 resistors:
 	$(PYTHON) -m nemta.tables resistors
+
+junctions:
+	$(PYTHON) -m nemta.tables junctions
 
 tablecheck:
 	$(PYTHON) -m nemta.tables check $(if $(WORKERS),--workers $(WORKERS))
@@ -71,7 +79,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-check: all stale test tablecheck compare signoff prediction pending
+check: all stale test tablecheck compare dynamic signoff prediction pending
 
 clean:
 	rm -rf build

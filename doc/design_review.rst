@@ -94,6 +94,21 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - low
      - The level has a filter of its own to VSS (0.48 MOhm, 7.3 pF), and the drivers' PMOS sit in a VCAS well.
      - biasdac_supply on the extracted cell. On the schematic VCAS follows VDDA by 0.10 % to 0.17 % at 1 MHz (doc/biasdac.rst)
+   * - DR17
+     - The sizer closed gain, INL and headroom only. Its transconductors settled to 1 % in 17.6 ns (SKY130) and 17.5 ns (SG13G2) at tt on the schematic, against 10 ns after extraction, with an input-stage time constant of about 3.7 ns.
+     - high
+     - The sizer predicts settling from the tables' capacitances, junctions included, and tries input stages of 1 to 6 times the current with R_E1 and R_D scaled down and shorter loads, for at most 6 ns on the schematic at every corner.
+     - The sized transconductor settles to 1 % in 4.8 ns to 6.0 ns on SKY130 (input stage at 2 mA, loads at L = 1 um) and 7.9 ns to 9.6 ns on SG13G2 (3 mA) over five corners and both codes in ngspice (make dynamic, benches/settle.sp on design/<kit>/lld_gm.spice), against 4.8 ns to 5.6 ns and 5.0 ns to 5.9 ns predicted; the SG13G2 disagreement is listed (miss:dynamic_agreement). tests/test_dynamic.py holds the hand calculation of the DA time constant and the sizer's stop. The settling row on the channel is pending
+   * - DR19
+     - The level VLV was 50 uA from a PMOS mirror on VDDA into RLV and followed VDDA by 9.5 %, and the replica and the common-mode loop carried it to the output-stage sources and the tails: 82.5 uS from VDDA to OUT at tt on SKY130, 144 uS on SG13G2.
+     - high
+     - The level is a tenth of the current into ten times the resistance with CLV to VSS, sized so that VCM_REF follows VDDA by at most 1 % at 1 MHz; the replica MRI sits under a cascode MRC on VCO, since its drain on VDDA alone moved VCM_REF by about 3 %. The level's current still follows VDDA at DC (miss:level_current).
+     - VDDA to OUT at 1 MHz is 8.8 uS to 18.8 uS on SKY130 and 3.0 uS to 9.5 uS on SG13G2 in ngspice over five corners and both codes (make dynamic, benches/psrr.sp), PSRR 48.7 dB to 61.1 dB, and VCM_REF follows VDDA by 0.22 % to 0.67 % in the model. tests/test_dynamic.py holds the hand calculation of the tail path. The psrr row on the channel is pending
+   * - DR20
+     - Above its corner the output-tail line is held by its capacitor only, so the tails' gate-drain capacitance divides the movement of S1 and S2 onto it: with 35 pF the filter added 14 uS to 16 uS.
+     - high
+     - A 10 uS line for the filtered lines with 3 fF of wiring from each line to each supply in the model; the sizer adds plates to the output-tail line until the line holds at every corner.
+     - The model's line path is 7.7 uS to 9.9 uS on SKY130 with 36 plates (65 pF) and 3.4 uS to 4.8 uS on SG13G2 with 29 plates (lld_gm.sizing.txt); the extracted line capacitances come with the channel's layout
    * - R1
      - A channel 20 % low in gain, or of the wrong sign, or a bias mirror with a gain of 8, passes every ratio-based row.
      - high
@@ -294,3 +309,5 @@ Building the noise model and sizing the bias chain from it brought these finding
 * The common-mode loop's line reads 0.72 uA to 1.10 uA against 0.5 uA on both kits, mostly the
   replica and its VDDA-referenced level (DR19), and the SG13G2 input stage 2.04 uA to 2.16 uA against
   1.9 uA. The channel's total stays within the row at every corner (0.53 mV and 0.57 mV at worst).
+  With the level's own capacitor of the third part of the sizer the line reads 0.52 uA at worst
+  (SKY130, fast_cold) and SG13G2 meets every line (0.50 mV and 0.44 mV at worst).

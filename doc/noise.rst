@@ -20,7 +20,8 @@ integrated by the trapezoid in log frequency.
 the devices and nets of the netlists:
 
 * every transistor as gm, gds, gmb, cgg and cgd from the tables at its operating point, with the
-  tabulated drain noise between its drain and source, as a power law between the table's decades;
+  tabulated drain noise between its drain and source, as a power law between the table's decades,
+  and its drain and source junctions from the junction table;
 * every resistor segment from the resistor table, with 4kT/R of thermal noise;
 * every MIM plate from the capacitor fit of the passives table;
 * the bench's laser as its diode conductance with shot noise and its 8 Ohm series resistor, whose

@@ -42,11 +42,12 @@ input stage               MA/MB, R_E1 between the sources, MP1A/B loads, R_D as 
 common-mode loop          NMOS pair MCA (VCM_REF) and MCB (CM) on MCT, PMOS diodes MPCA and
                           MPCB; the gate of MPCA drives the loads, which carry four times its
                           current
-replica and its loop      MRI (output device / 20) on MRT (output tail / 20) sets VCM_REF.
-                          The PMOS pair MQA/MQB compares the replica source RS with the level
-                          VLV (50 uA from MPLV into RLV), NMOS mirror MQLA/MQLB, second stage
-                          MQ2 on MPQ2, Miller capacitor CQ (5 pF) in series with RQ
-                          (1/gm of MQ2)
+replica and its loop      MRI (output device / 20) on MRT (output tail / 20) under its
+                          cascode MRC (MC2 / 20, gate on VCO) sets VCM_REF. The PMOS pair
+                          MQA/MQB compares the replica source RS with the level VLV (a tenth
+                          of the PMOS bias current, from MPLV into RLV, with CLV to VSS),
+                          NMOS mirror MQLA/MQLB, second stage MQ2 on MPQ2, Miller capacitor
+                          CQ (5 pF) in series with RQ (1/gm of MQ2)
 output stage              M1, M2, R_E2 between the sources, MT2A/B tails, cascode MC2 under
                           R_DUMMY (RDUM) to VDDO
 cascode gate              RCO (400 kOhm res_xhigh_po or rhigh) from VDDO with CCO to VSS
@@ -54,7 +55,9 @@ cascode gate              RCO (400 kOhm res_xhigh_po or rhigh) from VDDO with CC
 
 The cascode gate carries no DC current, so M2's drain sits one gate-source voltage below VDDO and
 follows the supply as OUT follows the laser rail. Its filter keeps VDDO ripple off the gate at
-1 MHz. RCO and CCO (10 pF) are placeholders until the supply-rejection bench exists.
+1 MHz, and CCO is sized for the VDDO line of the supply budget. The replica's cascode MRC sits on
+the same gate, so MRI sees the drain voltage of M2 and its drain no longer follows VDDA: with MRI's
+drain on VDDA, its output conductance alone moved VCM_REF by about 3 % of VDDA at 1 MHz.
 
 With a bare 1 pF Miller capacitor the replica loop settled into a 10 MHz limit cycle at fast_cold
 (review SZ1). With 5 pF and RQ, 20 uA pushed into the replica source for 2 us moves VCM_REF with at
@@ -93,7 +96,7 @@ output_cascode_v     0.30    MC2
 input_pair_v         0.40    MA, MB
 load_v               0.60    MP1A, MP1B
 cmfb_v               0.30    MCA, MCB, MCT
-replica_v            0.30    MRT, MRI, MQA, MQB, MQLA, MQ2
+replica_v            0.30    MRT, MRI, MRC, MQA, MQB, MQLA, MQ2
 level_source_v       0.30    MPLV, MPQT, MPQ2
 ==================== ======= ==========================================
 
@@ -155,19 +158,20 @@ figure                          SKY130           SG13G2
 =============================== ================ ================
 output devices M1, M2, MC2      2400/0.5 um      800/0.45 um
 mirror length                   0.75 um          0.45 um
-R_E2                            180 Ohm          150 Ohm
-input pair MA, MB               60/0.5 um        60/0.75 um
-R_E1, R_D                       1.50, 3.46 kOhm  4.00, 6.34 kOhm
-gain at tt                      6.09 mS          6.16 mS
-span over the corners           4.10 to 5.81 mA  4.32 to 5.62 mA
-INL sum, worst corner           0.72 % fast_cold 0.62 % tt
-INL sum at tt                   0.60 %           0.62 %
+R_E2                            180 Ohm          120 Ohm
+input pair MA, MB               230/0.5 um       380/0.75 um
+R_E1, R_D                       375, 887 Ohm     667, 908 Ohm
+gain at tt                      6.09 mS          6.17 mS
+span over the corners           4.05 to 5.86 mA  4.33 to 5.60 mA
+INL sum, worst corner           0.74 % fast_cold 0.67 % fast_cold
+INL sum at tt                   0.57 %           0.59 %
 tightest headroom               output_tail_v    output_tail_v
-                                +29 mV fast_cold +40 mV slow_cold
-sizing time, one core           60 s             64 s
+                                +25 mV fast_cold +34 mV slow_cold
+sizing time, one core           496 s            606 s
 =============================== ================ ================
 
-The sizing times are those of ``make sizing``, which runs the two kits at once on an idle machine.
+The sizing times are those of ``make sizing``, which runs the two kits at once; most of each is the
+search over input stages for settling and the bias chain's noise searches.
 
 Second simulation
 -----------------
@@ -183,22 +187,136 @@ kit     corner     code  gain model /   INL model /      margins model -       s
                          ngspice (mS)   ngspice (% FS)   ngspice (tail, M1,    ngspice
                                                          load)                 (mA)
 ======= ========== ===== ============== ================ ===================== ===========
-sky130  tt         0     6.091 / 6.093  0.508 / 0.494    0, 0, 0 mV            4.838
-sky130  tt         31    6.092 / 6.093  0.500 / 0.495    0, 0, 0 mV            4.838
-sky130  slow_hot   0     5.158 / 5.164  0.398 / 0.374    0, 0, -1 mV           4.107
-sky130  slow_hot   31    5.156 / 5.162  0.397 / 0.387    0, 0, -1 mV           4.106
-sky130  slow_cold  0     6.537 / 6.548  0.567 / 0.544    +1, 0, -1 mV          5.198
-sky130  slow_cold  31    6.536 / 6.547  0.561 / 0.547    +1, 0, -1 mV          5.197
-sg13g2  tt         0     6.163 / 6.165  0.429 / 0.417    -1, +1, +1 mV         4.901
-sg13g2  tt         31    6.165 / 6.168  0.417 / 0.415    -1, +1, +1 mV         4.903
+sky130  tt         0     6.085 / 6.100  0.517 / 0.450    -99, +104, +123 mV    4.844
+sky130  tt         31    6.085 / 6.100  0.509 / 0.452    -99, +103, +123 mV    4.844
+sky130  slow_hot   0     5.091 / 5.070  0.404 / 0.367    -86, +87, +103 mV     4.032
+sky130  slow_hot   31    5.090 / 5.067  0.405 / 0.383    -86, +86, +103 mV     4.030
+sky130  slow_cold  0     6.577 / 6.572  0.580 / 0.506    -101, +105, +123 mV   5.217
+sky130  slow_cold  31    6.576 / 6.570  0.575 / 0.511    -101, +104, +123 mV   5.215
+sg13g2  tt         0     6.168 / 6.173  0.496 / 0.466    -5, +5, +6 mV         4.903
+sg13g2  tt         31    6.172 / 6.176  0.476 / 0.468    -5, +5, +6 mV         4.906
 ======= ========== ===== ============== ================ ===================== ===========
 
-Gain agrees within 0.2 % and INL within 0.03 % of full scale, against 3 % and 0.2 %. The mismatch
+Gain agrees within 0.5 % and INL within 0.08 % of full scale, against 3 % and 0.2 %. The SKY130
+margins read about 0.1 V apart because the level's 4 um source MPLV is narrower than the tables'
+10 um finger (``miss:level_current``). The mismatch
 samples gave a spread of 0.145 % (SKY130) and 0.370 % (SG13G2) at three sigma against predicted
 0.092 % and 0.192 %, and sample INL of 0.39 % to 0.59 % and 0.33 % to 0.72 %. In both kits' models
 a device of ten 10 um fingers shows 0.41 (SKY130) and 0.51 (SG13G2) of the current sigma of one
 finger, where a Pelgrom law gives 0.32 (60 pairs each), so the term reads low for the wide output
 devices.
+
+Settling and supply rejection
+-----------------------------
+
+The third part of the sizer (``nemta/size_dynamic.py``, ``nemta/models/dynamic.py``) builds the
+small-signal network of the transconductor in its bench from the tables: gm, gds, gmb, cgg and
+cgd of every device at its operating point, the drain and source junctions of the junction table
+(doc/tables.rst), the resistors, the plates, the laser and the source resistors. The common-mode
+loop and the replica loop are part of the network.
+
+Settling is the 1 % settling time of the full-scale step from the start of the 1 ns edge. Each
+edge is solved on the network linearised at its final input (+400 mV for the rising edge, -400 mV
+for the falling one), by backward Euler at 2 ps over 60 ns. The last per cent of a step is
+small-signal about the final point, so this reads the tail that decides the figure. Slewing is
+checked by following the drain current of the input pair, loads, tails, output pair and
+common-mode pair over the step: a device whose current would cross zero stops the sizer. The
+kickback is the peak movement of the output-tail line times the output tail's gm, as a share of
+the step.
+
+The input-stage time constant decides the step. R_D and R_E1 scale inversely with the input-stage
+current, which keeps the gain and the voltage swings, and the loads' drains become the larger part
+of the capacitance at DA once the current is raised, so the sizer tries these input stages at the
+first output width that closes and takes the first whose worst edge meets the plan's 6 ns on the
+schematic at every corner:
+
+===== ========= ======================================
+step  current   loads
+===== ========= ======================================
+x1    500 uA    L = 2 um, gm/ID 8
+x2    1 mA      L = 2 um
+x3    1.5 mA    L = 1 um
+x4    2 mA      L = 1 um
+x6    3 mA      L = 1 um
+===== ========= ======================================
+
+Where none meets 6 ns the fastest that closes is taken and the trade is printed in the report. A
+worst edge above the settle row's 10 ns, a slewing device or a supply total above 62.5 uS stops the
+sizer with the corner named.
+
+Supply rejection at 1 MHz is solved with VDDA and VDDO as driven nodes. Their terminals are split
+by path (the replica level and VCM_REF, the input-stage loads and common-mode diodes, the output
+branch on VDDO), each path is driven alone with the filtered lines held ideal, and the lines' own
+path is the change from ideal to real lines with 3 fF of wiring from each line to each supply. The
+supply step sizes three capacitors, each the smallest that holds its line at every corner:
+
+* CLV on the level, for VCM_REF following VDDA by at most 1 % (5, 10, 20 or 40 pF),
+* CCO on the gate of MC2, for VDDO to OUT within 8 uS (10, 20, 40 or 80 pF),
+* the output-tail line's plates, for the lines' path within 10 uS (kickback rule first, 35 pF).
+
+The bias chain's noise search then starts from that line capacitor. The bias DAC's own VDDA line
+is solved on its network at code 31 in its bench, as ``biasdac_supply`` runs it.
+
+The level is a tenth of the PMOS bias current (MPLV at a tenth of MPB's width) into ten times the
+resistance, so that CLV filters it at 1 MHz. Its current still follows VDDA at DC through MPLV's
+output conductance. A current that does not follow VDDA (MPLV under a PMOS cascode) made the
+level follow the res_high_po sheet alone, 0.84 to 1.16 of typical, and SKY130 no longer closed
+(``miss:level_current``).
+
+Results of ``make sizing`` at the commit of this page:
+
+================================= ========================= =========================
+figure                            SKY130                    SG13G2
+================================= ========================= =========================
+input stage                       x4, 2 mA a side           x6, 3 mA a side
+loads MP1A, MP1B                  L = 1 um                  L = 1 um
+R_E1, R_D                         375 Ohm, 887 Ohm          667 Ohm, 908 Ohm
+level RLV, CLV                    138 kOhm, 20 pF           101 kOhm, 40 pF
+CCO                               80 pF                     20 pF
+output-tail line                  36 plates, 65 pF at tt    29 plates, 39 pF at tt
+settling, worst edge, predicted   5.64 ns slow_hot          5.93 ns slow_hot
+supply current at tt, code 0      VDDA 5.09, VDDO 4.38 mA   VDDA 7.69, VDDO 4.39 mA
+power at tt, code 0               31.3 mW                   39.9 mW
+VDDA to OUT, predicted            13.0 to 18.7 uS           4.6 to 11.5 uS
+VDDO to OUT, predicted            4.2 to 7.1 uS             3.4 to 4.9 uS
+VCM_REF share of VDDA             0.24 % to 0.60 %          0.22 % to 0.67 %
+================================= ========================= =========================
+
+The supply current is the transconductor's at zero input, and its power leaves out the laser rail
+and the DAC, whose current comes from the laser. ``lld_gm.sizing.txt`` gives every corner and code,
+the trade and the paths.
+
+``make dynamic`` (``python3 -m nemta.dynamic``) runs ``benches/settle.sp`` and
+``benches/psrr.sp``, the channel's settle and supply benches, at the five corners and both codes
+of each kit on ``lld_gm.spice``, wrapped as lld_channel with an ideal DAC current at OUT, and
+``benches/overdrive.sp`` at tt. ``benches/settle.py`` reads the waveform and prints t_settle_ns, the
+worse edge. Agreement is 15 % (settling: or 0.5 ns, whichever is larger); a disagreement beyond it
+is printed and listed. The run of this page:
+
+======= ============ ==== =============== =============== =============== =======
+kit     corner       code settle ns       VDDA uS         VDDO uS         PSRR
+                          model / ngspice model / ngspice model / ngspice dB
+======= ============ ==== =============== =============== =============== =======
+sky130  tt           0    5.21 / 5.48     11.3 / 10.6     5.2 / 5.4       55.3
+sky130  slow_hot     0    5.64 / 6.01     17.3 / 18.9     5.2 / 5.4       48.7
+sky130  fast_cold    0    4.83 / 4.87     10.6 / 8.9      5.0 / 5.2       58.6
+sky130  slow_cold    0    5.02 / 5.23     14.3 / 13.3     4.2 / 4.4       54.0
+sky130  fast_hot_low 0    5.43 / 5.74     16.5 / 16.2     7.1 / 7.4       50.8
+sg13g2  tt           0    5.41 / 8.65     5.5 / 4.7       5.1 / 4.8       62.3
+sg13g2  slow_hot     0    5.93 / 9.61     11.2 / 9.5      4.4 / 4.2       55.2
+sg13g2  fast_cold    0    4.99 / 7.89     4.3 / 3.0       6.1 / 5.8       61.9
+sg13g2  slow_cold    0    5.41 / 9.12     4.0 / 3.5       4.9 / 4.6       63.0
+sg13g2  fast_hot_low 0    5.47 / 8.59     8.5 / 7.1       5.1 / 4.8       58.4
+======= ============ ==== =============== =============== =============== =======
+
+Code 31 reads within 0.1 ns and 1 % of code 0 everywhere (``build/dynamic/report.txt``). SKY130
+agrees in settling (0.05 ns to 0.57 ns fast in the model, inside 15 %) and in VDDO, and the model
+reads VDDA up to 19 % high at fast_cold. SG13G2 settles 2.9 ns to 4.0 ns slower in ngspice than
+predicted: its PSP devices of many fingers carry a larger drain capacitance when on than the
+tables' single finger and the junction table give (MP1A, 3920/1 um in 392 fingers: 1.95 pF at 1 MHz
+in ngspice, 1.16 pF in the model), which the loads put on DA (``miss:dynamic_agreement``). The
+SG13G2 schematic settles in 7.9 ns to 9.6 ns against the 6 ns target. Overdrive recovery at tt is
+4.1 ns to 5.7 ns on SKY130 and 5.3 ns to 9.0 ns on SG13G2 against the 50 ns stretch row.
 
 Tests
 -----

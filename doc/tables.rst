@@ -113,6 +113,85 @@ The SKY130 edge term follows the corner's growth of the drawn plate (sw_cap_mim_
 therefore spans 1.61 pF to 2.04 pF in SKY130 and 1.22 pF to 1.49 pF in SG13G2. The two crossings
 (slow_cold, fast_hot_low) keep the typical capacitor.
 
+Junctions
+---------
+
+``make junctions`` (``python3 -m nemta.tables junctions``) measures the drain-body and
+source-body junction capacitance of the four devices at every corner and writes
+``tables/<kit>/junctions.json``. ``make tables`` runs it first. The build of both kits took 27 s
+wall on the design machine (20 ngspice runs, three at once, 70 s CPU in all). The SKY130 runs at
+tt and at the two crossings take about 10 s each, most of it in loading the model library, and every
+other run takes under 1 s.
+
+One ngspice run per kit, device and corner holds devices of the shortest table length with the
+gate, the source and the body at 0 V (VGS = 0) and the drain driven, each body on a 0 V source of
+its own. The drain is stepped from 0 V to 3.6 V of reverse bias in 0.1 V steps (below ground for the
+pfet). At every step an AC run at 1 MHz drives the drain, and the capacitance is the imaginary part
+of the body current over omega. The gate current goes to ground, so the gate overlap does not
+enter. The instance lines are those that ``nemta.netlist.device_line`` writes, so the table holds
+the diffusion as the netlists draw it.
+
+A finger of 10 um sits between two diffusion stripes. A stripe at the end of the device is outer,
+and a stripe shared by two fingers is inner. The run measures the drain of one finger (one outer
+stripe) and of two fingers (one inner stripe), each at finger widths of 10 um and 2.5 um. A stripe
+of another finger width is read from the straight line through the two, because the perimeter of a
+finger has a part that does not grow with its width. Scaling the 10 um stripe by W/10 instead would
+put a single finger of 1 um 6 % to 17 % low.
+
+============ ======================================= =======================================
+fingers      drain                                   source
+============ ======================================= =======================================
+nf odd       1 outer + (nf-1)/2 inner                1 outer + (nf-1)/2 inner
+nf even      nf/2 inner                              2 outer + (nf-2)/2 inner
+============ ======================================= =======================================
+
+The rule is exact in both kits. The SKY130 xschem symbol gives every stripe an area of 0.29 um by
+W/nf and a perimeter of 2 (W/nf + 0.29), and ``nemta.netlist.device_line`` writes the same ad, as,
+pd and ps (the 0.29 um is ``diffusion`` in ``nemta/kits/sky130.toml``). BSIM4 (permod = 1) takes
+the gate edges out of the perimeter, so an outer stripe has one gate edge and an inner stripe two.
+The SG13G2 subcircuit (``sg13_hv_nmos`` and ``sg13_hv_pmos`` in ``sg13g2_moshv_mod.lib``) works out
+ad, as, pd and ps as sums of outer stripes of length z1 and inner stripes of length z2 when as = 0,
+which is the case for every netlist line. The same run drives the source of a two-finger device
+with its drain at 0 V. The build fails if its two outer stripes differ from twice the one-finger
+drain by more than 2 % at any voltage. They agreed to within 0.07 % (1e-8 at tt). The unit test
+measures an nfet of 7 fingers and a pfet of 8 fingers at tt, drain and source at 0.5 V and 2.0 V,
+and allows 3 %. The table agreed to 1e-5 with these and with devices of 97, 138 and 240 fingers at
+every voltage, and with fingers of 8 um, 12 um and 1 um from 0.1 V on (0.5 % at 0 V).
+
+================ ======= =========================== ===========================
+kit              device  outer stripe (fF), tt,      inner stripe (fF), tt,
+                         at 0, 1, 3.3 V              at 0, 1, 3.3 V
+================ ======= =========================== ===========================
+sky130           nfet    4.06, 2.97, 2.40            3.94, 2.40, 1.73
+sky130           pfet    4.78, 3.63, 2.72            5.37, 3.96, 2.83
+sg13g2           nfet    3.37, 2.78, 2.25            3.61, 3.04, 2.46
+sg13g2           pfet    3.59, 2.73, 2.08            3.80, 2.89, 2.18
+================ ======= =========================== ===========================
+
+The SKY130 inner stripe of the nfet holds less than the outer one because the gate edge of that
+junction has a smaller capacitance per um than its STI edge. Over the corners the stripes move by
+up to 18 % each way (SKY130 nfet at 1 V: 2.44 fF at fast_cold, 2.97 fF at tt and 3.46 fF at
+slow_hot).
+
+At exactly 0 V, BSIM4 switches source and drain, and the SKY130 drain and source readings of the
+same stripes then differ by up to 14 %. The 0 V row is therefore measured 1 mV into reverse. Near
+0 V the SKY130 devices also couple the drain to the body through the channel. This grows with L and
+fades within 0.1 V. At 1 mV a SKY130 nfet of L = 4 um reads 65 % above the table and a pfet 8 %
+above it. At 0.1 V both are within 1 % of it, and from 0.2 V on within 0.2 %. The SG13G2 devices
+read 0.5 % (at 0 V) to 2 % lower at L = 4 um than at their shortest length.
+
+``Junction`` in ``nemta/tables/junctions.py`` reads the table::
+
+    from nemta.tables.junctions import Junction
+    junction = Junction("sky130", "nfet", "tt")
+    junction.drain(2400.0, 240, 1.0)     # 2.875e-13 F
+    junction.source(2400.0, 240, 1.0)
+
+The width is the total W (um), so a finger is W/nf wide. The voltage is the reverse bias magnitude
+(V(drain) - V(body) for the nfet, V(body) - V(drain) for the pfet, and the same for the source). It
+is interpolated linearly. A forward bias down to 0.1 V reads as 0 V. A voltage outside -0.1 V to
+3.6 V, a missing or garbled file, and a missing corner or device raise ``TableError``.
+
 Mismatch
 --------
 

@@ -15,7 +15,7 @@ GROUPS = {
     "input_pair_v": ("MA", "MB"),
     "load_v": ("MP1A", "MP1B"),
     "cmfb_v": ("MCA", "MCB", "MCT"),
-    "replica_v": ("MRT", "MRI", "MQA", "MQB", "MQLA", "MQ2"),
+    "replica_v": ("MRT", "MRI", "MRC", "MQA", "MQB", "MQLA", "MQ2"),
     "level_source_v": ("MPLV", "MPQT", "MPQ2"),
 }
 TERMS = ("input_stage", "output_pair", "output_tails", "output_conductance")
@@ -132,7 +132,9 @@ def vds(chain, nodes):
         "MA": nodes["da"] - nodes["sa"], "MB": nodes["db"] - nodes["sb"],
         "MP1A": vdd - nodes["da"], "MP1B": vdd - nodes["db"],
         "MCA": nodes["ca"] - nodes["ct"], "MCB": nodes["cb"] - nodes["ct"], "MCT": nodes["ct"],
-        "MRT": np.full_like(nodes["sa"], bias["level"]), "MRI": np.full_like(nodes["sa"], vdd - bias["level"]),
+        "MRT": np.full_like(nodes["sa"], bias["level"]),
+        "MRI": np.full_like(nodes["sa"], bias["replica_drain"] - bias["level"]),
+        "MRC": np.full_like(nodes["sa"], vdd - bias["replica_drain"]),
         "MPLV": np.full_like(nodes["sa"], vdd - bias["level"]),
         "MQA": np.full_like(nodes["sa"], bias["qt"] - bias["qx"]), "MQB": np.full_like(nodes["sa"], bias["qt"] - bias["qy"]),
         "MQLA": np.full_like(nodes["sa"], bias["qx"]), "MQ2": np.full_like(nodes["sa"], bias["vcm"]),

@@ -10,14 +10,22 @@ from pathlib import Path
 import numpy as np
 
 from . import kits, predict
+from .models import dynamic
 from .models.chain import Chain, Options, SolveError, bisect
 from .models.devices import Resistor
+from . import size_dynamic
+from .cells import biasdac
+from .models.devices import Capacitor
 from .size_noise import BiasSizer, NoiseSizingError, dac_report, noise_report, prediction_record
 from .spec import SpecError, limits, load, row_limit
 from .tables import table as tables
 from .tables.table import TABLES, TableError
 
 OUTPUT_WIDTHS = (800.0, 1200.0, 1600.0, 2400.0, 3200.0)
+# input stages tried for settling: the current against the first sizing's 500 uA a side, with R_E1
+# and R_D scaled inversely, and the loads' length; the loads' drains are most of DA's capacitance
+# once the current is raised
+INPUT_STAGES = ((1.0, 2.0), (2.0, 2.0), (3.0, 1.0), (4.0, 1.0), (6.0, 1.0))
 FINGER = 10.0
 # each INL term is sized to this share of its budget line
 SHARE = 1.0
@@ -29,6 +37,10 @@ INPUT_TAIL = 500e-6
 REPLICA_RATIO = 20
 CMFB_RATIO = 4
 REPLICA_AMPLIFIER = 20e-6
+# The level is a tenth of the PMOS bias current into ten times the resistance, so that its own
+# capacitor filters VDDA at 1 MHz with a few pF. Its current follows VDDA at DC through the
+# source's output conductance, which keeps the level low where the supply is low (DR19).
+LEVEL_RATIO = 10
 LOAD_LENGTH = 2.0
 AMPLIFIER_LENGTH = 1.0
 # poly resistors carry at most this current per um of width (the project's rule for both kits)
@@ -40,6 +52,7 @@ FILTER = {"RCO": 400e3, "CCO": 10e-12}
 # Miller capacitor of the replica loop's amplifier, with a resistor of 1/gm of its second stage in
 # series; 1 pF without the resistor let the loop oscillate near 10 MHz at fast_cold
 MILLER = 5e-12
+LEVEL_CAPACITOR = 10e-12
 
 
 class SizingError(RuntimeError):
@@ -64,6 +77,8 @@ class Design:
     notes: dict
     seconds: float = 0.0
     chain: dict = None
+    supply: dict = None
+    dynamic: dict = None
 
 
 def worst_of(values, largest=True):
@@ -106,6 +121,9 @@ class Sizer:
         self.nmin = _shortest(kit_name, "nfet", root)
         self.lengths = [float(value) for value in tables.load(kit_name, "nfet", "tt", root).axes["L"]]
         self.hardest = "tt"
+        self.input_tail = INPUT_TAIL
+        self.load_length = LOAD_LENGTH
+        self.outputs = {}
 
     def say(self, text):
         if self.stream:
@@ -120,9 +138,10 @@ class Sizer:
         kit, root, iref = self.kit_name, self.root, self.iref
         unit = max(1, round(iref / tables.density(kit, "nfet", mirror_length, MIRROR_GM_ID, None, 0.0, root) / FINGER))
         tail = self.spec["transfer"]["m1_min_ma"] * 1e-3 + self.spec["transfer"]["span_ma"] * 0.5e-3
-        pair = INPUT_TAIL / tables.density(kit, "nfet", self.nmin, PAIR_GM_IDS[0], 1.0, 0.4, root)
-        load = INPUT_TAIL / tables.density(kit, "pfet", LOAD_LENGTH, LOAD_GM_ID, 1.0, 0.0, root)
-        half = INPUT_TAIL * 2 / CMFB_RATIO / 2
+        stage = self.input_tail
+        pair = stage / tables.density(kit, "nfet", self.nmin, PAIR_GM_IDS[0], 1.0, 0.4, root)
+        load = stage / tables.density(kit, "pfet", self.load_length, LOAD_GM_ID, 1.0, 0.0, root)
+        half = stage * 2 / CMFB_RATIO / 2
         cmfb = half / tables.density(kit, "nfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.75, root)
         pdiode = iref / tables.density(kit, "pfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0, root)
         amplifier = REPLICA_AMPLIFIER / 2 / tables.density(kit, "pfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.0, root)
@@ -131,8 +150,8 @@ class Sizer:
             "MR": _device("nfet", 0, mirror_length, unit),
             "MT2A": _device("nfet", 0, mirror_length, round(unit * tail / iref)),
             "MT2B": _device("nfet", 0, mirror_length, round(unit * tail / iref)),
-            "MT1A": _device("nfet", 0, mirror_length, round(unit * INPUT_TAIL / iref)),
-            "MT1B": _device("nfet", 0, mirror_length, round(unit * INPUT_TAIL / iref)),
+            "MT1A": _device("nfet", 0, mirror_length, round(unit * stage / iref)),
+            "MT1B": _device("nfet", 0, mirror_length, round(unit * stage / iref)),
             "MRT": _device("nfet", 0, mirror_length, round(unit * tail / iref / REPLICA_RATIO)),
             "MCT": _device("nfet", 0, mirror_length, round(unit * 2 * half / iref)),
             "MNB": _device("nfet", 0, mirror_length, unit),
@@ -140,16 +159,17 @@ class Sizer:
             "M2": _device("nfet", output_width, self.nmin),
             "MC2": _device("nfet", output_width, self.nmin),
             "MRI": _device("nfet", output_width / REPLICA_RATIO, self.nmin),
+            "MRC": _device("nfet", output_width / REPLICA_RATIO, self.nmin),
             "MA": _device("nfet", pair, self.nmin),
             "MB": _device("nfet", pair, self.nmin),
-            "MP1A": _device("pfet", load, LOAD_LENGTH),
-            "MP1B": _device("pfet", load, LOAD_LENGTH),
-            "MPCA": _device("pfet", load / CMFB_RATIO, LOAD_LENGTH),
-            "MPCB": _device("pfet", load / CMFB_RATIO, LOAD_LENGTH),
+            "MP1A": _device("pfet", load, self.load_length),
+            "MP1B": _device("pfet", load, self.load_length),
+            "MPCA": _device("pfet", load / CMFB_RATIO, self.load_length),
+            "MPCB": _device("pfet", load / CMFB_RATIO, self.load_length),
             "MCA": _device("nfet", cmfb, AMPLIFIER_LENGTH),
             "MCB": _device("nfet", cmfb, AMPLIFIER_LENGTH),
             "MPB": _device("pfet", pdiode, AMPLIFIER_LENGTH),
-            "MPLV": _device("pfet", pdiode, AMPLIFIER_LENGTH),
+            "MPLV": _device("pfet", _device("pfet", pdiode, AMPLIFIER_LENGTH)["w"] / LEVEL_RATIO, AMPLIFIER_LENGTH),
             "MPQT": _device("pfet", pdiode * REPLICA_AMPLIFIER / iref, AMPLIFIER_LENGTH),
             "MPQ2": _device("pfet", pdiode * REPLICA_AMPLIFIER / iref, AMPLIFIER_LENGTH),
             "MQA": _device("pfet", amplifier, AMPLIFIER_LENGTH),
@@ -161,10 +181,10 @@ class Sizer:
         sizing = {"devices": devices, "resistors": {}, "tail": tail}
         self.set_resistor(sizing, "RE2", 150.0, self.spec["transfer"]["span_ma"] * 0.5e-3)
         self.set_resistor(sizing, "RDUM", 100.0, tail + self.spec["transfer"]["span_ma"] * 0.5e-3)
-        self.set_resistor(sizing, "RLV", 0.69 / iref, iref)
-        self.set_resistor(sizing, "RE1", 4000.0, INPUT_TAIL)
-        self.set_resistor(sizing, "RDA", 3000.0, INPUT_TAIL)
-        self.set_resistor(sizing, "RDB", 3000.0, INPUT_TAIL)
+        self.set_resistor(sizing, "RLV", 0.69 / iref * LEVEL_RATIO, iref / LEVEL_RATIO)
+        self.set_resistor(sizing, "RE1", 4000.0 * INPUT_TAIL / stage, stage)
+        self.set_resistor(sizing, "RDA", 3000.0 * INPUT_TAIL / stage, stage)
+        self.set_resistor(sizing, "RDB", 3000.0 * INPUT_TAIL / stage, stage)
         return sizing
 
     def set_resistor(self, sizing, name, ohms, current, kind="res_load"):
@@ -260,7 +280,7 @@ class Sizer:
             if abs(shortfall) < 2e-3:
                 break
             ohms = sizing["resistors"]["RLV"]["ohms"] * (level + shortfall) / level
-            self.set_resistor(sizing, "RLV", round(ohms, 0), self.iref)
+            self.set_resistor(sizing, "RLV", round(ohms, 0), self.iref / LEVEL_RATIO)
         return max(worst, key=lambda item: item[0])
 
     def input_term(self, sizing, target=None):
@@ -293,13 +313,14 @@ class Sizer:
         tried = []
         for length in self.lengths[:4]:
             for gm_id in PAIR_GM_IDS:
-                width = INPUT_TAIL / tables.density(self.kit_name, "nfet", length, gm_id, 1.0, 0.4, self.root)
+                width = self.input_tail / tables.density(self.kit_name, "nfet", length, gm_id, 1.0, 0.4, self.root)
                 for name in ("MA", "MB"):
                     sizing["devices"][name] = _device("nfet", width, length)
-                for ohms in RE1_STEPS:
-                    self.set_resistor(sizing, "RE1", ohms, INPUT_TAIL)
+                for step in RE1_STEPS:
+                    ohms = round(step * INPUT_TAIL / self.input_tail, 1)
+                    self.set_resistor(sizing, "RE1", ohms, self.input_tail)
                     for name in ("RDA", "RDB"):
-                        self.set_resistor(sizing, name, round(ohms * ratio / 2, 1), INPUT_TAIL)
+                        self.set_resistor(sizing, name, round(ohms * ratio / 2, 1), self.input_tail)
                     (term, corner), (room, tight) = self.input_term(sizing, target)
                     tried.append(f"L={length:g} um, gm/ID {gm_id:g}, {ohms:g} ohm: {term:.3f} % at {corner}, "
                                  f"pair VDS {room:+.3f} V at {tight}")
@@ -323,7 +344,7 @@ class Sizer:
 
         def gain(ohms):
             for name in ("RDA", "RDB"):
-                self.set_resistor(sizing, name, round(ohms / 2, 2), INPUT_TAIL)
+                self.set_resistor(sizing, name, round(ohms / 2, 2), self.input_tail)
             result = self.chain(sizing, typical).transfer(vin, 0.0)
             return predict.deviation(vin, result["i1"])[1]
 
@@ -355,10 +376,24 @@ class Sizer:
     # whole design
 
     def attempt(self, output_width):
-        self.say(f"{self.kit_name}: output devices {output_width:g} um")
-        sizing, length = self.choose_output(output_width)
-        self.choose_input(sizing)
+        self.say(f"{self.kit_name}: output devices {output_width:g} um, input stage at {self.input_tail * 1e6:g} uA, "
+                 f"loads at L={self.load_length:g} um")
+        # R_E2 and the mirror length do not depend on the input stage, so each width is sized once
+        if output_width not in self.outputs:
+            try:
+                sizing, length = self.choose_output(output_width)
+                self.outputs[output_width] = (sizing["resistors"]["RE2"]["ohms"], length)
+            except (SizingError, SolveError) as error:
+                self.outputs[output_width] = error
+        found = self.outputs[output_width]
+        if isinstance(found, Exception):
+            raise found
+        ohms, length = found
+        sizing = self.initial(output_width, length)
+        self.set_resistor(sizing, "RE2", ohms, self.spec["transfer"]["span_ma"] * 0.5e-3)
+        # the level sets VCM_REF and with it the input pair's drains, so it comes first
         self.choose_level(sizing)
+        self.choose_input(sizing)
         sizing["gain_share"] = self.center_gain(sizing)
         self.set_resistor(sizing, "RDUM", self.dummy(sizing), sizing["tail"] + self.spec["transfer"]["span_ma"] * 0.5e-3)
         self.set_resistor(sizing, "RCO", FILTER["RCO"], 0.0, kind="res_filter")
@@ -366,7 +401,8 @@ class Sizer:
         bias = typical.amplifier()
         second = typical.mos["MQ2"]
         self.set_resistor(sizing, "RQ", round(1 / (bias["amplifier_second"] * float(second.gm_id(bias["qx"], bias["vcm"], 0.0))), -1), 0.0)
-        sizing["capacitors"] = {"CQ": self.capacitor(MILLER), "CCO": self.capacitor(FILTER["CCO"])}
+        sizing["capacitors"] = {"CQ": self.capacitor(MILLER), "CCO": self.capacitor(FILTER["CCO"]),
+                                "CLV": self.capacitor(LEVEL_CAPACITOR)}
         sizing["mirror_length"] = length
         return sizing
 
@@ -440,14 +476,15 @@ def operating(chain, result):
     bias = chain.amplifier()
     vdd, gate, level = chain.vdd, bias["gate"], bias["level"]
     points = {
-        "MR": (gate, gate, 0.0), "MNB": (gate, vdd - bias["pgate"], 0.0),
+        "MR": (gate, gate, 0.0), "MNB": (gate, bias["pgate"], 0.0),
         "MT2A": (gate, nodes["s1"], 0.0), "MT2B": (gate, nodes["s2"], 0.0),
         "MT1A": (gate, nodes["sa"], 0.0), "MT1B": (gate, nodes["sb"], 0.0),
         "MRT": (gate, level, 0.0), "MCT": (gate, nodes["ct"], 0.0),
         "M1": (nodes["db"] - nodes["s1"], nodes["out"] - nodes["s1"], nodes["s1"]),
         "M2": (nodes["da"] - nodes["s2"], nodes["m2d"] - nodes["s2"], nodes["s2"]),
         "MC2": (vdd - nodes["m2d"], nodes["top"] - nodes["m2d"], nodes["m2d"]),
-        "MRI": (bias["vcm"] - level, vdd - level, level),
+        "MRI": (bias["vcm"] - level, bias["replica_drain"] - level, level),
+        "MRC": (vdd - bias["replica_drain"], vdd - bias["replica_drain"], bias["replica_drain"]),
         "MA": (nodes["inp"] - nodes["sa"], nodes["da"] - nodes["sa"], nodes["sa"]),
         "MB": (nodes["inn"] - nodes["sb"], nodes["db"] - nodes["sb"], nodes["sb"]),
         "MP1A": (vdd - nodes["ca"], vdd - nodes["da"], 0.0), "MP1B": (vdd - nodes["ca"], vdd - nodes["db"], 0.0),
@@ -470,24 +507,154 @@ def operating(chain, result):
 def size(kit_name, spec=None, root=TABLES, stream=None):
     started = time.monotonic()
     sizer = Sizer(kit_name, spec, root, stream=stream)
-    failures = []
+    failures, trade, chosen = [], [], None
+    target = sizer.spec["settling"]["target_ns"] * 1e-9
     for width in OUTPUT_WIDTHS:
-        try:
-            sizing = sizer.attempt(width)
-            corners = sizer.evaluate(sizing)
-        except (SolveError, SizingError) as error:
-            failures.append(f"{width:g} um: {error}")
-            sizer.say(f"  {failures[-1]}")
-            continue
-        broken = sizer.close(corners)
-        if not broken:
-            design = Design(kit_name, sizing, corners, {"tried": failures})
-            design.chain = size_bias(design, sizer, stream)
-            design.seconds = time.monotonic() - started
-            return design
-        failures.append(f"{width:g} um: {'; '.join(broken)}")
-        sizer.say(f"  {failures[-1]}")
-    raise SizingError(f"{kit_name}: the chain does not close with any output width:\n  " + "\n  ".join(failures))
+        closed = []
+        for scale, load_length in INPUT_STAGES:
+            sizer.input_tail, sizer.load_length = INPUT_TAIL * scale, load_length
+            try:
+                sizing = sizer.attempt(width)
+                corners = sizer.evaluate(sizing, mismatch=False)
+            except (SolveError, SizingError) as error:
+                failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: {error}")
+                sizer.say(f"  {failures[-1]}")
+                continue
+            broken = sizer.close(corners)
+            if broken:
+                failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: {'; '.join(broken)}")
+                sizer.say(f"  {failures[-1]}")
+                continue
+            sizing["filters"] = provisional_lines(sizer)
+            try:
+                records = size_dynamic.settling(kit_name, sizer.corners, sizing, sizer.spec, sizer.codes[:1], root)
+            except size_dynamic.attempt_errors() as error:
+                failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: settling: {error}")
+                sizer.say(f"  {failures[-1]}")
+                continue
+            worst = max(records, key=lambda record: record.worst)
+            row = {"width_um": width, "input_scale": scale, "load_length_um": load_length, "input_tail_ua": sizer.input_tail * 1e6,
+                   "settle_ns": worst.worst * 1e9, "corner": worst.corner,
+                   "span_ma": min(result.span for entry in corners for result in entry.transfers) * 1e3,
+                   "supply_ma": supply_currents(sizer, sizing, corners)}
+            trade.append(row)
+            sizer.say(f"  settles in {row['settle_ns']:.2f} ns at {worst.corner}")
+            closed.append((worst.worst, (scale, load_length), sizing))
+            try:
+                size_dynamic.check_settling(records, target)
+            except size_dynamic.DynamicSizingError as error:
+                failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: {error}")
+                continue
+            chosen = (sizing, (scale, load_length))
+            break
+        if chosen:
+            break
+        if closed:
+            # 6 ns does not close with this width: the fastest design that meets the rest
+            _, stage, sizing = min(closed, key=lambda item: item[0])
+            chosen = (sizing, stage)
+            break
+    if not chosen:
+        raise SizingError(f"{kit_name}: the chain does not close with any output width:\n  " + "\n  ".join(failures))
+    sizing, (scale, load_length) = chosen
+    sizer.input_tail, sizer.load_length = INPUT_TAIL * scale, load_length
+    corners = sizer.evaluate(sizing)
+    design = Design(kit_name, sizing, corners, {"tried": failures, "trade": trade,
+                                                "scale": {"input_scale": scale, "load_length_um": load_length}})
+    design.supply = size_supply(design, sizer, stream)
+    design.chain = size_bias(design, sizer, stream)
+    design.dynamic = predict_dynamic(design, sizer)
+    design.seconds = time.monotonic() - started
+    return design
+
+
+def provisional_lines(sizer):
+    """Tail lines of one segment with the kickback rule's output capacitor, until the bias chain sizes them."""
+    bias = BiasSizer(sizer.kit_name, sizer.spec, sizer.corners, sizer.limit_data, sizer.root)
+    smallest = min(Capacitor(sizer.kit_name, corner.name, *biasdac.PLATE, root=sizer.root).farads for corner in sizer.corners)
+    return bias.lines(1, 1, math.ceil(sizer.spec["tail_lines"]["output_capacitor_pf"] * 1e-12 / smallest - 1e-9))
+
+
+def supply_currents(sizer, sizing, corners, code=None):
+    """Largest current from VDDA and from VDDO over the corners at zero input (mA)."""
+    found = {"VDDA": 0.0, "VDDO": 0.0}
+    for entry in corners:
+        for supply, value in supply_current(sizer, sizing, entry.corner, code or sizer.codes[0]).items():
+            found[supply] = max(found[supply], value * 1e3)
+    return found
+
+
+def supply_current(sizer, sizing, corner, code):
+    """{supply: A} at zero input: every device or resistor with a terminal on the supply."""
+    from .cells import gm
+    from .models.noise import gm_voltages
+
+    cell = gm.cell(sizer.kit_name, dict(sizing, filters=sizing.get("filters") or provisional_lines(sizer)))
+    chain = sizer.chain(sizing, corner)
+    voltages, _ = gm_voltages(chain, code, sizer.spec, cell)
+    kit = kits.load(sizer.kit_name)
+    found = {"VDDA": 0.0, "VDDO": 0.0}
+    for name, (drain, gate, source, body) in gm.CONNECTIONS.items():
+        part = sizing["devices"][name]
+        sign = 1.0 if kit["device"][part["device"]]["polarity"] == "n" else -1.0
+        volts = [voltages[net] for net in (drain, gate, source, body)]
+        current = float(chain.current(name, sign * (volts[1] - volts[2]), sign * (volts[0] - volts[2]),
+                                      sign * (volts[2] - volts[3]), strict=False))
+        if "VDDA" in (drain, source):
+            found["VDDA"] += current
+        if name == "MC2":
+            found["VDDO"] += current
+    return found
+
+
+def size_supply(design, sizer, stream=None):
+    """The level's capacitor, VCO's filter and the output-tail line's least capacitor from the supply table."""
+    sizing = design.sizing
+    sizing["filters"] = provisional_lines(sizer)
+    supplies = size_dynamic.SupplySizer(design.kit, sizer.spec, sizer.corners, sizer.capacitor, sizer.root, stream)
+    sizer.say(f"{design.kit}: supply rejection")
+    try:
+        return supplies.size(sizing, sizing["filters"]["output_tail"]["plates"])
+    except size_dynamic.attempt_errors() as error:
+        raise SizingError(f"{design.kit}: {error}") from None
+
+
+def predict_dynamic(design, sizer):
+    """Settling and supply rejection of the finished transconductor at every corner and code, the
+    bias DAC's supply line, and the stops: the settle row's limit, slewing and the psrr row."""
+    kit_name, spec, codes = design.kit, sizer.spec, sizer.codes
+    try:
+        settling = size_dynamic.settling(kit_name, sizer.corners, design.sizing, spec, codes, sizer.root)
+        supplies = size_dynamic.supplies(kit_name, sizer.corners, design.sizing, spec, codes, spec["supply"]["wiring_ff"] * 1e-15,
+                                         sizer.root)
+        # the schematic has no wiring, so the comparison takes these
+        bare = size_dynamic.supplies(kit_name, sizer.corners, design.sizing, spec, codes, 0.0, sizer.root)
+        dac_cell = biasdac.build(kit_name, design.chain["dac"])
+        # the DAC's line is the plan's at the top code, in the DAC's own bench as signoff runs it
+        top = max(codes)
+        dac = {(corner.name, top): dynamic.dac_supply(kit_name, corner, dac_cell, top, spec, sizer.root)
+               for corner in sizer.corners}
+        gains = {(corner.name, code): dynamic.supply_gain(kit_name, corner, design.sizing, spec, code, sizer.root)
+                 for corner in sizer.corners for code in codes}
+    except size_dynamic.attempt_errors() as error:
+        raise SizingError(f"{kit_name}: small-signal figures: {error}") from None
+    limit = row_limit(sizer.limit_data, "settling") * 1e-9
+    try:
+        size_dynamic.check_settling(settling, limit)
+    except size_dynamic.DynamicSizingError as error:
+        raise SizingError(f"{kit_name}: {error}") from None
+    bound = spec["transfer"]["transconductance_ms"] * 1e-3 * 10 ** (-row_limit(sizer.limit_data, "psrr", "min") / 20)
+    for record in supplies:
+        for supply, value in record.totals.items():
+            if abs(value) > bound:
+                raise SizingError(f"{kit_name}: psrr: {supply} passes {abs(value) * 1e6:.2f} uS against {bound * 1e6:.2f} uS "
+                                  f"at {record.corner}, code {record.code}")
+    currents = {(entry.corner.name, code): supply_current(sizer, design.sizing, entry.corner, code)
+                for entry in design.corners for code in codes}
+    return {"settling": settling, "supplies": supplies, "bare": bare, "dac": dac, "gains": gains, "currents": currents,
+            "over": size_dynamic.broken_lines(size_dynamic.worse_of(supplies, bare), spec, dac)
+                    + size_dynamic.kickbacks(settling, spec),
+            "target": spec["settling"]["target_ns"] * 1e-9}
 
 
 def size_bias(design, sizer, stream=None):
@@ -495,7 +662,7 @@ def size_bias(design, sizer, stream=None):
     gains = {(entry.corner.name, result.code): result.gain for entry in design.corners for result in entry.transfers}
     bias = BiasSizer(design.kit, sizer.spec, sizer.corners, sizer.limit_data, sizer.root, stream)
     try:
-        result = bias.size(design.sizing, gains)
+        result = bias.size(design.sizing, gains, design.supply["output_plates"] if design.supply else 0)
     except (NoiseSizingError, SolveError, TableError) as error:
         raise SizingError(f"{design.kit}: bias chain: {error}") from None
     broken = bias.broken(result["predictions"])
@@ -519,9 +686,80 @@ def _corner_record(entry):
     return record
 
 
+def dynamic_record(design):
+    """{corner: {code: figures}} of the small-signal predictions, in the keys the comparison reads."""
+    found = {}
+    supplies = {(record.corner, record.code): record for record in design.dynamic["supplies"]}
+    bare = {(record.corner, record.code): record for record in design.dynamic["bare"]}
+    for record in design.dynamic["settling"]:
+        supply, schematic = supplies[(record.corner, record.code)], bare[(record.corner, record.code)]
+        key = (record.corner, record.code)
+        found.setdefault(record.corner, {})[str(record.code)] = {
+            "t_rise_ns": record.rise * 1e9, "t_fall_ns": record.fall * 1e9, "t_settle_ns": record.worst * 1e9,
+            "kickback_pct": record.kick * 100, "lowest_share": record.lowest, "lowest_device": record.device,
+            "gm_ms": design.dynamic["gains"][key] * 1e3,
+            "g_vdda_us": abs(schematic.totals["VDDA"]) * 1e6, "g_vddo_us": abs(schematic.totals["VDDO"]) * 1e6,
+            "g_vdda_wired_us": abs(supply.totals["VDDA"]) * 1e6, "g_vddo_wired_us": abs(supply.totals["VDDO"]) * 1e6,
+            "paths_us": {path: abs(value) * 1e6 for path, value in supply.paths.items()},
+            "dac_vdda_us": abs(design.dynamic["dac"][key]) * 1e6 if key in design.dynamic["dac"] else None,
+            "vcm_follow_pct": supply.follows * 100,
+            "supply_ma": {name: value * 1e3 for name, value in design.dynamic["currents"][key].items()}}
+    return found
+
+
 def record(design, command):
     return {"generated_by": command, "kit": design.kit, "sizing": design.sizing,
-            "tried": design.notes["tried"], "corners": {entry.corner.name: _corner_record(entry) for entry in design.corners}}
+            "tried": design.notes["tried"], "trade": design.notes["trade"], "input_stage": design.notes["scale"],
+            "supply_sizing": {key: value for key, value in design.supply.items() if key != "tried"},
+            "corners": {entry.corner.name: _corner_record(entry) for entry in design.corners},
+            "dynamic": dynamic_record(design)}
+
+
+def dynamic_report(design, spec):
+    names = [entry.corner.name for entry in design.corners]
+    figures = dynamic_record(design)
+    target = spec["settling"]["target_ns"]
+    lines = ["", f"Input stage against settling (each closed sizing at code 0; target {target:g} ns on the schematic)",
+             f"{'width um':>8} {'input':>6} {'load L':>6} {'tail uA':>8} {'settle ns':>9} {'at':13} {'span mA':>8} {'VDDA mA':>8} "
+             f"{'VDDO mA':>8}"]
+    for row in design.notes["trade"]:
+        lines.append(f"{row['width_um']:8g} {'x' + format(row['input_scale'], 'g'):>6} {row['load_length_um']:6g} "
+                     f"{row['input_tail_ua']:8.0f} "
+                     f"{row['settle_ns']:9.2f} {row['corner']:13} {row['span_ma']:8.3f} {row['supply_ma']['VDDA']:8.3f} "
+                     f"{row['supply_ma']['VDDO']:8.3f}")
+    lines += ["", "Settling to 1 % of the full-scale step from the start of the 1 ns edge (ns), kickback into the output-tail",
+              "line (% of the step) and the lowest share of its final current that a device reaches during the step",
+              f"{'corner':13} {'code':>4} {'rise':>6} {'fall':>6} {'kick %':>7} {'lowest':>7} {'device':6}"]
+    for name in names:
+        for code, entry in figures[name].items():
+            lines.append(f"{name:13} {code:>4} {entry['t_rise_ns']:6.2f} {entry['t_fall_ns']:6.2f} {entry['kickback_pct']:7.3f} "
+                         f"{entry['lowest_share']:7.2f} {entry['lowest_device']:6}")
+    paths = list(next(iter(next(iter(figures.values())).values()))["paths_us"])
+    lines += ["", "Supply to OUT at 1 MHz, path by path (uS), with 3 fF of wiring from each line to each supply; VDDA and",
+              "VDDO are the complex totals of the transconductor (the schematic's, without the wiring, in brackets), DAC is",
+              "the bias DAC's own line at the top code, VCM % is VCM_REF's share of VDDA",
+              f"{'corner':13} {'code':>4} " + " ".join(f"{path[:14]:>14}" for path in paths)
+              + f" {'VDDA':>15} {'VDDO':>15} {'DAC':>7} {'VCM %':>6}"]
+    for name in names:
+        for code, entry in figures[name].items():
+            lines.append(f"{name:13} {code:>4} " + " ".join(f"{entry['paths_us'][path]:14.2f}" for path in paths)
+                         + f" {entry['g_vdda_wired_us']:6.2f} ({entry['g_vdda_us']:6.2f})"
+                         + f" {entry['g_vddo_wired_us']:6.2f} ({entry['g_vddo_us']:6.2f}) "
+                         + (f"{entry['dac_vdda_us']:7.2f}" if entry["dac_vdda_us"] is not None else f"{'-':>7}")
+                         + f" {entry['vcm_follow_pct']:6.3f}")
+    lines += ["", "Supply lines (the worse of with and without the wiring) and the kickback over their budget:"]
+    lines += [f"  {line}" for line in design.dynamic["over"]] or ["  none"]
+    lines += ["", "Supply current of the transconductor at zero input (mA) and its power (mW)",
+              f"{'corner':13} {'code':>4} {'VDDA':>7} {'VDDO':>7} {'power':>7}"]
+    for entry in design.corners:
+        for code, values in figures[entry.corner.name].items():
+            currents = values["supply_ma"]
+            lines.append(f"{entry.corner.name:13} {code:>4} {currents['VDDA']:7.3f} {currents['VDDO']:7.3f} "
+                         f"{entry.corner.vdd * (currents['VDDA'] + currents['VDDO']):7.2f}")
+    chosen = design.supply
+    lines += ["", f"Level capacitor {chosen['CLV'] * 1e12:g} pF, VCO filter capacitor {chosen['CCO'] * 1e12:g} pF, "
+              f"output-tail line at least {chosen['output_plates']} plates for its supply line"]
+    return lines
 
 
 def report(design, command, spec):
@@ -576,6 +814,7 @@ def report(design, command, spec):
                      + " ".join(f"{entry.resistors[name]:13.1f}" for entry in design.corners))
     lines += ["", "Capacitors (MIM, W x L in um): " + ", ".join(f"{name} {width:g} x {length:g}"
                                                             for name, (width, length) in design.sizing["capacitors"].items())]
+    lines += dynamic_report(design, spec)
     return "\n".join(lines) + "\n"
 
 

@@ -212,11 +212,11 @@ class BiasSizer:
                 return link, tried
         raise NoiseSizingError(f"link: no PMOS mirror stays below {MINOR * line * 1e6:.2f} uA ({'; '.join(tried)})")
 
-    def choose_lines(self, gm_sizing, dac_cell, link):
+    def choose_lines(self, gm_sizing, dac_cell, link, least_plates=0):
         """The output line's capacitor from the kickback rule, its resistor from the bias chain's line,
         then the input line's capacitor from the input stage's line with the same resistor."""
         smallest = min(Capacitor(self.kit_name, corner.name, *biasdac.PLATE, root=self.root).farads for corner in self.corners)
-        output_plates = math.ceil(self.spec["tail_lines"]["output_capacitor_pf"] * 1e-12 / smallest - 1e-9)
+        output_plates = max(least_plates, math.ceil(self.spec["tail_lines"]["output_capacitor_pf"] * 1e-12 / smallest - 1e-9))
         budget = self.spec["noise"]["bias_chain"] * 1e-6
         # the DAC's units carry the reference's noise only when on, so the bias chain is searched at
         # the top code and the prediction holds every code afterwards
@@ -274,7 +274,7 @@ class BiasSizer:
                 found.append(Prediction(corner.name, code, sources, lines, total, gains[(corner.name, code)]))
         return found
 
-    def size(self, gm_sizing, gains):
+    def size(self, gm_sizing, gains, least_plates=0):
         self.say(f"{self.kit_name}: bias chain")
         unit = self.choose_unit()
         self.say(f"  dac unit {unit['size'][0]:g}/{unit['size'][1]:g} um, {unit['dnl_3sigma_lsb']:.3f} LSB at three sigma")
@@ -284,7 +284,7 @@ class BiasSizer:
         # the link is held minor under the lightest tail-line filter, whatever the line search then picks
         provisional = dict(gm_sizing, filters=self.lines(1, 1, 20))
         link, link_tried = self.choose_link(provisional, dac_cell, unit["size"])
-        filters, line_tried = self.choose_lines(gm_sizing, dac_cell, link)
+        filters, line_tried = self.choose_lines(gm_sizing, dac_cell, link, least_plates)
         gm_sizing["filters"] = filters
         predictions = self.predict(gm_sizing, dac_cell, link, gains)
         return {"dac": dac, "unit": unit, "dac_filter": dac_filter, "link": link, "filters": filters,

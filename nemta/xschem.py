@@ -1,5 +1,8 @@
 import argparse
+import ast
 import dataclasses
+import math
+import operator
 import os
 import re
 import subprocess
@@ -22,6 +25,7 @@ MULTIPLIERS = ("m", "mult", "mf")
 OUTPUTS = {"OUT"}
 SUPPLIES = {"VDDA", "VDDO", "VSS"}
 TIMEOUT = 300
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
 class SchematicError(ValueError):
@@ -225,6 +229,35 @@ def _same(left, right):
         return left == right
 
 
+def _evaluate(node, parameters, names):
+    if isinstance(node, ast.Expression):
+        return _evaluate(node.body, parameters, names)
+    if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+        return float(node.value)
+    if isinstance(node, ast.Name) and node.id.lower() in parameters:
+        names.add(node.id.lower())
+        return float(parameters[node.id.lower()])
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+        value = _evaluate(node.operand, parameters, names)
+        return value if isinstance(node.op, ast.UAdd) else -value
+    if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+        return OPERATORS[type(node.op)](_evaluate(node.left, parameters, names), _evaluate(node.right, parameters, names))
+    if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id == "int" and len(node.args) == 1:
+        return float(math.trunc(_evaluate(node.args[0], parameters, names)))
+    raise ValueError(f"no arithmetic for {ast.dump(node)}")
+
+
+def formula(text, parameters):
+    """Value of a quoted expression on an instance line and the parameters of the line it reads, or None."""
+    if not (len(text) > 2 and text[0] == text[-1] == "'"):
+        return None
+    names = set()
+    try:
+        return _evaluate(ast.parse(text[1:-1], mode="eval"), parameters, names), names
+    except (SyntaxError, ValueError, ZeroDivisionError):
+        return None
+
+
 def differences(expected, found):
     problems = []
     if (expected.name, expected.ports) != (found.name, found.ports):
@@ -240,9 +273,25 @@ def differences(expected, found):
             problems.append(f"{name} connects {' '.join(want.nets)}, the netlist has {' '.join(have.nets)}")
         if want.model != have.model:
             problems.append(f"{name} is a {want.model}, the netlist has {have.model}")
+        # a symbol's own formula (ad, as, pd, ps of the SKY130 transistors) is worked out from the line, and is
+        # passed over when a parameter it reads already differs
+        differing, derived = set(), []
         for key, value in want.parameters.items():
-            if key not in have.parameters or not _same(value, have.parameters[key]):
+            worked = formula(have.parameters.get(key, ""), have.parameters)
+            if worked:
+                derived.append((key, value, *worked))
+            elif key not in have.parameters or not _same(value, have.parameters[key]):
                 problems.append(f"{name} has {key}={value}, the netlist has {key}={have.parameters.get(key)}")
+                differing.add(key)
+        for key, value, result, names in derived:
+            if names & differing:
+                continue
+            try:
+                same = math.isclose(float(value), result, rel_tol=1e-6)
+            except ValueError:
+                same = False
+            if not same:
+                problems.append(f"{name} has {key}={value}, the netlist has {key}={have.parameters[key]} ({result:.6g})")
         for key in MULTIPLIERS:
             if key in have.parameters and not _same(have.parameters[key], "1"):
                 problems.append(f"{name} carries {key}={have.parameters[key]}")

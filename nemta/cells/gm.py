@@ -16,7 +16,7 @@ CONNECTIONS = {
     "MPQT": ("QT", "PB", "VDDA", "VDDA"), "MPQ2": ("VCMR", "PB", "VDDA", "VDDA"),
     "MQA": ("QX", "VLV", "QT", "QT"), "MQB": ("QY", "RS", "QT", "QT"),
     "MQLA": ("QX", "QY", "VSS", "VSS"), "MQLB": ("QY", "QY", "VSS", "VSS"), "MQ2": ("VCMR", "QX", "VSS", "VSS"),
-    "MRI": ("VDDA", "VCMR", "RS", "VSS"),
+    "MRI": ("RD", "VCMR", "RS", "VSS"), "MRC": ("VDDA", "VCO", "RD", "VSS"),
     "MA": ("DA", "INP", "SA", "VSS"), "MB": ("DB", "INN", "SB", "VSS"),
     "MP1A": ("DA", "CA", "VDDA", "VDDA"), "MP1B": ("DB", "CA", "VDDA", "VDDA"),
     "MCA": ("CA", "VCMR", "CT", "VSS"), "MCB": ("CB", "CM", "CT", "VSS"),
@@ -29,7 +29,7 @@ RESISTORS = {
     "RE1": ("SA", "SB"), "RDA": ("DA", "CM"), "RDB": ("CM", "DB"), "RE2": ("S1", "S2"),
     "RDUM": ("VDDO", "TOP"), "RLV": ("VLV", "VSS"), "RCO": ("VDDO", "VCO"), "RQ": ("QX", "QZ"),
 }
-CAPACITORS = {"CQ": ("QZ", "VCMR"), "CCO": ("VCO", "VSS")}
+CAPACITORS = {"CQ": ("QZ", "VCMR"), "CCO": ("VCO", "VSS"), "CLV": ("VLV", "VSS")}
 # MR's two filtered gate lines, a series chain of resistor segments and plates to VSS each: the
 # output tails and the replica tail on VT2, the input tails, the CMFB tail and the PMOS bias on VT1
 LINES = {"input_tail": ("RT1", "CT1", "IREF", "VT1"), "output_tail": ("RT2", "CT2", "IREF", "VT2")}
@@ -41,7 +41,7 @@ SOURCES = {
     "output pair": ("M1", "M2"), "R_E2": ("RE2",), "output cascode": ("MC2", "RDUM", "RCO"),
     "output tails": ("MT2A", "MT2B"), "tail reference": ("MR",), "tail filter": ("RT2",),
     "common-mode loop": ("MCA", "MCB", "MCT", "MPCA", "MPCB"),
-    "replica and level": ("MRT", "MRI", "MQA", "MQB", "MQLA", "MQLB", "MQ2", "MPQT", "MPQ2", "RQ", "MNB", "MPB",
+    "replica and level": ("MRT", "MRI", "MRC", "MQA", "MQB", "MQLA", "MQLB", "MQ2", "MPQT", "MPQ2", "RQ", "MNB", "MPB",
                           "MPLV", "RLV"),
 }
 

@@ -10,6 +10,11 @@ class SolveError(RuntimeError):
     pass
 
 
+# devices that set the levels and the replica loop; their operating point is kept per sizing
+BIAS_DEVICES = ("MR", "MNB", "MPB", "MPLV", "MRT", "MRI", "MRC", "MPQT", "MPQ2", "MQA", "MQB", "MQLA", "MQLB", "MQ2")
+_BIASES = {}
+
+
 @dataclasses.dataclass
 class Options:
     """Switches of the INL breakdown: each one replaces a real part of the chain by an ideal one."""
@@ -61,7 +66,7 @@ class Chain:
     """The transconductor's DC chain at one corner, solved from the device tables."""
 
     def __init__(self, kit_name, corner, sizing, spec, root=TABLES, mismatch=None):
-        self.kit_name, self.corner, self.sizing, self.spec = kit_name, corner, sizing, spec
+        self.kit_name, self.corner, self.sizing, self.spec, self.root = kit_name, corner, sizing, spec, root
         self.vdd = corner.vdd
         self.temp = corner.temp
         mismatch = mismatch or {}
@@ -90,19 +95,34 @@ class Chain:
     def bias(self):
         if self._bias is not None:
             return self._bias
+        key = self._bias_key()
+        if key not in _BIASES:
+            _BIASES[key] = self._solve_bias()
+        self._bias = _BIASES[key]
+        return self._bias
+
+    def _bias_key(self):
+        parts = tuple((name, tuple(sorted(self.sizing["devices"][name].items())), self.mos[name].offset, self.mos[name].factor)
+                      for name in BIAS_DEVICES if name in self.sizing["devices"])
+        level = tuple(sorted(self.sizing["resistors"]["RLV"].items()))
+        return (self.kit_name, self.corner.name, self.vdd, self.temp, str(self.root), self.iref, parts, level)
+
+    def _solve_bias(self):
         vdd = self.vdd
         gate = float(bisect(lambda v: float(self.current("MR", v, max(v, 0.1), 0.0)) - self.iref, 0.3, 3.2))
         pgate = float(bisect(lambda p: float(self.current("MNB", gate, p, 0.0) - self.current("MPB", vdd - p, vdd - p, 0.0)),
-                             0.3, vdd - 0.3))
+                             max(0.15, vdd - 3.25), vdd - 0.3))
         source_gate = vdd - pgate
         level_current = lambda v: float(self.current("MPLV", source_gate, vdd - v, 0.0))
         level = float(bisect(lambda v: v - level_current(v) * self.ohms("RLV"), max(0.1, vdd - 3.3), vdd - 0.1))
         replica_tail = float(self.current("MRT", gate, level, 0.0))
+        # the replica's cascode follows its gate on VCO, which holds VDDO at DC, as M2's does
+        drain = float(bisect(lambda v: float(self.current("MRC", vdd - v, vdd - v, v)) - replica_tail, level + 0.05,
+                             min(vdd - 0.4, 2.8)))
         replica = self.mos["MRI"]
-        vcm = level + float(replica.gate_for(replica_tail / self.mos["MRI"].factor, vdd - level, level)) + replica.offset
-        self._bias = dict(gate=gate, pgate=pgate, level=level, level_current=level_current(level), replica_tail=replica_tail,
-                          vcm=vcm)
-        return self._bias
+        vcm = level + float(replica.gate_for(replica_tail / replica.factor, drain - level, level)) + replica.offset
+        return dict(gate=gate, pgate=pgate, level=level, level_current=level_current(level), replica_tail=replica_tail,
+                    replica_drain=drain, vcm=vcm)
 
     def amplifier(self):
         """Bias with the nodes of the replica loop's amplifier at balance: pair tail QT, mirror diode

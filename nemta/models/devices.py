@@ -15,16 +15,20 @@ class OutsideTable(TableError):
     pass
 
 
-def _bracket(axis, values, name, where, strict):
+def _bracket(axis, values, name, device, strict):
     values = np.asarray(values, dtype=float)
     low, high = axis[0], axis[-1]
-    tolerance = 1e-9 * max(abs(low), abs(high), 1.0)
-    bad = ~np.isfinite(values) | (values < low - tolerance) | (values > high + tolerance)
-    if strict and np.any(bad):
-        worst = values[bad][0]
-        raise OutsideTable(f"{where}: {name}={worst:.4g} V is outside the table ({low:g} to {high:g})")
-    values = np.clip(np.nan_to_num(values, nan=low), low, high)
-    index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
+    finite = np.isfinite(values)
+    if strict:
+        tolerance = 1e-9 * max(abs(low), abs(high), 1.0)
+        bad = ~finite | (values < low - tolerance) | (values > high + tolerance)
+        if bad.any():
+            worst = values[bad][0]
+            raise OutsideTable(f"{device.where()}: {name}={worst:.4g} V is outside the table ({low:g} to {high:g})")
+    elif not finite.all():
+        values = np.where(finite, values, low)
+    values = np.minimum(np.maximum(values, low), high)
+    index = np.minimum(np.maximum(np.searchsorted(axis, values, side="right") - 1, 0), len(axis) - 2)
     weight = (values - axis[index]) / (axis[index + 1] - axis[index])
     return index, weight
 
@@ -32,8 +36,12 @@ def _bracket(axis, values, name, where, strict):
 def _hermite(low, high, low_slope, high_slope, step, share):
     """Cubic Hermite between two points with their slopes; in log value where both are positive."""
     t = share
-    h00, h10, h01, h11 = 2 * t**3 - 3 * t**2 + 1, t**3 - 2 * t**2 + t, -2 * t**3 + 3 * t**2, t**3 - t**2
+    square = t * t
+    cube = square * t
+    h00, h10, h01, h11 = 2 * cube - 3 * square + 1, cube - 2 * square + t, -2 * cube + 3 * square, cube - square
     positive = (low > 0) & (high > 0)
+    if positive.all():
+        return np.exp(h00 * np.log(low) + h10 * step * low_slope / low + h01 * np.log(high) + h11 * step * high_slope / high)
     with np.errstate(divide="ignore", invalid="ignore"):
         safe_low, safe_high = np.where(positive, low, 1.0), np.where(positive, high, 1.0)
         logarithmic = np.exp(h00 * np.log(safe_low) + h10 * step * low_slope / safe_low +
@@ -70,9 +78,9 @@ class Mos:
         25 mV gate steps leaves ripples of about 0.1 % in the current, which read as INL."""
         vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
         axes = self.table.axes
-        drain, drain_share = _bracket(axes["VDS"], vds, "VDS", self.where(), strict)
-        body, body_share = _bracket(axes["VSB"], vsb, "VSB", self.where(), strict)
-        gate, gate_share = _bracket(axes["VGS"], vgs, "VGS", self.where(), strict)
+        drain, drain_share = _bracket(axes["VDS"], vds, "VDS", self, strict)
+        body, body_share = _bracket(axes["VSB"], vsb, "VSB", self, strict)
+        gate, gate_share = _bracket(axes["VGS"], vgs, "VGS", self, strict)
         data = self.data
         gate_step = axes["VGS"][gate + 1] - axes["VGS"][gate]
         drains = np.stack([drain, drain, drain + 1, drain + 1])

@@ -4,6 +4,7 @@ import math
 import numpy as np
 
 from .. import kits
+from ..tables.junctions import Junction
 from ..tables.table import TABLES
 from .chain import Chain, SolveError, bisect, newton
 from .devices import BOLTZMANN, CHARGE, Capacitor, Laser, Mos, Resistor, thermal_voltage
@@ -74,8 +75,9 @@ class Block:
 
 
 def stamp(network, block, kit_name, corner, root=TABLES):
-    """Every device of a block as small-signal elements with its noise; a transistor whose drain and
-    source are one node carries no current and keeps only its gate capacitance."""
+    """Every device of a block as small-signal elements with its noise and its junctions; a
+    transistor whose drain and source are one node carries no current and keeps only its
+    capacitances."""
     kit = kits.load(kit_name)
     frequencies = network.frequencies
     for device in block.cell.devices:
@@ -96,6 +98,10 @@ def stamp(network, block, kit_name, corner, root=TABLES):
             vds = sign * (volts[0] - volts[2])
             vsb = sign * (volts[2] - volts[3])
             mos = Mos(kit_name, device.kind, corner.name, device.w, device.l, name=name, root=root)
+            junction = Junction(kit_name, device.kind, corner.name, root)
+            reverse = max(sign * (volts[0] - volts[3]), 0.0)
+            network.capacitor(drain, body, junction.drain(device.w, device.nf, reverse))
+            network.capacitor(source, body, junction.source(device.w, device.nf, max(vsb, 0.0)))
             if drain == source:
                 lowest = float(mos.table.axes["VDS"][0])
                 values, _, _ = small_signal(mos, max(vgs, 0.0), lowest, max(vsb, 0.0))
@@ -212,16 +218,18 @@ def dac_noise(kit_name, corner, cell, code, spec, iref=None, frequencies=None, r
 
 # the whole channel: transconductor, bias DAC and the link between them
 
-def gm_voltages(chain, code, spec, cell):
-    """DC voltages of every net of the transconductor at zero input, and M1's current."""
+def gm_voltages(chain, code, spec, cell, vin=0.0):
+    """DC voltages of every net of the transconductor at an input voltage (zero unless given), and
+    M1's current."""
     from ..predict import dac_current
 
-    result = chain.transfer(np.array([0.0]), dac_current(spec, code))
+    result = chain.transfer(np.array([float(vin)]), dac_current(spec, code))
     bias = chain.amplifier()
     node = {name: float(values[0]) for name, values in result.items() if np.ndim(values)}
     gate, vdd = bias["gate"], chain.vdd
     voltages = {name.upper(): value for name, value in node.items() if name not in ("vin", "i1", "i2")}
-    voltages.update({"IREF": gate, "VT1": gate, "VT2": gate, "PB": bias["pgate"], "VLV": bias["level"], "RS": bias["level"],
+    voltages.update({"IREF": gate, "VT1": gate, "VT2": gate, "PB": bias["pgate"], "RD": bias["replica_drain"], "VLV": bias["level"],
+                     "RS": bias["level"],
                      "VCMR": bias["vcm"], "QT": bias["qt"], "QX": bias["qx"], "QY": bias["qy"], "QZ": bias["qx"],
                      "VCO": vdd, "VDDA": vdd, "VDDO": vdd, "VSS": 0.0})
     voltages.update({net: gate for device in cell.devices if device.group in ("RT1", "RT2") for net in device.nets[:2]})

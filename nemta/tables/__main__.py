@@ -1,7 +1,8 @@
 import argparse
 import sys
+import time
 
-from . import build, check, resistors, sweep
+from . import build, check, junctions, resistors, sweep
 from .table import TableError
 from ..kits import KitError
 
@@ -14,6 +15,9 @@ def main(argv=None):
     making.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: half the cores)")
     passive = commands.add_parser("resistors", help="fit the resistors of the kits at every corner")
     passive.add_argument("kits", nargs="*", default=list(build.KITS))
+    junction = commands.add_parser("junctions", help="measure the drain and source junctions of the kits at every corner")
+    junction.add_argument("kits", nargs="*", default=list(build.KITS))
+    junction.add_argument("--workers", type=int, default=junctions.WORKERS)
     checking = commands.add_parser("check", help="re-simulate fixed table points and compare")
     checking.add_argument("kits", nargs="*", default=list(build.KITS))
     checking.add_argument("--workers", type=int, default=None)
@@ -24,6 +28,11 @@ def main(argv=None):
     try:
         if arguments.command == "resistors":
             resistors.build(arguments.kits, stream=sys.stdout)
+            return 0
+        if arguments.command == "junctions":
+            started = time.monotonic()
+            junctions.build(arguments.kits, workers=arguments.workers, stream=sys.stdout)
+            print(f"junction tables written in {time.monotonic() - started:.1f} s")
             return 0
         if arguments.command == "build":
             build.build(arguments.kits, arguments.workers)

@@ -138,7 +138,7 @@ def _swapped_section(kit, swap, fields):
 
 def mosfet(kit, device, length, width):
     entry = device_entry(kit, device)
-    edge = 0.29
+    edge = float(entry.get("diffusion", 0.0))
     return kit["spice"]["mosfet"].format(model=entry["model"], l=f"{length:.6g}", w=f"{width:.6g}",
                                          ad=f"{width * edge:.6g}", pd=f"{2 * (width + edge):.6g}")
 

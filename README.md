@@ -22,6 +22,8 @@ channel's noise predicted source by source and set beside ngspice `.noise` (see
     make              # sizing, netlists, xschem schematics and layouts
     make sizing       # transconductor, bias chain and DAC of both kits into build/design/<kit>/
     make compare      # the sized transconductor swept in ngspice beside its prediction
+    make dynamic      # its settling, supply rejection and overdrive in ngspice beside the prediction
+    make junctions    # drain and source junction capacitance of the four devices
     make tables       # device and resistor tables of both kits (WORKERS=n ngspice processes at once)
     make prediction   # noise model and DNL sigma against ngspice and the last signoff run
     make check        # unit tests, the table check, the comparison, `signoff run`, the prediction, the open items
