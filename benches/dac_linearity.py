@@ -10,23 +10,27 @@ class Garbled(ValueError):
     pass
 
 
-def read(path, codes=range(CODES)):
-    """Currents at the given codes, in that order, from lines of code and current."""
-    rows = []
+def pairs(path, first="code"):
+    """(line number, first value, current) of every line of two finite numbers; anything else is garbled."""
     with open(path) as stream:
         for number, line in enumerate(stream, 1):
             words = line.split()
             if not words:
                 continue
             if len(words) != 2:
-                raise Garbled(f"{path}:{number}: expected code and current, got {line.strip()!r}")
+                raise Garbled(f"{path}:{number}: expected {first} and current, got {line.strip()!r}")
             try:
-                code, current = float(words[0]), float(words[1])
+                value, current = float(words[0]), float(words[1])
             except ValueError:
                 raise Garbled(f"{path}:{number}: not a number: {line.strip()!r}") from None
-            if not (math.isfinite(code) and math.isfinite(current)):
+            if not (math.isfinite(value) and math.isfinite(current)):
                 raise Garbled(f"{path}:{number}: not finite: {line.strip()!r}")
-            rows.append((code, current))
+            yield number, value, current
+
+
+def read(path, codes=range(CODES)):
+    """Currents at the given codes, in that order, from lines of code and current."""
+    rows = [(code, current) for _, code, current in pairs(path)]
     if [round(code) for code, _ in rows] != list(codes) or any(abs(code - round(code)) > 1e-6 for code, _ in rows):
         raise Garbled(f"{path}: expected codes {list(codes)} in order, got {[code for code, _ in rows]}")
     return [current for _, current in rows]

@@ -8,30 +8,17 @@ BAND = 0.01
 # below this share of the level a step is taken as none, since the window means differ by rounding
 RESOLUTION = 1e-9
 
-
-class Unusable(ValueError):
-    pass
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from dac_linearity import Garbled as Unusable, pairs  # noqa: E402
 
 
 def read_waveform(path):
     """Time and laser current from lines of two numbers, times rising."""
     rows = []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise Unusable(f"{path}:{number}: expected time and current, got {line.strip()!r}")
-            try:
-                time, value = float(words[0]), float(words[1])
-            except ValueError:
-                raise Unusable(f"{path}:{number}: not a number: {line.strip()!r}") from None
-            if not (math.isfinite(time) and math.isfinite(value)):
-                raise Unusable(f"{path}:{number}: not finite: {line.strip()!r}")
-            if rows and time < rows[-1][0]:
-                raise Unusable(f"{path}:{number}: time runs backwards")
-            rows.append((time, value))
+    for number, time, value in pairs(path, "time"):
+        if rows and time < rows[-1][0]:
+            raise Unusable(f"{path}:{number}: time runs backwards")
+        rows.append((time, value))
     if len(rows) < 2:
         raise Unusable(f"{path}: {len(rows)} rows, too few for a waveform")
     return rows

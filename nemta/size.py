@@ -528,7 +528,7 @@ def size(kit_name, spec=None, root=TABLES, stream=None):
             sizing["filters"] = provisional_lines(sizer)
             try:
                 records = size_dynamic.settling(kit_name, sizer.corners, sizing, sizer.spec, sizer.codes[:1], root)
-            except size_dynamic.attempt_errors() as error:
+            except size_dynamic.ATTEMPT_ERRORS as error:
                 failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: settling: {error}")
                 sizer.say(f"  {failures[-1]}")
                 continue
@@ -615,7 +615,7 @@ def size_supply(design, sizer, stream=None):
     sizer.say(f"{design.kit}: supply rejection")
     try:
         return supplies.size(sizing, sizing["filters"]["output_tail"]["plates"])
-    except size_dynamic.attempt_errors() as error:
+    except size_dynamic.ATTEMPT_ERRORS as error:
         raise SizingError(f"{design.kit}: {error}") from None
 
 
@@ -636,7 +636,7 @@ def predict_dynamic(design, sizer):
                for corner in sizer.corners}
         gains = {(corner.name, code): dynamic.supply_gain(kit_name, corner, design.sizing, spec, code, sizer.root)
                  for corner in sizer.corners for code in codes}
-    except size_dynamic.attempt_errors() as error:
+    except size_dynamic.ATTEMPT_ERRORS as error:
         raise SizingError(f"{kit_name}: small-signal figures: {error}") from None
     limit = row_limit(sizer.limit_data, "settling") * 1e-9
     try:

@@ -184,5 +184,5 @@ class SupplySizer:
                 "tried": {"level": level_tried, "vco": output_tried, "line": tried}}
 
 
-def attempt_errors():
-    return (DynamicSizingError, SolveError, NetworkError, TableError, dynamic.DynamicError)
+# what a small-signal step can fail with on a sizing that does not suit it
+ATTEMPT_ERRORS = (DynamicSizingError, SolveError, NetworkError, TableError, dynamic.DynamicError)

@@ -26,7 +26,7 @@ def _bracket(axis, values, name, device, strict):
             worst = values[bad][0]
             raise OutsideTable(f"{device.where()}: {name}={worst:.4g} V is outside the table ({low:g} to {high:g})")
     elif not finite.all():
-        values = np.where(finite, values, low)
+        values = np.where(np.isnan(values), low, values)
     values = np.minimum(np.maximum(values, low), high)
     index = np.minimum(np.maximum(np.searchsorted(axis, values, side="right") - 1, 0), len(axis) - 2)
     weight = (values - axis[index]) / (axis[index + 1] - axis[index])

@@ -35,9 +35,9 @@ class DynamicError(RuntimeError):
     pass
 
 
-def split_supplies(cell, paths=PATHS, wiring=0.0):
+def split_supplies(cell, paths=PATHS):
     """A copy of the transconductor whose supply terminals are renamed by path, so that each path
-    can be driven alone; every line's gate node gets the wiring capacitance to each supply."""
+    can be driven alone."""
     owner = {name: path for path, names in paths.items() for name in names}
     copy = Cell(cell.name, list(cell.ports), cell.kit)
     for device in cell.devices:
