@@ -62,9 +62,10 @@ design: sizing
 	    for cell in $(SCHEMATICS); do cp build/design/$$kit/$$cell.sch build/design/$$kit/$$cell.sym design/$$kit/; done; \
 	    for cell in $(NETLISTED); do cp build/design/$$kit/$$cell.spice design/$$kit/; done; done
 
-# the committed sizing of every kit must be the one the sizer writes now
+# the committed sizing of every kit must be the one the sizer writes now, its JSON numbers up to the
+# rounding of another machine
 stale: $(SIZING)
-	for kit in $(KITS); do for file in $(SIZED); do cmp design/$$kit/$$file build/design/$$kit/$$file || exit 1; done; done
+	for kit in $(KITS); do $(PYTHON) -m nemta.stale design/$$kit build/design/$$kit $(SIZED) || exit 1; done
 
 # device tables of both kits; WORKERS sets the number of ngspice processes at once
 tables: resistors junctions
