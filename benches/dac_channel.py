@@ -1,33 +1,66 @@
 #!/usr/bin/env python3
+import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from dac_linearity import CODES, Garbled, linearity, publish, read  # noqa: E402
-from settle import read_edges, read_waveform, value_at  # noqa: E402
+from plateaus import read_plateaus, settled  # noqa: E402
+from settle import read_waveform  # noqa: E402
 
 STEPPED = (15, 16, 17)
+OPERATING_POINT = re.compile(r"\s*op_(\d+)\s*=\s*(\S+)\s*$")
 
 
-def settled(currents, wave, edges):
-    """Largest difference between the transient's current at the end of each stepped code's plateau
-    and the operating point at that code, in endpoint LSB."""
+def sample(folder):
+    """The laser current at the end of every code's plateau, written to dac_codes.txt."""
+    ends, _ = read_plateaus(os.path.join(folder, "dac_steps.txt"), CODES)
+    currents = settled(read_waveform(os.path.join(folder, "dac_tran.txt")), ends)
+    with open(os.path.join(folder, "dac_codes.txt"), "w") as stream:
+        stream.writelines(f"{code} {current:.12e}\n" for code, current in enumerate(currents))
+
+
+def read_operating_points(path, codes=STEPPED):
+    """{code: current} from the deck's lines "op_CODE = CURRENT"; any other line is garbled."""
+    found = {}
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            if not line.strip():
+                continue
+            match = OPERATING_POINT.match(line)
+            if not match:
+                raise Garbled(f"{path}:{number}: expected 'op_CODE = CURRENT', got {line.strip()!r}")
+            try:
+                current = float(match.group(2))
+            except ValueError:
+                raise Garbled(f"{path}:{number}: not a number: {line.strip()!r}") from None
+            if not math.isfinite(current):
+                raise Garbled(f"{path}:{number}: not finite: {line.strip()!r}")
+            if int(match.group(1)) in found:
+                raise Garbled(f"{path}:{number}: a second operating point at code {match.group(1)}")
+            found[int(match.group(1))] = current
+    if sorted(found) != sorted(codes):
+        raise Garbled(f"{path}: operating points at codes {sorted(found)}, expected {list(codes)}")
+    return found
+
+
+def settled_lsb(currents, points):
+    """Largest difference between the end of a stepped code's plateau and the operating point at that
+    code, in endpoint LSB."""
     lsb = (currents[-1] - currents[0]) / (CODES - 1)
     if not lsb > 0:
         raise Garbled(f"the output falls or stays flat from code 0 to code {CODES - 1}")
-    if wave[-1][0] < edges[str(STEPPED[-1])][1] * (1 - 1e-9):
-        raise Garbled(f"the transient ends at {wave[-1][0] * 1e6:g} us, before the last plateau")
-    ends = {code: value_at(wave, min(edges[str(code)][1], wave[-1][0])) for code in STEPPED}
-    return max(abs(ends[code] - currents[code]) / lsb for code in STEPPED)
+    return max(abs(currents[code] - current) / lsb for code, current in points.items())
 
 
 def figures(folder):
+    sample(folder)
     currents = read(os.path.join(folder, "dac_codes.txt"))
     found = linearity(currents)
-    wave = read_waveform(os.path.join(folder, "dac_tran.txt"))
-    edges = read_edges(os.path.join(folder, "dac_steps.txt"), [str(code) for code in STEPPED])
+    points = read_operating_points(os.path.join(folder, "dac_ops.txt"))
     return {"dnl_lsb": found["dnl_lsb"], "inl_lsb": found["inl_lsb"], "lsb_ua": found["lsb_ua"],
-            "worst_dnl_code": found["worst_dnl_code"], "settled_lsb": settled(currents, wave, edges)}
+            "worst_dnl_code": found["worst_dnl_code"], "settled_lsb": settled_lsb(currents, points)}
 
 
 def main(argv):

@@ -4,6 +4,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from dac_linearity import Garbled, pairs, publish  # noqa: E402
+from plateaus import drift, read_plateaus, settled  # noqa: E402
+from settle import read_waveform  # noqa: E402
 
 LOW, HIGH = -0.4, 0.4
 POINTS = 33
@@ -45,9 +47,28 @@ def transfer(vin, current):
     return {"inl_pct": max(abs(error) for error in errors) / abs(span) * 100, "span_ma": span * 1e3, "gain_ms": slope * 1e3}
 
 
+def sample(folder):
+    """Input and laser current at the end of every plateau of the staircase, written to transfer.txt,
+    and the largest drift of the current over the second half of a plateau."""
+    ends, hold = read_plateaus(os.path.join(folder, "transfer_steps.txt"), POINTS)
+    current = read_waveform(os.path.join(folder, "transfer_tran.txt"))
+    vin = read_waveform(os.path.join(folder, "transfer_vin.txt"))
+    rows = zip(settled(vin, ends), settled(current, ends))
+    with open(os.path.join(folder, "transfer.txt"), "w") as stream:
+        stream.writelines(f"{x:.9e} {y:.12e}\n" for x, y in rows)
+    return drift(current, ends, hold)
+
+
+def figures(folder):
+    moving = sample(folder)
+    found = transfer(*read(os.path.join(folder, "transfer.txt")))
+    found["settled_pct"] = moving / abs(found["span_ma"] * 1e-3) * 100
+    return found
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    return publish("transfer", lambda: transfer(*read(os.path.join(folder, "transfer.txt"))))
+    return publish("transfer", lambda: figures(folder))
 
 
 if __name__ == "__main__":
