@@ -18,9 +18,10 @@ cpad out 0 1p
 
 * The source drives twice v(drive) open circuit, split about the common mode. Its 50 Ohm per side
 * and the 100 Ohm across the pins halve that, so v(inp)-v(inn) follows v(drive).
-* The drive climbs in 33 steps of 25 mV, each held for 100 us, ten times the output-tail line's time
-* constant, so every plateau ends on the DC point that the step before leads to.
-.param start=2m edge=100n hold=100u period={edge + hold} t_stop={start + 32*period + hold/10}
+* The drive climbs in 33 steps of 25 mV, each held for 500 us. At code 31 a step of OUT kicks the bias
+* DAC's cascode level through the units' cascodes, and on SG13G2 the laser current recovers from it
+* with about 70 us at tt and more slowly at slow_hot.
+.param start=2m edge=100n hold=500u period={edge + hold} t_stop={start + 32*period + hold/10}
 vdrive drive 0 pwl(0 -0.400
 + {start + 0*period} -0.400 {start + 0*period + edge} -0.375
 + {start + 1*period} -0.375 {start + 1*period + edge} -0.350
@@ -83,7 +84,7 @@ xdut inp inn out iref b4 b3 b2 b1 b0 vdda vddo 0 lld_channel
 .option klu reltol=1e-4 method=gear
 .control
 set wr_singlescale
-tran 10u $&t_stop
+tran 20u $&t_stop
 let ilaser = i(vlaser)
 let vin = v(inp) - v(inn)
 wrdata transfer_tran.txt ilaser
