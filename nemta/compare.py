@@ -43,6 +43,9 @@ def deck(kit, corner, netlist, spec, code, seed=None):
              f"idac out 0 {predict.dac_current(spec, code):g}",
              f"cout out 0 {laser['output_capacitance_pf']:g}p",
              "x1 inp inn out iref vdda vddo 0 lld_gm",
+             # In HSPICE compatibility mode every point is solved from the initial guess, and node damping
+             # keeps the filtered lines off the res_xhigh_po model's negative resistance (doc/channel.rst).
+             ".option nodedamping",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"dc vdiff {low:g} {high + step / 2:g} {step:g}", f"wrdata transfer.txt {probes}",
              "echo nemta transfer done", ".endc", ".end"]

@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-RELATIVE = 1e-9
+RELATIVE = 1e-7
 FLOOR = 1e-300
 # The DAC's systematic DNL is zero in exact arithmetic, so its stored value is rounding noise of a
 # few 1e-15 LSB, or exactly zero, and no relative bound holds it. It gets an absolute bound instead.

@@ -50,12 +50,12 @@ def changed(**changes):
 
 # numbers
 
-@pytest.mark.parametrize("relative", [1e-12, 5e-10, -5e-10])
+@pytest.mark.parametrize("relative", [1e-12, 5e-8, -5e-8])
 def test_rounding_of_another_machine_passes(tmp_path, relative):
     assert differences(tmp_path, built=scaled(RECORD, 1 + relative)) == []
 
 
-@pytest.mark.parametrize("relative", [1e-6, 2e-9, -2e-9])
+@pytest.mark.parametrize("relative", [1e-6, 2e-7, -2e-7])
 @pytest.mark.parametrize("built_first", [False, True])
 def test_numbers_past_the_tolerance_fail(tmp_path, relative, built_first):
     pair = [RECORD, scaled(RECORD, 1 + relative)]

@@ -36,8 +36,8 @@ channel's noise predicted source by source and set beside ngspice `.noise` (see
 after a change of a cell or of the sizer. The sign-off compares the committed netlists, schematics
 and symbols of both kits with the built ones, and `make stale` (part of `make check`) compares
 every committed sizing file. The netlists and text reports must match exactly. The numbers in the
-JSON files must agree within a relative 1e-9 (a zero only with a zero), because a different
-machine's floating-point path moves their last two or three digits. The DAC's systematic DNL
+JSON files must agree within a relative 1e-7 (a zero only with a zero), because a different
+machine's floating-point path moves their last digits, and a mismatch term by 5e-9 of itself. The DAC's systematic DNL
 (`dnl_lsb`), which is zero apart from rounding, is held to an absolute 1e-9 LSB instead.
 
 ## Sign-off
