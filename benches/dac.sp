@@ -82,6 +82,11 @@ cb0 b0 0 1p
 
 xdut inp inn out iref b4 b3 b2 b1 b0 vdda vddo 0 lld_channel
 
+* Start values for the transconductor's bias and replica loop. Without them single SG13G2 operating
+* points failed every method ngspice has, with a singular matrix at the DAC drivers' internal nodes.
+.nodeset v(xdut.xbias.pg)=2.3 v(xdut.igm)=0.9 v(xdut.xgm.vt1)=0.9 v(xdut.xgm.vt2)=0.9 v(xdut.xgm.vcmr)=1.8
++ v(xdut.xgm.vlv)=0.8 v(xdut.xgm.vco)=3.3
+
 * The transient's current goes to dac_tran.txt, and dac_channel.py takes the end of every plateau
 * from it. Operating points at codes 15, 16 and 17 follow in dac_ops.txt, to hold the plateaus to
 * the DC solution. Node damping keeps their Newton steps from running a filtered line off to the

@@ -37,6 +37,11 @@ bb0 b0 0 v={v(vdda)*bit(bias_code, 1)}
 
 xdut inp inn out iref b4 b3 b2 b1 b0 vdda vddo 0 lld_channel
 
+* Start values for the transconductor's bias and replica loop. Without them single SG13G2 operating
+* points failed every method ngspice has, with a singular matrix at the DAC drivers' internal nodes.
+.nodeset v(xdut.xbias.pg)=2.3 v(xdut.igm)=0.9 v(xdut.xgm.vt1)=0.9 v(xdut.xgm.vt2)=0.9 v(xdut.xgm.vcmr)=1.8
++ v(xdut.xgm.vlv)=0.8 v(xdut.xgm.vco)=3.3
+
 * The transient keeps its last 20 us, which powerup.py holds to the operating point node by node. Its
 * longest step is given, since the default is a fiftieth of the kept window.
 * Node damping keeps the operating point's Newton steps from running a filtered line off to the

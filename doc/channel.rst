@@ -79,20 +79,39 @@ Benches
 -------
 
 The channel's benches instantiate lld_channel by name under the plan's test conditions and are the
-same for both kits.
+same for both kits. The static figures are read from transients that start with a power-up from
+0 V, because ngspice solves every point of a SKY130 DC sweep from the initial guess (see DC solutions
+and power-up).
 
 ============ ======================= ==========================================================
 bench        figures                 method
 ============ ======================= ==========================================================
-transfer     inl_pct, span_ma,       DC sweep of the differential input, -400 mV to +400 mV in
-             gain_ms                 33 points, at bias_code 0 and 31; least-squares line
-dac          dnl_lsb, lsb_ua,        DC sweep over the 32 codes at 0 V input, then a transient
-             settled_lsb             that steps codes 15, 16 and 17 and holds each for 600 us
+transfer     inl_pct, span_ma,       power-up at -400 mV, then 33 steps of 25 mV to +400 mV,
+             gain_ms, settled_pct    each held 500 us; the current at the end of every plateau,
+                                     least-squares line; at bias_code 0 and 31
+dac          dnl_lsb, lsb_ua,        power-up at code 0 and 0 V input, then codes 1 to 31, each
+             settled_lsb             held 600 us; operating points at codes 15, 16 and 17 in the
+                                     same run
+powerup      error_pct, i_powerup_ma, VDDA, VDDO, the laser rail and IREF ramped from 0 V in 1 us
+             i_dc_ma, node_mv        and held for 2 ms at 0 V input, then an operating point; at
+                                     bias_code 0 and 31
 ============ ======================= ==========================================================
 
 The INL and DNL rows carry samples and are judged at tt only, so each has a twin without samples at
-every corner (inl_corners, dnl_corners). channel_settled holds the DC figures to the transient's ends
-within 0.01 LSB.
+every corner (inl_corners, dnl_corners). Four project rows hold the static figures to the DC
+solution:
+
+================ ======================== ==================================================
+row              figure                   limit
+================ ======================== ==================================================
+transfer_settled transfer.settled_pct     0.01 % FS, the largest departure of the current
+                                          from a plateau's end over its second half
+channel_settled  dac.settled_lsb          0.01 LSB between the plateaus of codes 15 to 17 and
+                                          the operating points there
+powerup          powerup.error_pct        1 % between the laser current after power-up and at
+                                          the operating point, 20 samples at tt
+powerup_corners  powerup.error_pct        the same at every corner
+================ ======================== ==================================================
 
 Results on the schematic
 ------------------------
@@ -178,33 +197,49 @@ the LSB 485.4 uA to 508.1 uA with a sigma of 1.05 % against 1.49 % predicted. Th
 halved R_E2 of the fault halved_degeneration raises the INL to 1.17 % to 2.50 % at every corner,
 so signoff's fault check catches it on inl_corners.
 
-Simulation cost
----------------
+DC solutions and power-up
+-------------------------
 
-The SKY130 models need ngspice's HSPICE compatibility mode, and in that mode every point of a DC
-sweep is solved from the kit's initial guess, like an operating point of its own. From there plain
-Newton iteration does not bring the transconductor's replica loop, with its cascode MRC, into
-regulation, so each point takes dynamic gmin stepping, about 850 iterations. A 33-point transfer
-sweep of the channel then takes about 1.5 minutes on one core, and the DAC's 32 codes as long.
-A start value (.nodeset) on the loop's nodes from the operating point itself brings a point down to
-about 10 iterations, but the loop moves by tens of mV between corners and between mismatch samples,
-and a start that far off helps nothing. The benches therefore give start values only to the bias
-and replica nodes, near enough to keep SG13G2's cold operating points from failing.
+signoff runs the SKY130 models in ngspice's HSPICE compatibility mode (ngbehavior=hsa), and in that
+mode ngspice solves every point of a DC sweep as a full operating point from the initial guess, with
+the junction start values, and never by Newton iteration from the point before. A single
+nfet_g5v0d10v5 with a load resistor shows it: the operating point takes 4 iterations and every point
+of a sweep of an unrelated source 4 more. A plain BSIM4 transistor takes 7 iterations a point in
+that mode, as many as its operating point, and 2.8 in ngspice's standard mode. The sweep of a source
+that changes nothing therefore costs an operating point at every point, while a transient from the
+same state needs about two iterations a step.
 
-Solved from scratch at every point, a few of the SKY130 points settle on a false solution. In the
-CI run of commit 4f89b33 that gave 4 of the 40 INL samples, 2 of the 10 INL corner runs, 4 of the
-20 DNL samples and 1 of the 5 DNL corner runs (INL up to 669 %, DNL up to 109 LSB). In one of them
-the DAC's filtered gate line VG stood at 2.4e10 V, where the res_xhigh_po model of the filter chain
-turns negative, the cascode level was off and the laser current was 0.1 nA. A shunt of 1e12 Ohm on
-every node, which would draw 24 mA at that voltage, put those three corner runs on the real
-solution (5.13 mA at slow_cold, +100 mV), but 14 of the 40 INL samples then fell on other false
-solutions, one with 77 mA of laser current at a single point. The configuration keeps 1e15 Ohm, and
-the four rows stand on signoff/pending. Every false point is a single point of a sweep far off its
-neighbours, so the figures of the rows above are from the runs that settled.
+From the initial guess, Newton iteration alone does not bring the transconductor's loops into
+regulation, and every SKY130 operating point of lld_gm falls back to dynamic gmin stepping (1,032
+iterations for lld_gm alone with an ideal IREF at tt). A source holding one node of either loop at
+its operating value (QX, VCMR, RS, CA or QY) leaves the gmin stepping in place. Holding VCMR and CA
+together, which opens both loops, lets Newton iteration converge in 63 iterations. With each loop
+opened by a 1e9 H inductor at the gate of MRI or MCB, ngspice AC gives a DC loop gain of 76.1 dB for
+the replica loop and 37.9 dB for the common-mode loop at tt. No device of the replica amplifier sits
+at a region boundary. All of them are saturated, with a VDS of at least 0.98 V against a VDSAT of at
+most 0.22 V, and the replica's MRI and MRC run 24 mV and 19 mV above threshold, where BSIM4 is
+continuous.
 
-On SG13G2 a DC sweep starts each point from the one before, but a code step of the DAC still needs
-gmin stepping, and at the cold corners single codes failed every method ngspice has until the shunt
-on every node was lowered to 1e12 Ohm in signoff/lld_sg13g2.toml.
+Gmin stepping from the initial guess landed single points on false solutions. In a rerun of the old
+benches at 749c27e these were samples 6, 16, 18 and 19 of the INL at code 31, samples 9, 12, 13 and 14
+of the DNL, slow_cold code 0 at +100 mV, fast_hot_low code 31 at +225 mV and +275 mV, and code 25 of
+the DAC at slow_hot. In sample 6 the false points carry 52 mA with the tail lines VT1 and VT2 near
+1e12 V. The res_xhigh_po model's voltage coefficient makes a 50 um segment's resistance negative
+above about 340 V across it, so at 1e12 V the filter resistors RT1 and RT2 pass a finite current and
+the shunt of 1e15 Ohm about 1 mA. In slow_cold code 0 the DAC's gate line sat at 2.4e10 V in the same
+way. No transient from a power-up can reach such a state.
+
+The benches now read the transfer and the codes at the ends of plateaus of a transient, in which
+every timestep starts from the one before. The operating points that the dac and powerup benches
+take for comparison run with node damping (.option nodedamping), which scales down a Newton step that
+moves a node by more than 10 V. With it the operating points of sample 6 at the inputs where gmin
+stepping had failed matched the transient within 0.014 uA, where plain gmin stepping gave 3 of 7
+points at 52 mA. Source stepping alone (gminsteps=0) reached a state 23 uA below the power-up's in
+sample 6, with IREF's node 0.16 mV off, and is not used. The circuit is unchanged, and neither kit
+needs the shunt for the channel's benches: sample 6 and 9 without it give the same DNL and power-up
+figures to 1e-7. SKY130 keeps 1e15 Ohm for the extracted DAC cell's operating points (doc/biasdac.rst).
+
+COST_AND_FIGURES
 
 Transfer and bias step
 ----------------------
