@@ -9,7 +9,8 @@ xschem schematics and ngspice benches, and generates the layout (Magic device ge
 SKY130, SG13_dev PCells on SG13G2, placed and wired with klayout.db).
 
 What stands today is the channel `lld_channel` of both kits as readable xschem schematics, its
-transfer and bias-DAC rows held by `signoff` on the schematic (see [doc/channel.rst](doc/channel.rst)
+transfer and bias-DAC rows held by `signoff` on the schematic, read from transients that start with
+a power-up from 0 V and held to the DC operating point by a power-up row (see [doc/channel.rst](doc/channel.rst)
 and [doc/schematics.rst](doc/schematics.rst)), the laid-out bias DAC on SKY130 (`lld_biasdac`, see
 [doc/biasdac.rst](doc/biasdac.rst)), the gm/ID, noise and mismatch tables of the four 3.3 V
 devices and the fitted resistors and capacitors at five corners (see [doc/tables.rst](doc/tables.rst)),
