@@ -117,85 +117,95 @@ Results on the schematic
 ------------------------
 
 signoff runs the benches on the channel's xschem netlist at the five corners, and the rows with
-samples at tt with 20 mismatch samples. The figures below are from the CI run of commit 4f89b33
-(build/signoff/lld_<kit>/), the prediction from design/<kit>/lld_gm.sizing.json and
-lld_biasdac.sizing.json.
+samples at tt with 20 mismatch samples. The figures below are from `signoff run` of both kits at
+commit 4f1a963 (build/signoff/lld_<kit>/), the prediction from design/<kit>/lld_gm.sizing.json and
+lld_biasdac.sizing.json, set beside them by make prediction.
 
-SKY130, transfer bench (INL in % of full scale, span in mA, gain in mS; model beside ngspice). The
-slow_cold code 0 and fast_hot_low code 31 runs of that CI run settled on a false solution (see
-Simulation cost); their figures here are from a rerun with a shunt of 1e12 Ohm
-(signoff sim ... --schematic --samples 0).
+SKY130, transfer bench (INL in % of full scale, span in mA, gain in mS; model beside ngspice; settled
+is transfer.settled_pct in % of full scale):
 
-============= ==== ============= ============= ===============
-corner        code INL           span          gain
-============= ==== ============= ============= ===============
-tt            0    0.502 / 0.451 4.829 / 4.834 6.085 / 6.087
-tt            31   0.505 / 0.453 4.830 / 4.827 6.085 / 6.078
-slow_hot      0    0.385 / 0.365 4.049 / 4.028 5.091 / 5.065
-slow_hot      31   0.396 / 0.381 4.048 / 4.019 5.090 / 5.054
-fast_cold     0    0.722 / 0.645 5.862 / 5.897 7.415 / 7.454
-fast_cold     31   0.713 / 0.636 5.862 / 5.888 7.414 / 7.443
-slow_cold     0    0.570 / 0.498 5.219 / 5.214 6.577 / 6.569
-slow_cold     31   0.572 / 0.502 5.218 / 5.209 6.576 / 6.562
-fast_hot_low  0    0.486 / 0.440 4.373 / 4.363 5.509 / 5.494
-fast_hot_low  31   0.493 / 0.451 4.373 / 4.350 5.509 / 5.478
-============= ==== ============= ============= ===============
+============= ==== ============= ============= =============== =========
+corner        code INL           span          gain            settled
+============= ==== ============= ============= =============== =========
+tt            0    0.501 / 0.451 4.829 / 4.834 6.085 / 6.087   2.4e-07
+tt            31   0.505 / 0.453 4.830 / 4.827 6.085 / 6.078   5.8e-06
+slow_hot      0    0.385 / 0.365 4.049 / 4.028 5.091 / 5.065   7.3e-06
+slow_hot      31   0.396 / 0.381 4.048 / 4.019 5.090 / 5.054   1.5e-05
+fast_cold     0    0.722 / 0.645 5.862 / 5.897 7.415 / 7.454   1.4e-07
+fast_cold     31   0.713 / 0.636 5.862 / 5.888 7.414 / 7.443   4.5e-06
+slow_cold     0    0.570 / 0.497 5.219 / 5.216 6.577 / 6.570   4.1e-06
+slow_cold     31   0.572 / 0.502 5.218 / 5.209 6.576 / 6.562   1.3e-05
+fast_hot_low  0    0.486 / 0.440 4.373 / 4.363 5.509 / 5.494   1.1e-07
+fast_hot_low  31   0.493 / 0.450 4.372 / 4.351 5.509 / 5.479   1.0e-05
+============= ==== ============= ============= =============== =========
 
-SKY130, dac bench (the slow_hot figure from the rerun):
+SKY130, dac bench (LSB in uA, model beside ngspice, DNL and settled in LSB):
 
 ============= =============== ========= ================
-corner        LSB             DNL       settled (LSB)
+corner        LSB             DNL       settled
 ============= =============== ========= ================
-tt            502.1 / 501.8   0.0010    0.00045
-slow_hot      500.6 / 499.5   0.0012    0.0017
-fast_cold     503.3 / 503.5   0.0010    0.00007
-slow_cold     500.4 / 499.9   0.0007    0.0007
-fast_hot_low  501.4 / 501.1   0.0020    0.0003
-============= =============== ========= ================
-
-Over the SKY130 samples at tt that settled on the real solution (36 of 40 INL runs, 16 of 20 DAC
-runs), the INL reads 0.367 % to 0.523 % and the DNL 0.011 LSB to 0.072 LSB; the LSB of all 20 reads
-480.9 uA to 513.4 uA, a sigma of 1.59 % against 1.81 % predicted. The extracted bias DAC cell gives
-485.3 uA to 515.9 uA, a sigma of 1.53 %. The span misses 4.75 mA at slow_hot and fast_hot_low.
-The halved R_E2 of the fault halved_degeneration raises the SKY130 INL to 2.17 % and 2.12 % at tt,
-1.15 % and 1.12 % at slow_hot, 5.28 % and 5.41 % at fast_cold, 3.03 % and 2.88 % at slow_cold and
-1.55 % at fast_hot_low, code 0 (codes 0 and 31; the fast_hot_low code 31 run fell on the false
-solution), and the span to 6.70 mA to 8.67 mA.
-
-SG13G2, transfer bench (INL in % of full scale, span in mA, gain in mS; model beside ngspice):
-
-============= ==== ============= ============= =============== =================
-corner        code INL           span          gain            INL, R_E2 halved
-============= ==== ============= ============= =============== =================
-tt            0    0.445 / 0.453 4.900 / 4.903 6.168 / 6.172   1.638
-tt            31   0.448 / 0.454 4.904 / 4.898 6.172 / 6.166   1.705
-slow_hot      0    0.329 / 0.339 4.325 / 4.316 5.434 / 5.424   1.167
-slow_hot      31   0.329 / 0.338 4.327 / 4.312 5.436 / 5.419   1.209
-fast_cold     0    0.619 / 0.594 5.602 / 5.627 7.070 / 7.098   2.392
-fast_cold     31   0.624 / 0.599 5.605 / 5.619 7.073 / 7.089   2.504
-slow_cold     0    0.477 / 0.488 5.099 / 5.092 6.421 / 6.414   2.051
-slow_cold     31   0.481 / 0.490 5.101 / 5.085 6.423 / 6.405   2.144
-fast_hot_low  0    0.537 / 0.542 4.610 / 4.610 5.814 / 5.815   1.516
-fast_hot_low  31   0.538 / 0.543 4.612 / 4.605 5.818 / 5.809   1.569
-============= ==== ============= ============= =============== =================
-
-SG13G2, dac bench (LSB in uA, DNL in LSB; the model's DNL holds no systematic part and reads 0):
-
-============= =============== ========= ================
-corner        LSB             DNL       settled (LSB)
-============= =============== ========= ================
-tt            501.8 / 496.3   0.0011    0.00015
-slow_hot      500.6 / 495.5   0.0011    0.0013
-fast_cold     502.8 / 496.3   0.0016    0.0005
-slow_cold     500.6 / 491.9   0.0014    0.0009
-fast_hot_low  501.2 / 496.3   0.0012    0.0008
+tt            502.1 / 501.8   0.0010    0.00010
+slow_hot      500.6 / 500.1   0.0013    0.00033
+fast_cold     503.3 / 503.5   0.0010    0.00002
+slow_cold     500.4 / 499.9   0.0007    0.00011
+fast_hot_low  501.4 / 501.1   0.0020    0.00007
 ============= =============== ========= ================
 
-Over the samples at tt the SG13G2 INL reads 0.325 % to 0.817 %, the DNL 0.010 LSB to 0.039 LSB, and
-the LSB 485.4 uA to 508.1 uA with a sigma of 1.05 % against 1.49 % predicted. The span misses
+All 40 SKY130 INL samples at tt read 0.367 % to 0.523 % and all 20 DNL samples 0.0060 LSB to
+0.072 LSB. The LSB of the 20 samples reads 480.9 uA to 513.4 uA, a sigma of 1.59 % against 1.81 %
+predicted, and the extracted bias DAC cell gives 485.3 uA to 515.9 uA. The span misses 4.75 mA at
+slow_hot and fast_hot_low (miss:span_corners). The halved R_E2 of the fault halved_degeneration
+raises the SKY130 INL to 2.17 % and 2.12 % at tt, 1.15 % and 1.12 % at slow_hot, 5.28 % and 5.41 %
+at fast_cold, 3.03 % and 2.88 % at slow_cold and 1.55 % and 1.60 % at fast_hot_low (codes 0 and 31),
+so the fault fails inl_corners at every corner, and the span rises to 6.70 mA to 8.67 mA.
+
+SG13G2, transfer bench (as above):
+
+============= ==== ============= ============= =============== =========
+corner        code INL           span          gain            settled
+============= ==== ============= ============= =============== =========
+tt            0    0.445 / 0.450 4.901 / 4.910 6.168 / 6.181   0.0005
+tt            31   0.448 / 0.447 4.904 / 4.907 6.172 / 6.176   0.0031
+slow_hot      0    0.330 / 0.338 4.325 / 4.322 5.434 / 5.432   0.0009
+slow_hot      31   0.329 / 0.342 4.327 / 4.317 5.436 / 5.426   0.0061
+fast_cold     0    0.619 / 0.590 5.601 / 5.634 7.070 / 7.107   0.0025
+fast_cold     31   0.624 / 0.584 5.605 / 5.628 7.073 / 7.098   0.0022
+slow_cold     0    0.477 / 0.484 5.099 / 5.102 6.421 / 6.425   0.0006
+slow_cold     31   0.481 / 0.475 5.101 / 5.094 6.423 / 6.417   0.0047
+fast_hot_low  0    0.537 / 0.538 4.610 / 4.616 5.814 / 5.822   0.0006
+fast_hot_low  31   0.538 / 0.534 4.612 / 4.611 5.817 / 5.815   0.0042
+============= ==== ============= ============= =============== =========
+
+SG13G2, dac bench (the model's DNL holds no systematic part and reads 0):
+
+============= =============== ========= ================
+corner        LSB             DNL       settled
+============= =============== ========= ================
+tt            501.8 / 497.8   0.0047    0.00065
+slow_hot      500.6 / 497.1   0.0042    0.00075
+fast_cold     502.8 / 497.8   0.0042    0.00027
+slow_cold     500.6 / 493.9   0.0061    0.0014
+fast_hot_low  501.2 / 497.5   0.0039    0.00093
+============= =============== ========= ================
+
+Over the samples at tt the SG13G2 INL reads 0.323 % to 0.814 %, the DNL 0.0096 LSB to 0.039 LSB, and
+the LSB 486.9 uA to 509.8 uA with a sigma of 1.05 % against 1.49 % predicted. The span misses
 4.75 mA at slow_hot and fast_hot_low and passes 5.25 mA at fast_cold (miss:span_corners). The
-halved R_E2 of the fault halved_degeneration raises the INL to 1.17 % to 2.50 % at every corner,
-so signoff's fault check catches it on inl_corners.
+halved R_E2 of the fault halved_degeneration raises the INL to 1.16 % to 2.49 % at every corner,
+so signoff's fault check catches it on inl_corners. With the shunt of 1e12 Ohm that SG13G2 had
+until these benches, the LSB read 491.9 uA to 496.3 uA over the corners and the span at tt, code
+31, 4.898 mA against 4.907 mA now.
+
+On SG13G2 a transient's steady state is not quite the DC operating point. After 5 ms at code 31 the
+bias DAC cell alone, with OUT held at 2 V, delivers 0.56 uA less than at its operating point
+(0.0011 LSB), and its filtered gate line VG stands 17.6 uV below it. A chain of 42 rhigh segments
+from a reference diode to 23 cap_cmim plates and 310 unit gates shows 37 uV between the two, unchanged
+with a reltol of 1e-6 or 1e-8, with trapezoidal integration, with tighter abstol and vntol and with
+a smaller chgtol. Without the plates it shows 1 uV and without the unit gates 2.8 uV, and the cause
+in the kit's models is not found. The transfer plateaus therefore scatter by up to about 1.2 uA
+about a DC sweep of the same netlist, which gives 0.451 % FS of INL at tt, code 31, against 0.433 %
+to 0.477 % from staircases with longest steps of 10 us to 30 us. That is 2.5 % of the INL limit and
+stands as miss:sg13g2_steady_state.
 
 DC solutions and power-up
 -------------------------
@@ -226,20 +236,77 @@ of the DNL, slow_cold code 0 at +100 mV, fast_hot_low code 31 at +225 mV and +27
 the DAC at slow_hot. In sample 6 the false points carry 52 mA with the tail lines VT1 and VT2 near
 1e12 V. The res_xhigh_po model's voltage coefficient makes a 50 um segment's resistance negative
 above about 340 V across it, so at 1e12 V the filter resistors RT1 and RT2 pass a finite current and
-the shunt of 1e15 Ohm about 1 mA. In slow_cold code 0 the DAC's gate line sat at 2.4e10 V in the same
-way. No transient from a power-up can reach such a state.
+the shunt of 1e15 Ohm about 1 mA. The false point of slow_cold code 0 carries 0.09 nA, as in the CI
+run of 4f89b33, where the DAC's gate line VG stood at 2.4e10 V. No transient from a power-up can
+reach such a state.
 
 The benches now read the transfer and the codes at the ends of plateaus of a transient, in which
 every timestep starts from the one before. The operating points that the dac and powerup benches
 take for comparison run with node damping (.option nodedamping), which scales down a Newton step that
-moves a node by more than 10 V. With it the operating points of sample 6 at the inputs where gmin
-stepping had failed matched the transient within 0.014 uA, where plain gmin stepping gave 3 of 7
-points at 52 mA. Source stepping alone (gminsteps=0) reached a state 23 uA below the power-up's in
-sample 6, with IREF's node 0.16 mV off, and is not used. The circuit is unchanged, and neither kit
-needs the shunt for the channel's benches: sample 6 and 9 without it give the same DNL and power-up
-figures to 1e-7. SKY130 keeps 1e15 Ohm for the extracted DAC cell's operating points (doc/biasdac.rst).
+moves a node by more than 10 V. With it the operating points of sample 6 at seven inputs, among them
+those where gmin stepping had failed, matched the transient's plateaus to the 0.1 uA that their
+printed digits resolve, where plain gmin stepping gave 3 of the 7 at 52 mA. Source stepping alone (gminsteps=0) reached a state 23 uA below the power-up's in
+sample 6, with IREF's node 0.16 mV off, and is not used. The circuit is unchanged. The SKY130
+channel's benches do not need the shunt: samples 6 and 9 without it give the same currents after
+power-up to the six printed digits and the same DNL to 1e-7 LSB. SKY130 keeps 1e15 Ohm for the
+extracted DAC cell's operating points (doc/biasdac.rst), and SG13G2 now takes the same value.
 
-COST_AND_FIGURES
+One SKY130 transfer run at tt, code 31, alone on one core of this machine:
+
+===================================== ============================ ==============================
+figure                                DC sweep (749c27e)           transient (4f1a963)
+===================================== ============================ ==============================
+gmin steppings                        33, one a point              0
+Newton iterations                     about 1,000 a point          5,753 with the 2 ms power-up
+wall and CPU time                     129 s and 129 s              12.3 s and 11.9 s
+time a point                          3.9 s                        0.37 s, 0.25 s past power-up
+===================================== ============================ ==============================
+
+A dac run takes 30 s to 42 s alone (its three operating points about 6 s of it) and a powerup run
+10 s, and an SG13G2 dac run 65 s. The laser current in mA at -400 mV, 0 V and +400 mV, and at the
+points where the DC sweep fell on a false solution:
+
+============================== ============================= =============================
+run                            DC sweep (749c27e)            transient (4f1a963)
+============================== ============================= =============================
+tt, code 31                    17.6402, 20.0603, 22.4673     17.6403, 20.0603, 22.4674
+tt, code 31, sample 6          17.2392, 19.6334, 22.0128;    17.2392, 19.6334, 22.0128;
+                               52.494 at -250 mV             18.1175 at -250 mV
+fast_hot_low, code 31          17.8811, 20.0618, 22.2319;    17.8811, 20.0619, 22.2319;
+                               46.802 at +225 mV             21.3007 at +225 mV
+slow_cold, code 0              1.8529, 4.4697, 7.0686;       1.8529, 4.4697, 7.0686;
+                               0.09 nA at +100 mV            5.1334 at +100 mV
+============================== ============================= =============================
+
+At tt, code 31, operating points at -400 mV, 0 V and +400 mV give 17.640245, 20.060261 and
+22.467346 mA, and the plateaus of a staircase of 100 us steps 17.640259, 20.060275 and 22.467360 mA,
+0.014 uA off where the INL row allows 48 uA.
+
+The powerup bench reaches the DC operating point in every run. On SKY130 the laser current after
+power-up lies within 0.00013 % of it over 40 sample runs and 10 corner runs, and no node differs by
+more than 36 uV (the common mode CM of sample 8 at code 0, inside the operating point's reltol of
+1e-4). On SG13G2 it lies within 0.0058 %, with 46 uV at most, which is the steady-state difference
+above. No run ends in another state, so the bias block has no start-up
+circuit.
+
+============= ==== ========================= =========================
+corner        code SKY130 power-up / DC (mA) SG13G2 power-up / DC (mA)
+============= ==== ========================= =========================
+tt            0    4.5047 / 4.5047           4.4704 / 4.4702
+tt            31   20.0603 / 20.0603         19.9037 / 19.9029
+slow_hot      0    4.6001 / 4.6001           4.4178 / 4.4176
+slow_hot      31   20.1022 / 20.1021         19.8272 / 19.8271
+fast_cold     0    4.4253 / 4.4253           4.5667 / 4.5665
+fast_cold     31   20.0347 / 20.0347         19.9974 / 19.9979
+slow_cold     0    4.4697 / 4.4697           4.2756 / 4.2754
+slow_cold     31   19.9661 / 19.9661         19.5891 / 19.5881
+fast_hot_low  0    4.5290 / 4.5290           4.5222 / 4.5221
+fast_hot_low  31   20.0619 / 20.0618         19.9446 / 19.9448
+============= ==== ========================= =========================
+
+The SKY130 samples 6, 16, 18 and 19 at code 31, which had false points in the DC sweep, reach
+19.6334 mA, 19.8660 mA, 20.4258 mA and 19.4328 mA after power-up, each within 0.0001 % of its
+operating point.
 
 Transfer and bias step
 ----------------------
