@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from dac_linearity import CODES, Garbled, linearity, publish, read  # noqa: E402
+from dac_linearity import CODES, Garbled, linearity, named, publish, read  # noqa: E402
 from plateaus import read_plateaus, settled  # noqa: E402
 from settle import read_waveform  # noqa: E402
 
 STEPPED = (15, 16, 17)
-OPERATING_POINT = re.compile(r"\s*op_(\d+)\s*=\s*(\S+)\s*$")
+OPERATING_POINT = re.compile(r"op_(\d+)")
 
 
 def sample(folder):
@@ -22,24 +21,13 @@ def sample(folder):
 
 
 def read_operating_points(path, codes=STEPPED):
-    """{code: current} from the deck's lines "op_CODE = CURRENT"; any other line is garbled."""
+    """{code: current} from the deck's lines "op_CODE = CURRENT"."""
     found = {}
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            if not line.strip():
-                continue
-            match = OPERATING_POINT.match(line)
-            if not match:
-                raise Garbled(f"{path}:{number}: expected 'op_CODE = CURRENT', got {line.strip()!r}")
-            try:
-                current = float(match.group(2))
-            except ValueError:
-                raise Garbled(f"{path}:{number}: not a number: {line.strip()!r}") from None
-            if not math.isfinite(current):
-                raise Garbled(f"{path}:{number}: not finite: {line.strip()!r}")
-            if int(match.group(1)) in found:
-                raise Garbled(f"{path}:{number}: a second operating point at code {match.group(1)}")
-            found[int(match.group(1))] = current
+    for name, current in named(path).items():
+        match = OPERATING_POINT.fullmatch(name)
+        if not match:
+            raise Garbled(f"{path}: {name} is not an operating point 'op_CODE'")
+        found[int(match.group(1))] = current
     if sorted(found) != sorted(codes):
         raise Garbled(f"{path}: operating points at codes {sorted(found)}, expected {list(codes)}")
     return found

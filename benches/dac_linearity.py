@@ -28,6 +28,30 @@ def pairs(path, first="code"):
             yield number, value, current
 
 
+def named(path):
+    """{name: value} from the lines "NAME = VALUE" that ngspice prints, each name once and every value
+    a finite number; any other line is garbled."""
+    found = {}
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            if not line.strip():
+                continue
+            words = line.split("=")
+            name = words[0].strip()
+            if len(words) != 2 or not name.replace("_", "").isalnum():
+                raise Garbled(f"{path}:{number}: expected 'NAME = VALUE', got {line.strip()!r}")
+            if name in found:
+                raise Garbled(f"{path}:{number}: {name} a second time")
+            try:
+                value = float(words[1])
+            except ValueError:
+                raise Garbled(f"{path}:{number}: not a number: {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise Garbled(f"{path}:{number}: not finite: {line.strip()!r}")
+            found[name] = value
+    return found
+
+
 def read(path, codes=range(CODES)):
     """Currents at the given codes, in that order, from lines of code and current."""
     rows = [(code, current) for _, code, current in pairs(path)]

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from dac_linearity import Garbled  # noqa: E402
+from dac_linearity import Garbled, named  # noqa: E402
 from settle import value_at  # noqa: E402
 
 NAMES = ("plateaus", "start", "period", "hold")
@@ -12,18 +12,10 @@ NAMES = ("plateaus", "start", "period", "hold")
 def read_plateaus(path, count):
     """End times of the plateaus of a staircase and the hold of each, from the deck's lines
     "plateaus = COUNT", "start = FIRST_END", "period = PERIOD" and "hold = HOLD"."""
-    found = {}
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            if not line.strip():
-                continue
-            words = line.split("=")
-            if len(words) != 2 or words[0].strip() not in NAMES or words[0].strip() in found:
-                raise Garbled(f"{path}:{number}: expected one of {', '.join(NAMES)} once as 'NAME = VALUE', got {line.strip()!r}")
-            try:
-                found[words[0].strip()] = float(words[1])
-            except ValueError:
-                raise Garbled(f"{path}:{number}: not a number: {line.strip()!r}") from None
+    found = named(path)
+    unknown = sorted(set(found) - set(NAMES))
+    if unknown:
+        raise Garbled(f"{path}: {', '.join(unknown)} is none of {', '.join(NAMES)}")
     missing = [name for name in NAMES if name not in found]
     if missing:
         raise Garbled(f"{path}: no {', '.join(missing)}")

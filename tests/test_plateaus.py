@@ -35,13 +35,13 @@ def test_ends_by_hand(tmp_path):
                                   "start = inf", "hold = 1.002e-4", "start = 9.99e-5"])
 def test_not_a_rising_staircase(tmp_path, line):
     # the last two: hold just past the period, and the first plateau just shorter than the hold
-    with pytest.raises(Garbled, match="not a rising staircase"):
+    with pytest.raises(Garbled, match="not a rising staircase|not finite"):
         read_plateaus(steps(tmp_path, line), 3)
 
 
 @pytest.mark.parametrize("line", ["steps = 3", "start 2e-3", "start = 2e-3 = 1"])
 def test_unknown_line(tmp_path, line):
-    with pytest.raises(Garbled, match="expected one of"):
+    with pytest.raises(Garbled, match="'NAME = VALUE'|is none of"):
         read_plateaus(steps(tmp_path, line), 3)
 
 
