@@ -104,7 +104,7 @@ def pair_sigma(chain, first):
     return device.table.avt / math.sqrt(area), device.table.abeta / math.sqrt(area)
 
 
-def mismatch_term(kit_name, corner, sizing, spec, code, base, root):
+def mismatch_term(kit, corner, sizing, spec, code, base):
     """Three sigma of the deviation curve over every matched pair, as a share of the span.
 
     Each pair's threshold and current-factor differences are applied at one sigma to its first
@@ -112,12 +112,12 @@ def mismatch_term(kit_name, corner, sizing, spec, code, base, root):
     vin = inputs(spec)
     dac = dac_current(spec, code)
     reference = deviation(vin, base.current)[0]
-    nominal = Chain(kit_name, corner, sizing, spec, root)
+    nominal = Chain(kit, corner, sizing, spec)
     power = np.zeros_like(vin)
     for first, _ in MATCHED:
         threshold, factor = pair_sigma(nominal, first)
         for offset in ({first: (threshold, 1.0)}, {first: (0.0, 1.0 + factor)}):
-            shifted = Chain(kit_name, corner, sizing, spec, root, mismatch=offset).transfer(vin, dac)
+            shifted = Chain(kit, corner, sizing, spec, mismatch=offset).transfer(vin, dac)
             power += (deviation(vin, shifted["i1"])[0] - reference) ** 2
     return float(3 * np.max(np.sqrt(power)) / abs(base.span) * 100)
 

@@ -18,8 +18,8 @@ from .cells import biasdac
 from .models.devices import Capacitor
 from .size_noise import BiasSizer, NoiseSizingError, dac_report, noise_report, prediction_record
 from .spec import SpecError, limits, load, row_limit
-from .tables import table as tables
-from .tables.table import TABLES, TableError
+from .models.kit import load as load_kit
+from .tables.table import TableError
 
 OUTPUT_WIDTHS = (800.0, 1200.0, 1600.0, 2400.0, 3200.0)
 # input stages tried for settling: the current against the first sizing's 500 uA a side, with R_E1
@@ -71,7 +71,7 @@ class Corner:
 
 @dataclasses.dataclass
 class Design:
-    kit: str
+    kit: object
     sizing: dict
     corners: list
     notes: dict
@@ -98,28 +98,23 @@ def _device(device, width, length, fingers=None):
     return {"device": device, "w": round(fingers * FINGER, 2), "l": float(length), "nf": fingers}
 
 
-def _shortest(kit_name, device, root):
-    return float(tables.load(kit_name, device, "tt", root).axes["L"][0])
-
-
-def _resistor(kit_name, kind, ohms, current, root, name):
-    width = Resistor(kit_name, kind, "tt", length=1.0, root=root).width
+def _resistor(kit, kind, ohms, current, name):
+    width = Resistor(kit, kind, "tt", length=1.0).width
     segments = max(1, math.ceil(current / (CURRENT_PER_WIDTH * width) - 1e-9))
-    part = Resistor(kit_name, kind, "tt", value=ohms, segments=segments, name=name, root=root)
+    part = Resistor(kit, kind, "tt", value=ohms, segments=segments, name=name)
     return {"kind": kind, "ohms": float(ohms), "length": round(part.length, 3), "segments": segments, "width": width}
 
 
 class Sizer:
-    def __init__(self, kit_name, spec=None, root=TABLES, corners=None, stream=None):
-        self.kit_name, self.root, self.stream = kit_name, root, stream
+    def __init__(self, kit, spec=None, corners=None, stream=None):
+        self.kit, self.stream = kit, stream
         self.spec = spec if spec is not None else load()
-        self.limit_data = limits(kit_name)
+        self.limit_data = limits(kit.name)
         self.corners = corners if corners is not None else self.limit_data["corners"]
         self.codes = self.spec["bias"]["codes"]
         self.iref = self.spec["bias"]["iref_ua"] * 1e-6
-        kits.load(kit_name)
-        self.nmin = _shortest(kit_name, "nfet", root)
-        self.lengths = [float(value) for value in tables.load(kit_name, "nfet", "tt", root).axes["L"]]
+        self.lengths = kit.lengths("nfet")
+        self.nmin = self.lengths[0]
         self.hardest = "tt"
         self.input_tail = INPUT_TAIL
         self.load_length = LOAD_LENGTH
@@ -130,22 +125,22 @@ class Sizer:
             print(text, file=self.stream, flush=True)
 
     def chain(self, sizing, corner):
-        return Chain(self.kit_name, corner, sizing, self.spec, self.root)
+        return Chain(self.kit, corner, sizing, self.spec)
 
     # first sizing of every device from densities
 
     def initial(self, output_width, mirror_length):
-        kit, root, iref = self.kit_name, self.root, self.iref
-        unit = max(1, round(iref / tables.density(kit, "nfet", mirror_length, MIRROR_GM_ID, None, 0.0, root) / FINGER))
+        kit, iref = self.kit, self.iref
+        unit = max(1, round(iref / kit.density("nfet", mirror_length, MIRROR_GM_ID, None, 0.0) / FINGER))
         tail = self.spec["transfer"]["m1_min_ma"] * 1e-3 + self.spec["transfer"]["span_ma"] * 0.5e-3
         stage = self.input_tail
-        pair = stage / tables.density(kit, "nfet", self.nmin, PAIR_GM_IDS[0], 1.0, 0.4, root)
-        load = stage / tables.density(kit, "pfet", self.load_length, LOAD_GM_ID, 1.0, 0.0, root)
+        pair = stage / kit.density("nfet", self.nmin, PAIR_GM_IDS[0], 1.0, 0.4)
+        load = stage / kit.density("pfet", self.load_length, LOAD_GM_ID, 1.0, 0.0)
         half = stage * 2 / CMFB_RATIO / 2
-        cmfb = half / tables.density(kit, "nfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.75, root)
-        pdiode = iref / tables.density(kit, "pfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0, root)
-        amplifier = REPLICA_AMPLIFIER / 2 / tables.density(kit, "pfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.0, root)
-        sink = REPLICA_AMPLIFIER / 2 / tables.density(kit, "nfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0, root)
+        cmfb = half / kit.density("nfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.75)
+        pdiode = iref / kit.density("pfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0)
+        amplifier = REPLICA_AMPLIFIER / 2 / kit.density("pfet", AMPLIFIER_LENGTH, AMPLIFIER_GM_ID, 1.0, 0.0)
+        sink = REPLICA_AMPLIFIER / 2 / kit.density("nfet", AMPLIFIER_LENGTH, LOAD_GM_ID, None, 0.0)
         devices = {
             "MR": _device("nfet", 0, mirror_length, unit),
             "MT2A": _device("nfet", 0, mirror_length, round(unit * tail / iref)),
@@ -188,7 +183,7 @@ class Sizer:
         return sizing
 
     def set_resistor(self, sizing, name, ohms, current, kind="res_load"):
-        sizing["resistors"][name] = _resistor(self.kit_name, kind, ohms, current, self.root, name)
+        sizing["resistors"][name] = _resistor(self.kit, kind, ohms, current, name)
 
     # output stage alone, driven by a straight differential voltage about the replica's common mode
 
@@ -313,7 +308,7 @@ class Sizer:
         tried = []
         for length in self.lengths[:4]:
             for gm_id in PAIR_GM_IDS:
-                width = self.input_tail / tables.density(self.kit_name, "nfet", length, gm_id, 1.0, 0.4, self.root)
+                width = self.input_tail / self.kit.density("nfet", length, gm_id, 1.0, 0.4)
                 for name in ("MA", "MB"):
                     sizing["devices"][name] = _device("nfet", width, length)
                 for step in RE1_STEPS:
@@ -376,7 +371,7 @@ class Sizer:
     # whole design
 
     def attempt(self, output_width):
-        self.say(f"{self.kit_name}: output devices {output_width:g} um, input stage at {self.input_tail * 1e6:g} uA, "
+        self.say(f"{self.kit.name}: output devices {output_width:g} um, input stage at {self.input_tail * 1e6:g} uA, "
                  f"loads at L={self.load_length:g} um")
         # R_E2 and the mirror length do not depend on the input stage, so each width is sized once
         if output_width not in self.outputs:
@@ -408,7 +403,7 @@ class Sizer:
 
     def capacitor(self, farads):
         """Sides of a square MIM capacitor of about the given value, in um."""
-        density = kits.load(self.kit_name)["device"]["cap_filter"]["density"] * 1e-15
+        density = self.kit.entry("cap_filter")["density"] * 1e-15
         side = round(math.sqrt(farads / density), 1)
         return (side, side)
 
@@ -430,7 +425,7 @@ class Sizer:
             transfers = [predict.transfer(chain, self.spec, code) for code in self.codes]
             if mismatch and corner.name == "tt":
                 for result in transfers:
-                    result.mismatch = predict.mismatch_term(self.kit_name, corner, sizing, self.spec, result.code, result, self.root)
+                    result.mismatch = predict.mismatch_term(self.kit, corner, sizing, self.spec, result.code, result)
             found.append(Corner(corner, chain.bias(), transfers, predict.margins(self.spec, transfers),
                                 {name: chain.ohms(name) for name in chain.res},
                                 operating(chain, transfers[0])))
@@ -504,9 +499,9 @@ def operating(chain, result):
     return found
 
 
-def size(kit_name, spec=None, root=TABLES, stream=None):
+def size(kit, spec=None, stream=None):
     started = time.monotonic()
-    sizer = Sizer(kit_name, spec, root, stream=stream)
+    sizer = Sizer(kit, spec, stream=stream)
     failures, trade, chosen = [], [], None
     target = sizer.spec["settling"]["target_ns"] * 1e-9
     for width in OUTPUT_WIDTHS:
@@ -527,7 +522,7 @@ def size(kit_name, spec=None, root=TABLES, stream=None):
                 continue
             sizing["filters"] = provisional_lines(sizer)
             try:
-                records = size_dynamic.settling(kit_name, sizer.corners, sizing, sizer.spec, sizer.codes[:1], root)
+                records = size_dynamic.settling(kit, sizer.corners, sizing, sizer.spec, sizer.codes[:1])
             except size_dynamic.ATTEMPT_ERRORS as error:
                 failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: settling: {error}")
                 sizer.say(f"  {failures[-1]}")
@@ -555,11 +550,11 @@ def size(kit_name, spec=None, root=TABLES, stream=None):
             chosen = (sizing, stage)
             break
     if not chosen:
-        raise SizingError(f"{kit_name}: the chain does not close with any output width:\n  " + "\n  ".join(failures))
+        raise SizingError(f"{kit.name}: the chain does not close with any output width:\n  " + "\n  ".join(failures))
     sizing, (scale, load_length) = chosen
     sizer.input_tail, sizer.load_length = INPUT_TAIL * scale, load_length
     corners = sizer.evaluate(sizing)
-    design = Design(kit_name, sizing, corners, {"tried": failures, "trade": trade,
+    design = Design(kit, sizing, corners, {"tried": failures, "trade": trade,
                                                 "scale": {"input_scale": scale, "load_length_um": load_length}})
     design.supply = size_supply(design, sizer, stream)
     design.chain = size_bias(design, sizer, stream)
@@ -578,7 +573,7 @@ def copy_spread(design, sizer, sigma_pct, step=0.01):
         spans = []
         for scale in (1.0, 1.0 + step):
             spec = dict(sizer.spec, bias=dict(sizer.spec["bias"], iref_ua=sizer.spec["bias"]["iref_ua"] * scale))
-            chain = Chain(design.kit, corner, design.sizing, spec, sizer.root)
+            chain = Chain(design.kit, corner, design.sizing, spec)
             spans.append(predict.transfer(chain, spec, code).span)
         sensitivity = (spans[1] / spans[0] - 1) / step
         found[corner.name] = {"span_ma": spans[0] * 1e3, "sensitivity": sensitivity,
@@ -588,8 +583,8 @@ def copy_spread(design, sizer, sigma_pct, step=0.01):
 
 def provisional_lines(sizer):
     """Tail lines of one segment with the kickback rule's output capacitor, until the bias chain sizes them."""
-    bias = BiasSizer(sizer.kit_name, sizer.spec, sizer.corners, sizer.limit_data, sizer.root)
-    smallest = min(Capacitor(sizer.kit_name, corner.name, *biasdac.PLATE, root=sizer.root).farads for corner in sizer.corners)
+    bias = BiasSizer(sizer.kit, sizer.spec, sizer.corners, sizer.limit_data)
+    smallest = min(Capacitor(sizer.kit, corner.name, *biasdac.PLATE).farads for corner in sizer.corners)
     return bias.lines(1, 1, math.ceil(sizer.spec["tail_lines"]["output_capacitor_pf"] * 1e-12 / smallest - 1e-9))
 
 
@@ -607,14 +602,13 @@ def supply_current(sizer, sizing, corner, code):
     from .cells import gm
     from .models.noise import gm_voltages
 
-    cell = gm.cell(sizer.kit_name, dict(sizing, filters=sizing.get("filters") or provisional_lines(sizer)))
+    cell = gm.cell(sizer.kit.name, dict(sizing, filters=sizing.get("filters") or provisional_lines(sizer)))
     chain = sizer.chain(sizing, corner)
     voltages, _ = gm_voltages(chain, code, sizer.spec, cell)
-    kit = kits.load(sizer.kit_name)
     found = {"VDDA": 0.0, "VDDO": 0.0}
     for name, (drain, gate, source, body) in gm.CONNECTIONS.items():
         part = sizing["devices"][name]
-        sign = 1.0 if kit["device"][part["device"]]["polarity"] == "n" else -1.0
+        sign = 1.0 if sizer.kit.polarity(part["device"]) == "n" else -1.0
         volts = [voltages[net] for net in (drain, gate, source, body)]
         current = float(chain.current(name, sign * (volts[1] - volts[2]), sign * (volts[0] - volts[2]),
                                       sign * (volts[2] - volts[3]), strict=False))
@@ -629,43 +623,42 @@ def size_supply(design, sizer, stream=None):
     """The level's capacitor, VCO's filter and the output-tail line's least capacitor from the supply table."""
     sizing = design.sizing
     sizing["filters"] = provisional_lines(sizer)
-    supplies = size_dynamic.SupplySizer(design.kit, sizer.spec, sizer.corners, sizer.capacitor, sizer.root, stream)
-    sizer.say(f"{design.kit}: supply rejection")
+    supplies = size_dynamic.SupplySizer(design.kit, sizer.spec, sizer.corners, sizer.capacitor, stream)
+    sizer.say(f"{design.kit.name}: supply rejection")
     try:
         return supplies.size(sizing, sizing["filters"]["output_tail"]["plates"])
     except size_dynamic.ATTEMPT_ERRORS as error:
-        raise SizingError(f"{design.kit}: {error}") from None
+        raise SizingError(f"{design.kit.name}: {error}") from None
 
 
 def predict_dynamic(design, sizer):
     """Settling and supply rejection of the finished transconductor at every corner and code, the
     bias DAC's supply line, and the stops: the settle row's limit, slewing and the psrr row."""
-    kit_name, spec, codes = design.kit, sizer.spec, sizer.codes
+    kit, spec, codes = design.kit, sizer.spec, sizer.codes
     try:
-        settling = size_dynamic.settling(kit_name, sizer.corners, design.sizing, spec, codes, sizer.root)
-        supplies = size_dynamic.supplies(kit_name, sizer.corners, design.sizing, spec, codes, spec["supply"]["wiring_ff"] * 1e-15,
-                                         sizer.root)
+        settling = size_dynamic.settling(kit, sizer.corners, design.sizing, spec, codes)
+        supplies = size_dynamic.supplies(kit, sizer.corners, design.sizing, spec, codes, spec["supply"]["wiring_ff"] * 1e-15)
         # the schematic has no wiring, so the comparison takes these
-        bare = size_dynamic.supplies(kit_name, sizer.corners, design.sizing, spec, codes, 0.0, sizer.root)
-        dac_cell = biasdac.build(kit_name, design.chain["dac"])
+        bare = size_dynamic.supplies(kit, sizer.corners, design.sizing, spec, codes, 0.0)
+        dac_cell = biasdac.build(kit.name, design.chain["dac"])
         # the DAC's line is the plan's at the top code, in the DAC's own bench as signoff runs it
         top = max(codes)
-        dac = {(corner.name, top): dynamic.dac_supply(kit_name, corner, dac_cell, top, spec, sizer.root)
+        dac = {(corner.name, top): dynamic.dac_supply(kit, corner, dac_cell, top, spec)
                for corner in sizer.corners}
-        gains = {(corner.name, code): dynamic.supply_gain(kit_name, corner, design.sizing, spec, code, sizer.root)
+        gains = {(corner.name, code): dynamic.supply_gain(kit, corner, design.sizing, spec, code)
                  for corner in sizer.corners for code in codes}
     except size_dynamic.ATTEMPT_ERRORS as error:
-        raise SizingError(f"{kit_name}: small-signal figures: {error}") from None
+        raise SizingError(f"{kit.name}: small-signal figures: {error}") from None
     limit = row_limit(sizer.limit_data, "settling") * 1e-9
     try:
         size_dynamic.check_settling(settling, limit)
     except size_dynamic.DynamicSizingError as error:
-        raise SizingError(f"{kit_name}: {error}") from None
+        raise SizingError(f"{kit.name}: {error}") from None
     bound = spec["transfer"]["transconductance_ms"] * 1e-3 * 10 ** (-row_limit(sizer.limit_data, "psrr", "min") / 20)
     for record in supplies:
         for supply, value in record.totals.items():
             if abs(value) > bound:
-                raise SizingError(f"{kit_name}: psrr: {supply} passes {abs(value) * 1e6:.2f} uS against {bound * 1e6:.2f} uS "
+                raise SizingError(f"{kit.name}: psrr: {supply} passes {abs(value) * 1e6:.2f} uS against {bound * 1e6:.2f} uS "
                                   f"at {record.corner}, code {record.code}")
     currents = {(entry.corner.name, code): supply_current(sizer, design.sizing, entry.corner, code)
                 for entry in design.corners for code in codes}
@@ -678,14 +671,14 @@ def predict_dynamic(design, sizer):
 def size_bias(design, sizer, stream=None):
     """The bias chain, filters and DAC from the noise and DNL budgets, with the channel's noise."""
     gains = {(entry.corner.name, result.code): result.gain for entry in design.corners for result in entry.transfers}
-    bias = BiasSizer(design.kit, sizer.spec, sizer.corners, sizer.limit_data, sizer.root, stream)
+    bias = BiasSizer(design.kit, sizer.spec, sizer.corners, sizer.limit_data, stream)
     try:
         result = bias.size(design.sizing, gains, design.supply["output_plates"] if design.supply else 0)
     except (NoiseSizingError, SolveError, TableError) as error:
-        raise SizingError(f"{design.kit}: bias chain: {error}") from None
+        raise SizingError(f"{design.kit.name}: bias chain: {error}") from None
     broken = bias.broken(result["predictions"])
     if broken:
-        raise SizingError(f"{design.kit}: the sized channel misses its noise row:\n  " + "\n  ".join(broken))
+        raise SizingError(f"{design.kit.name}: the sized channel misses its noise row:\n  " + "\n  ".join(broken))
     result["limit_mv"] = bias.limit_mv
     return result
 
@@ -726,7 +719,7 @@ def dynamic_record(design):
 
 
 def record(design, command):
-    return {"generated_by": command, "kit": design.kit, "sizing": design.sizing,
+    return {"generated_by": command, "kit": design.kit.name, "sizing": design.sizing,
             "tried": design.notes["tried"], "trade": design.notes["trade"], "input_stage": design.notes["scale"],
             "supply_sizing": {key: value for key, value in design.supply.items() if key != "tried"},
             "corners": {entry.corner.name: _corner_record(entry) for entry in design.corners},
@@ -782,7 +775,7 @@ def dynamic_report(design, spec):
 
 def report(design, command, spec):
     lines = [f"# generated by {command}; do not edit",
-             f"# lld_gm on {design.kit}, sized from the committed tables and spec/lld_channel.toml",
+             f"# lld_gm on {design.kit.name}, sized from the committed tables and spec/lld_channel.toml",
              ""]
     if design.notes["tried"]:
         lines.append("Output widths that did not close:")
@@ -840,20 +833,20 @@ def write(design, folder, command, spec):
     from .cells import gm
     from .netlist import subcircuit
 
-    folder = Path(folder) / design.kit
+    folder = Path(folder) / design.kit.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "lld_gm.sizing.json").write_text(json.dumps(record(design, command), indent=1, sort_keys=True) + "\n")
     (folder / "lld_gm.sizing.txt").write_text(report(design, command, spec))
-    (folder / "lld_gm.spice").write_text(subcircuit(gm.cell(design.kit, design.sizing), generator=command))
+    (folder / "lld_gm.spice").write_text(subcircuit(gm.cell(design.kit.name, design.sizing), generator=command))
     chain = design.chain
-    dac = {"generated_by": command, "kit": design.kit, "sizes": chain["dac"]["sizes"], "counts": chain["dac"]["counts"],
+    dac = {"generated_by": command, "kit": design.kit.name, "sizes": chain["dac"]["sizes"], "counts": chain["dac"]["counts"],
            "unit": chain["unit"], "filter": chain["dac_filter"]}
     (folder / "lld_biasdac.sizing.json").write_text(json.dumps(dac, indent=1, sort_keys=True, default=float) + "\n")
-    (folder / "lld_biasdac.sizing.txt").write_text(dac_report(design.kit, chain, command))
-    predicted = {"generated_by": command, "kit": design.kit, "limit_mv": chain["limit_mv"], "link": chain["link"],
+    (folder / "lld_biasdac.sizing.txt").write_text(dac_report(design.kit.name, chain, command))
+    predicted = {"generated_by": command, "kit": design.kit.name, "limit_mv": chain["limit_mv"], "link": chain["link"],
                  "filters": chain["filters"], "predictions": [prediction_record(entry) for entry in chain["predictions"]]}
     (folder / "lld_channel.noise.json").write_text(json.dumps(predicted, indent=1, sort_keys=True, default=float) + "\n")
-    (folder / "lld_channel.noise.txt").write_text(noise_report(design.kit, chain, spec, chain["limit_mv"], command))
+    (folder / "lld_channel.noise.txt").write_text(noise_report(design.kit.name, chain, spec, chain["limit_mv"], command))
     return folder
 
 
@@ -865,7 +858,7 @@ def main(argv=None):
     try:
         spec = load()
         for kit_name in options.kits:
-            design = size(kit_name, spec, stream=sys.stdout)
+            design = size(load_kit(kit_name), spec, stream=sys.stdout)
             folder = write(design, options.out, f"python3 -m nemta.size {kit_name}", spec)
             print(f"{kit_name}: sized in {design.seconds:.1f} s, wrote {folder}")
     except (SizingError, SpecError, TableError, SolveError, kits.KitError) as error:

@@ -4,7 +4,7 @@ import math
 from .models import dynamic
 from .models.chain import SolveError
 from .models.network import NetworkError
-from .tables.table import TABLES, TableError
+from .tables.table import TableError
 
 # plates of the level's and VCO's capacitors tried, and of the output-tail line
 LEVEL_CAPACITORS = (5e-12, 10e-12, 20e-12, 40e-12)
@@ -40,13 +40,13 @@ class Supply:
     follows: float
 
 
-def settling(kit_name, corners, sizing, spec, codes, root=TABLES):
+def settling(kit, corners, sizing, spec, codes):
     """Predicted 1 % settling of both edges at every corner and code, with the kickback into the
     output-tail line and the lowest share of its final current that a followed device reaches."""
     found = []
     for corner in corners:
         for code in codes:
-            edges = [dynamic.edge(kit_name, corner, sizing, spec, code, rising, root=root) for rising in (True, False)]
+            edges = [dynamic.edge(kit, corner, sizing, spec, code, rising) for rising in (True, False)]
             lowest = min(((share, name) for item in edges for name, share in item.lowest.items()))
             found.append(Settling(corner.name, code, edges[0].settle, edges[1].settle, max(item.kick for item in edges),
                                   lowest[0], lowest[1]))
@@ -66,11 +66,11 @@ def check_settling(records, target):
                                      f"{record.corner}, code {record.code}")
 
 
-def supplies(kit_name, corners, sizing, spec, codes, wiring, root=TABLES):
+def supplies(kit, corners, sizing, spec, codes, wiring):
     found = []
     for corner in corners:
         for code in codes:
-            paths, totals, follows = dynamic.supply_paths(kit_name, corner, sizing, spec, code, wiring, root)
+            paths, totals, follows = dynamic.supply_paths(kit, corner, sizing, spec, code, wiring)
             found.append(Supply(corner.name, code, paths, totals, follows))
     return found
 
@@ -130,8 +130,8 @@ class SupplySizer:
     """The level's capacitor, VCO's filter capacitor and the output-tail line's capacitor from the
     supply table, at every corner at the first code, then every line checked at every code."""
 
-    def __init__(self, kit_name, spec, corners, capacitor, root=TABLES, stream=None):
-        self.kit_name, self.spec, self.corners, self.capacitor, self.root, self.stream = kit_name, spec, corners, capacitor, root, stream
+    def __init__(self, kit, spec, corners, capacitor, stream=None):
+        self.kit, self.spec, self.corners, self.capacitor, self.stream = kit, spec, corners, capacitor, stream
         self.wiring = spec["supply"]["wiring_ff"] * 1e-15
         self.codes = spec["bias"]["codes"]
 
@@ -142,8 +142,8 @@ class SupplySizer:
     def worst(self, sizing, measure, codes=None):
         """The largest measure over the corners, with the wiring allowance and without it."""
         codes = codes or self.codes[:1]
-        wired = supplies(self.kit_name, self.corners, sizing, self.spec, codes, self.wiring, self.root)
-        bare = supplies(self.kit_name, self.corners, sizing, self.spec, codes, 0.0, self.root)
+        wired = supplies(self.kit, self.corners, sizing, self.spec, codes, self.wiring)
+        bare = supplies(self.kit, self.corners, sizing, self.spec, codes, 0.0)
         return max((measure(record), record.corner, record.code) for record in worse_of(wired, bare))
 
     def choose(self, sizing, name, values, measure, limit, label, scale, unit):

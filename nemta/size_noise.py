@@ -10,8 +10,7 @@ from .models.chain import SolveError
 from .models.devices import Capacitor, Mos, Resistor
 from .models.network import grid
 from .spec import row_limit
-from .tables import table as tables
-from .tables.table import TABLES, TableError
+from .tables.table import TableError
 
 SEGMENT = 50.0
 UNIT_WIDTHS = (1.0, 2.0, 4.0)
@@ -61,15 +60,15 @@ class BiasSizer:
     """The bias chain after the transconductor: the DAC unit from the DNL budget, the DAC filter, the
     link's PMOS mirror and MR's two filtered lines from the noise budget, at every corner."""
 
-    def __init__(self, kit_name, spec, corners, limit_data, root=TABLES, stream=None):
-        self.kit_name, self.spec, self.corners, self.root, self.stream = kit_name, spec, corners, root, stream
+    def __init__(self, kit, spec, corners, limit_data, stream=None):
+        self.kit, self.spec, self.corners, self.stream = kit, spec, corners, stream
         self.iref = spec["bias"]["iref_ua"] * 1e-6
         self.frequencies = grid(*spec["noise"]["band_hz"], per_decade=20)
         self.limit_mv = row_limit(limit_data, "noise")
-        self.nfet_lengths = [float(value) for value in tables.load(kit_name, "nfet", "tt", root).axes["L"]]
-        self.pfet_lengths = [float(value) for value in tables.load(kit_name, "pfet", "tt", root).axes["L"]]
+        self.nfet_lengths = kit.lengths("nfet")
+        self.pfet_lengths = kit.lengths("pfet")
         self.typical = next(corner for corner in corners if corner.name == "tt")
-        self.filter_width = Resistor(kit_name, "res_filter", "tt", length=1.0, root=root).width
+        self.filter_width = Resistor(kit, "res_filter", "tt", length=1.0).width
         self.operating = {}
         # the DAC's operating point for the link's search, which moves only the copy's drain
         self.dac_solved = {}
@@ -85,24 +84,23 @@ class BiasSizer:
         """The cascode level's sink, long for low flicker noise, and as wide as carries SINK_SHARE of the
         reference current at the unit's gate voltage at tt."""
         width, length, _ = unit
-        gate = float(Mos(self.kit_name, "nfet", "tt", width, length, root=self.root).gate_for(self.iref, SINK_VDS, 0.0))
-        sink = biasdac.PARTS[self.kit_name]["level_sink"]
-        per_um = float(Mos(self.kit_name, "nfet", "tt", 1.0, sink[1], root=self.root).current(gate, SINK_VDS, 0.0))
+        gate = float(Mos(self.kit, "nfet", "tt", width, length).gate_for(self.iref, SINK_VDS, 0.0))
+        sink = biasdac.PARTS[self.kit.name]["level_sink"]
+        per_um = float(Mos(self.kit, "nfet", "tt", 1.0, sink[1]).current(gate, SINK_VDS, 0.0))
         return (round(SINK_SHARE * self.iref / per_um, 2), sink[1], 1)
 
     def dac_sizing(self, unit, segments, plates):
-        sizes = dict(biasdac.PARTS[self.kit_name])
+        sizes = dict(biasdac.PARTS[self.kit.name])
         sizes.update({"unit": _part(unit), "filter_res": (self.filter_width, SEGMENT, 1), "filter_cap": (*biasdac.PLATE, 1),
                       "level_sink": self.level_sink(unit)})
         return {"sizes": sizes, "counts": {"filter_res": int(segments), "filter_cap": int(plates),
                                            "level_cap": biasdac.LEVEL_CAPS, "level_filter": biasdac.LEVEL_FILTER}}
 
     def dac_cell(self, sizing):
-        return biasdac.build(self.kit_name, sizing)
+        return biasdac.build(self.kit.name, sizing)
 
     def unit_drain(self, cell, corner):
-        voltages, _ = noise.dac_voltages(self.kit_name, corner, cell, 2 ** biasdac.BITS - 1, self.iref, spec=self.spec,
-                                         root=self.root)
+        voltages, _ = noise.dac_voltages(self.kit, corner, cell, 2 ** biasdac.BITS - 1, self.iref, spec=self.spec)
         return voltages[f"U{biasdac.BITS - 1}"], voltages
 
     def dac_codes(self, cell):
@@ -112,11 +110,11 @@ class BiasSizer:
         top = 2 ** biasdac.BITS - 1
         found = {}
         for corner in self.corners:
-            voltages, _ = noise.dac_voltages(self.kit_name, corner, cell, top, self.iref, spec=self.spec, root=self.root)
+            voltages, _ = noise.dac_voltages(self.kit, corner, cell, top, self.iref, spec=self.spec)
             weights = []
             for bit in range(biasdac.BITS):
                 units = [device for device in cell.devices if device.group == "unit" and device.nets[0] == f"U{bit}"]
-                device = Mos(self.kit_name, "nfet", corner.name, units[0].w, units[0].l, root=self.root)
+                device = Mos(self.kit, "nfet", corner.name, units[0].w, units[0].l)
                 weights.append(len(units) * float(device.current(voltages["VG"], voltages[f"U{bit}"], 0.0)))
             currents = [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in range(top + 1)]
             found[corner.name] = {"lsb_ua": (currents[-1] - currents[0]) / top * 1e6,
@@ -134,9 +132,9 @@ class BiasSizer:
         found = {}
         for corner in self.corners:
             drain, voltages = self.unit_drain(cell, corner)
-            device = Mos(self.kit_name, "nfet", corner.name, width, length, root=self.root)
+            device = Mos(self.kit, "nfet", corner.name, width, length)
             current = sum(float(device.current(voltages["VG"], voltages[unit.nets[0]], 0.0)) for unit in units)
-            sigma = unit_sigma(self.kit_name, width, length, self.iref, drain, corner.name)
+            sigma = unit_sigma(self.kit, width, length, self.iref, drain, corner.name)
             found[corner.name] = {"lsb_ua": current / top * 1e6, "sigma_pct": math.sqrt(sigma ** 2 + sigma ** 2 / len(units)) * 100,
                                   "unit_sigma_pct": sigma * 100, "unit_vds_v": float(drain),
                                   "dnl_3sigma_lsb": 3 * float(np.max(predicted_sigma(sigma)))}
@@ -178,19 +176,18 @@ class BiasSizer:
         found = []
         for corner in self.corners:
             drain, voltages = self.unit_drain(cell, corner)
-            device = Mos(self.kit_name, "nfet", corner.name, units[0].w, units[0].l, root=self.root)
+            device = Mos(self.kit, "nfet", corner.name, units[0].w, units[0].l)
             values, _, _ = noise.small_signal(device, voltages["VG"], drain, 0.0)
             found.append(values["cgg"] * len(units))
         return max(found)
 
     def filter_corner(self, corner, segments, plates):
-        resistance = segments * Resistor(self.kit_name, "res_filter", corner.name, length=SEGMENT, root=self.root).ohms
-        capacitance = plates * Capacitor(self.kit_name, corner.name, *biasdac.PLATE, root=self.root).farads
+        resistance = segments * Resistor(self.kit, "res_filter", corner.name, length=SEGMENT).ohms
+        capacitance = plates * Capacitor(self.kit, corner.name, *biasdac.PLATE).farads
         return 1 / (2 * math.pi * resistance * capacitance)
 
     def dac_noise(self, cell, corner):
-        network = noise.dac_noise(self.kit_name, corner, cell, 2 ** biasdac.BITS - 1, self.spec, frequencies=self.frequencies,
-                                  root=self.root)
+        network = noise.dac_noise(self.kit, corner, cell, 2 ** biasdac.BITS - 1, self.spec, frequencies=self.frequencies)
         powers, _ = network.contributions()
         return math.sqrt(sum(powers.values()))
 
@@ -202,7 +199,7 @@ class BiasSizer:
         share, line = self.spec["dac"]["gate_share"], self.spec["noise"]["bias_chain"] * 1e-6
         cell = self.dac_cell(self.dac_sizing(unit, 30, 10))
         gates = self.gate_capacitance(cell)
-        smallest = min(Capacitor(self.kit_name, corner.name, *biasdac.PLATE, root=self.root).farads for corner in self.corners)
+        smallest = min(Capacitor(self.kit, corner.name, *biasdac.PLATE).farads for corner in self.corners)
         first = max(1, math.ceil(gates / share / smallest - 1e-9))
         segment_area = (self.filter_width + SEGMENT_PITCH) * SEGMENT
         plate_area = (biasdac.PLATE[0] + PLATE_SPACING) * (biasdac.PLATE[1] + PLATE_SPACING)
@@ -238,13 +235,13 @@ class BiasSizer:
         """The PMOS mirror at a length and its cascode of the same size; the resistor between their
         gates gives the most VDS to the worst of the mirror, its cascode and the copy's cascode at the
         worst corner, unless its drop is given."""
-        current = tables.density(self.kit_name, "pfet", length, LINK_GM_ID, None, 0.0, self.root)
+        current = self.kit.density("pfet", length, LINK_GM_ID, None, 0.0)
         fingers = max(1, round(self.iref / current / 10.0))
         mirror = (10.0 * fingers, length, fingers)
         if drop is None:
             drop = max(LINK_DROPS, key=lambda volts: self.link_margin(length, dac_cell, volts)[0])
         ohms = drop / self.iref
-        resistor = Resistor(self.kit_name, "res_load", "tt", value=ohms, root=self.root)
+        resistor = Resistor(self.kit, "res_load", "tt", value=ohms)
         return {"parts": {"link_mirror": mirror, "link_cascode": mirror,
                           "link_res": (resistor.width, round(resistor.length, 3), 1)}, "drop_v": drop}
 
@@ -252,17 +249,16 @@ class BiasSizer:
         """The least VDS of the mirror, its cascode and the copy's cascode over the corners, with
         where it is."""
         link = self.link_sizing(length, dac_cell, drop)
-        cell = bias.cell(self.kit_name, link)
+        cell = bias.cell(self.kit.name, link)
         found = []
         for corner in self.corners:
             try:
-                volts, _ = noise.link_voltages(self.kit_name, corner, cell, self.iref, 1.0, self.root)
+                volts, _ = noise.link_voltages(self.kit, corner, cell, self.iref, 1.0)
                 held, solved = self.dac_solved.get(corner.name, (None, None))
                 if held is not dac_cell:
-                    solved = noise.dac_voltages(self.kit_name, corner, dac_cell, 0, self.iref, out=corner.vdd - 1.3,
-                                                root=self.root)[0]
+                    solved = noise.dac_voltages(self.kit, corner, dac_cell, 0, self.iref, out=corner.vdd - 1.3)[0]
                     self.dac_solved[corner.name] = (dac_cell, solved)
-                copy = noise.copy_node(self.kit_name, corner, dac_cell, solved, volts["ICOPY"], self.root)
+                copy = noise.copy_node(self.kit, corner, dac_cell, solved, volts["ICOPY"])
             except (SolveError, TableError):
                 found.append((-1.0, corner.name, "no solution"))
                 continue
@@ -273,11 +269,11 @@ class BiasSizer:
     def link_report(self, link, dac_cell, gm_voltages):
         """VDS of the mirror, its cascode, the output cascode and the copy's cascode, and the current
         into MR at every corner; MR's gate from the transconductor's operating point."""
-        cell = bias.cell(self.kit_name, link)
+        cell = bias.cell(self.kit.name, link)
         rows = {}
         for corner in self.corners:
-            dac, _, volts, flowing, copied = noise.bias_voltages(self.kit_name, corner, dac_cell, cell, 0, self.iref,
-                                                                 corner.vdd - 1.3, gm_voltages[corner.name], root=self.root)
+            dac, _, volts, flowing, copied = noise.bias_voltages(self.kit, corner, dac_cell, cell, 0, self.iref,
+                                                                 corner.vdd - 1.3, gm_voltages[corner.name])
             rows[corner.name] = {"mirror_v": corner.vdd - volts["PA"], "cascode_v": volts["PA"] - volts["PG"],
                                  "output_cascode_v": volts["PB"] - volts["IGM"], "copy_cascode_v": volts["ICOPY"] - dac["NCP"],
                                  "copy_ua": copied * 1e6, "current_ua": flowing * 1e6}
@@ -289,8 +285,8 @@ class BiasSizer:
         return {"input_tail": dict(part, plates=int(input_plates)), "output_tail": dict(part, plates=int(output_plates))}
 
     def channel(self, gm_sizing, dac_cell, link, corner, code):
-        network, chain = noise.channel_network(self.kit_name, corner, gm_sizing, dac_cell, bias.cell(self.kit_name, link),
-                                               code, self.spec, self.frequencies, self.root, self.operating)
+        network, chain = noise.channel_network(self.kit, corner, gm_sizing, dac_cell, bias.cell(self.kit.name, link),
+                                               code, self.spec, self.frequencies, self.operating)
         return noise.breakdown(network)
 
     def worst_line(self, gm_sizing, dac_cell, link, line, budget, codes, corners=None):
@@ -314,7 +310,7 @@ class BiasSizer:
         for length in self.pfet_lengths:
             link = self.link_sizing(length, dac_cell)
             sources, _, _ = self.channel(gm_sizing, dac_cell, link, self.typical, 2 ** biasdac.BITS - 1)
-            volts, _ = noise.link_voltages(self.kit_name, self.typical, bias.cell(self.kit_name, link), self.iref, 1.0, self.root)
+            volts, _ = noise.link_voltages(self.kit, self.typical, bias.cell(self.kit.name, link), self.iref, 1.0)
             sigma = self.link_sigma(unit, link, self.typical.vdd - volts["PA"])
             tried.append(f"L={length:g} um: {sources['link mirror'] * 1e6:.3f} uA, mismatch {sigma['mirror']:.2f} % against "
                          f"the copy's {sigma['copy']:.2f} %")
@@ -326,7 +322,7 @@ class BiasSizer:
     def choose_lines(self, gm_sizing, dac_cell, link, least_plates=0):
         """The output line's capacitor from the kickback rule, its resistor from the bias chain's line,
         then the input line's capacitor from the input stage's line with the same resistor."""
-        smallest = min(Capacitor(self.kit_name, corner.name, *biasdac.PLATE, root=self.root).farads for corner in self.corners)
+        smallest = min(Capacitor(self.kit, corner.name, *biasdac.PLATE).farads for corner in self.corners)
         output_plates = max(least_plates, math.ceil(self.spec["tail_lines"]["output_capacitor_pf"] * 1e-12 / smallest - 1e-9))
         budget = self.spec["noise"]["bias_chain"] * 1e-6
         # the DAC's units carry the reference's noise only when on, so the bias chain is searched at
@@ -386,7 +382,7 @@ class BiasSizer:
         return found
 
     def size(self, gm_sizing, gains, least_plates=0):
-        self.say(f"{self.kit_name}: bias chain")
+        self.say(f"{self.kit.name}: bias chain")
         unit = self.choose_unit()
         self.say(f"  dac unit {unit['size'][0]:g}/{unit['size'][1]:g} um, {unit['dnl_3sigma_lsb']:.3f} LSB at three sigma")
         dac_filter = self.choose_dac_filter(unit["size"])
@@ -410,9 +406,9 @@ class BiasSizer:
         PMOS mirror's two devices, each a pair by the table's coefficients at its operating point
         (unit_sigma is that of one device)."""
         width, length, _ = unit["size"]
-        copy = math.sqrt(2) * unit_sigma(self.kit_name, width, length, self.iref, unit["lsb"]["tt"]["unit_vds_v"], "tt")
+        copy = math.sqrt(2) * unit_sigma(self.kit, width, length, self.iref, unit["lsb"]["tt"]["unit_vds_v"], "tt")
         mirror_width, mirror_length, _ = link["parts"]["link_mirror"]
-        device = tables.load(self.kit_name, "pfet", "tt", self.root)
+        device = self.kit.table("pfet", "tt")
         gm_id = device.lookup("gm_id", L=mirror_length, VDS=vsd, VSB=0.0, ID_W=self.iref / mirror_width)
         area = math.sqrt(mirror_width * mirror_length)
         mirror = math.hypot(gm_id * device.avt / area, device.abeta / area)

@@ -3,6 +3,8 @@ import math
 import numpy as np
 import pytest
 
+from nemta.models.kit import load as load_kit
+
 from nemta.cells import biasdac
 from nemta.checks import dnl
 
@@ -53,7 +55,7 @@ def test_prediction_against_monte_carlo():
 
 def test_unit_sigma_against_doc():
     """doc/biasdac.rst: gm/ID 2.1 per volt at VDS 0.6 V times 13.3 mV gives 2.8 %."""
-    assert dnl.unit_sigma("sky130", 1.0, 0.5, 50e-6, 0.6) == pytest.approx(0.028, rel=0.03)
+    assert dnl.unit_sigma(load_kit("sky130"), 1.0, 0.5, 50e-6, 0.6) == pytest.approx(0.028, rel=0.03)
 
 
 # the spread bound and the worst transition

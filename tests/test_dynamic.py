@@ -8,19 +8,20 @@ from nemta import spec as specification
 from nemta.cells import gm
 from nemta.models import dynamic
 from nemta.models.devices import Mos, Resistor
+from nemta.models.kit import load as load_kit
 from nemta.models.network import Network
 from nemta.models.noise import small_signal
 from nemta.size_dynamic import DynamicSizingError, Settling, Supply, broken_lines, check_settling, kickbacks, worse_of
 from nemta.tables import sweep
 from nemta.tables.junctions import Junction
 
-KIT = "sky130"
+KIT = load_kit("sky130")
 
 
 @pytest.fixture(scope="module")
 def design():
-    record = json.loads(gm.sizing_path(KIT).read_text())
-    return record["sizing"], specification.load(), sweep.corner(KIT, "tt")
+    record = json.loads(gm.sizing_path(KIT.name).read_text())
+    return record["sizing"], specification.load(), sweep.corner(KIT.name, "tt")
 
 
 def device_point(name, sizing, voltages, corner):
@@ -30,7 +31,7 @@ def device_point(name, sizing, voltages, corner):
     device = Mos(KIT, part["device"], corner.name, part["w"], part["l"])
     vgs, vds, vsb = sign * (gate - source), sign * (drain - source), max(sign * (source - body), 0.0)
     values, _, _ = small_signal(device, vgs, vds, vsb)
-    junction = Junction(KIT, part["device"], corner.name)
+    junction = Junction(KIT.name, part["device"], corner.name)
     values["cdb"] = junction.drain(part["w"], part["nf"], max(sign * (drain - body), 0.0))
     return values
 
@@ -69,7 +70,7 @@ def test_tail_path_of_the_supply_against_hand_calculation(design):
     times the output tail's conductance, with the share that R_E2 carries from S1 to S2 and the
     tail's drain capacitance at 1 MHz."""
     sizing, spec, corner = design
-    cell = dynamic.ideal_lines(gm.cell(KIT, sizing))
+    cell = dynamic.ideal_lines(gm.cell(KIT.name, sizing))
     network, _, voltages = dynamic.transconductor(KIT, corner, sizing, spec, 0, cell=cell, supplies=True)
     node = "VDDA:replica level"
     values, current = dynamic.solve(network, {node: dynamic.HOLD})

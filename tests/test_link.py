@@ -6,6 +6,7 @@ from nemta import kits
 from nemta.cells import bias
 from nemta.models import noise
 from nemta.models.chain import SolveError
+from nemta.models.kit import load as load_kit
 from nemta.netlist import subcircuit
 from nemta.tables import sweep
 
@@ -35,7 +36,7 @@ def test_link_voltages_against_ngspice(tmp_path, kit_name, corner_name):
     and the output current within 1 %."""
     cell = bias.cell(kit_name, {"parts": SIZES[kit_name]})
     corner = sweep.corner(kit_name, corner_name)
-    model, current = noise.link_voltages(kit_name, corner, cell, CURRENT, GATE)
+    model, current = noise.link_voltages(load_kit(kit_name), corner, cell, CURRENT, GATE)
     found = simulated(kit_name, cell, corner, tmp_path)
     for net in ("PG", "PA", "PB", "ICOPY"):
         assert model[net] == pytest.approx(found[net], abs=0.025), net
@@ -46,4 +47,4 @@ def test_link_voltages_against_ngspice(tmp_path, kit_name, corner_name):
 def test_link_without_headroom_fails():
     cell = bias.cell("sky130", {"parts": dict(SIZES["sky130"], link_res=(0.69, 400.0, 1))})
     with pytest.raises(SolveError):
-        noise.link_voltages("sky130", sweep.corner("sky130", "slow_cold"), cell, CURRENT, GATE)
+        noise.link_voltages(load_kit("sky130"), sweep.corner("sky130", "slow_cold"), cell, CURRENT, GATE)

@@ -6,6 +6,7 @@ from nemta.checks import noise as check
 from nemta.cells import biasdac
 from nemta.netlist import subcircuit
 from nemta.spec import load, limits
+from nemta.models.kit import load as load_kit
 from nemta.size_noise import BiasSizer, NoiseSizingError
 from nemta.tables import sweep
 
@@ -85,7 +86,7 @@ def test_a_device_the_netlist_lacks_fails():
 def sizer():
     spec = load()
     data = limits("sky130")
-    return BiasSizer("sky130", spec, data["corners"], data)
+    return BiasSizer(load_kit("sky130"), spec, data["corners"], data)
 
 
 def test_the_dac_unit_just_inside_and_just_past_its_dnl_line(sizer):

@@ -5,11 +5,12 @@ import pytest
 
 from nemta.circuit import Cell
 from nemta.models import noise
+from nemta.models.kit import load as load_kit
 from nemta.models.devices import BOLTZMANN, ZERO_CELSIUS, Capacitor, Mos, Resistor
 from nemta.models.network import Network, grid
 from nemta.tables import sweep, table
 
-KIT = "sky130"
+KIT = load_kit("sky130")
 REFERENCE = (20.0, 0.75, 2)
 TAIL = (1800.0, 0.75, 180)
 SEGMENTS = 15
@@ -19,7 +20,7 @@ IREF = 50e-6
 
 
 def mirror(segments=SEGMENTS, plates=PLATES):
-    cell = Cell("mirror", ["IREF", "D", "VSS"], KIT)
+    cell = Cell("mirror", ["IREF", "D", "VSS"], KIT.name)
     cell.add("MR", "nfet", ("IREF", "IREF", "VSS", "VSS"), *REFERENCE)
     for index in range(segments):
         ends = ("IREF" if index == 0 else f"R{index}", "VT" if index == segments - 1 else f"R{index + 1}")
@@ -52,7 +53,7 @@ def model(cell, corner, gate):
 def hand(corner, gate, gain_factor=1.0, corner_factor=1.0):
     """Reference noise times the squared current gain through a single-pole filter, the filter
     resistor's noise through the same pole, and the tail's own noise, integrated by the trapezoid."""
-    devices = table.load(KIT, "nfet", corner.name)
+    devices = table.load(KIT.name, "nfet", corner.name)
     reference = dict(L=REFERENCE[1], VDS=gate, VSB=0.0, VGS=gate)
     tail = dict(L=TAIL[1], VDS=DRAIN, VSB=0.0, VGS=gate)
     gm_reference = devices.lookup("gm_w", **reference) * REFERENCE[0]
@@ -75,7 +76,7 @@ def hand(corner, gate, gain_factor=1.0, corner_factor=1.0):
 
 
 def test_filtered_mirror_against_hand_calculation():
-    corner = sweep.corner(KIT, "tt")
+    corner = sweep.corner(KIT.name, "tt")
     gate = operating(corner)
     modelled = model(mirror(), corner, gate)
     right, pole, gain = hand(corner, gate)
@@ -89,7 +90,7 @@ def test_filtered_mirror_against_hand_calculation():
 
 
 def test_a_longer_filter_lowers_the_noise():
-    corner = sweep.corner(KIT, "tt")
+    corner = sweep.corner(KIT.name, "tt")
     gate = operating(corner)
     assert model(mirror(segments=30), corner, gate) < model(mirror(), corner, gate) < model(mirror(segments=3), corner, gate)
 

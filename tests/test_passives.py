@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 from nemta.models.devices import Capacitor
+from nemta.models.kit import load as load_kit
 from nemta.tables import resistors, sweep
 from nemta.tables.table import TABLES, TableError
 
@@ -51,16 +52,16 @@ def fresh_capacitance(folder, kit_name, corner_name):
 @pytest.mark.parametrize("kit_name, corner_name", sorted(FRESH))
 def test_plate_matches_a_fresh_ac_run(tmp_path, kit_name, corner_name):
     simulated = fresh_capacitance(tmp_path, kit_name, corner_name)
-    assert Capacitor(kit_name, corner_name, 30.0, 30.0).farads == pytest.approx(simulated, rel=0.005)
+    assert Capacitor(load_kit(kit_name), corner_name, 30.0, 30.0).farads == pytest.approx(simulated, rel=0.005)
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 def test_capacitance_corners_bracket_typical(kit_name):
     assert sweep.corner(kit_name, "slow_hot").cap in ("high", "wcs")
     assert sweep.corner(kit_name, "fast_cold").cap in ("low", "bcs")
-    typical = Capacitor(kit_name, "tt", 30.0, 30.0).farads
-    assert Capacitor(kit_name, "slow_hot", 30.0, 30.0).farads > typical * 1.05
-    assert Capacitor(kit_name, "fast_cold", 30.0, 30.0).farads < typical * 0.95
+    typical = Capacitor(load_kit(kit_name), "tt", 30.0, 30.0).farads
+    assert Capacitor(load_kit(kit_name), "slow_hot", 30.0, 30.0).farads > typical * 1.05
+    assert Capacitor(load_kit(kit_name), "fast_cold", 30.0, 30.0).farads < typical * 0.95
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
@@ -104,4 +105,4 @@ def test_garbled_capacitor_entry_fails(tmp_path, change):
     with pytest.raises(TableError, match="garbled resistor table"):
         resistors.load("sky130", root)
     with pytest.raises(TableError, match="garbled resistor table"):
-        Capacitor("sky130", "tt", 30.0, 30.0, root=root)
+        Capacitor(load_kit("sky130", root), "tt", 30.0, 30.0)

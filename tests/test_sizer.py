@@ -12,6 +12,7 @@ from nemta import compare, kits, predict, size, spec
 from nemta.cells import gm
 from nemta.models.chain import Chain
 from nemta.models.devices import Laser, Mos, OutsideTable, Resistor
+from nemta.models.kit import load as load_kit
 from nemta.netlist import subcircuit
 from nemta.tables import sweep, table
 from nemta.tables.table import TABLES, TableError
@@ -50,7 +51,7 @@ def test_degenerated_pair_against_hand_calculation(kit):
     the PMOS load. A factor of two in R_E1 or a swapped sign is far outside 5 %."""
     sizing = committed(kit)
     corner = sweep.corner(kit, "tt")
-    chain = Chain(kit, corner, sizing, spec.load())
+    chain = Chain(load_kit(kit), corner, sizing, spec.load())
     step = 2e-3
     stage = chain.input_stage(np.array([-step, 0.0, step]))
     currents = chain.current("MA", stage["inp"] - stage["sa"], stage["da"] - stage["sa"], stage["sa"])
@@ -85,7 +86,7 @@ def test_sized_resistor_is_what_the_netlist_draws(tmp_path):
     found, _ = run_ngspice(tmp_path, kit, corner, "\n".join(["vs S1 0 0.9", "vt S2 0 0.5", "vb VSS 0 0", *lines,
                                                            ".control", "op", "print 0.4/i(vs)", ".endc"]))
     simulated = -next(iter(found.values()))
-    model = Resistor(kit, "res_load", "slow_hot", length=part["length"], segments=part["segments"]).ohms
+    model = Resistor(load_kit(kit), "res_load", "slow_hot", length=part["length"], segments=part["segments"]).ohms
     assert simulated == pytest.approx(model, rel=5e-3)
 
 
@@ -106,7 +107,7 @@ def test_device_current_between_grid_nodes_against_ngspice(tmp_path, kit, device
     """The Hermite steps of the evaluator at points off every grid axis, in moderate and strong
     inversion; the straight blend of the lookup is 1 % to 3 % off at such points."""
     corner = sweep.corner(kit, "tt")
-    model = Mos(kit, device, "tt", 10.0, length)
+    model = Mos(load_kit(kit), device, "tt", 10.0, length)
     sign = 1 if device == "nfet" else -1
     points = [(1.1 + 0.017 * index, 1.31, 0.57) for index in range(12)]
     kit_entry = kits.load(kit)
@@ -131,7 +132,7 @@ def test_output_tail_against_a_single_device_sweep(tmp_path):
     sizing = committed(kit)
     part = sizing["devices"]["MT2A"]
     corner = sweep.corner(kit, "slow_cold")
-    chain = Chain(kit, corner, sizing, spec.load())
+    chain = Chain(load_kit(kit), corner, sizing, spec.load())
     gate = chain.bias()["gate"]
     entry = kits.load(kit)["device"]["nfet"]
     body = "\n".join([f"vg g 0 {gate}", "vd d 0 0.5", f"x1 d g 0 0 {entry['model']} L={part['l']} W={part['w']} nf={part['nf']}",
@@ -154,7 +155,7 @@ def test_headroom_chain_just_inside_and_just_past_its_closing_point():
     base = sweep.corner(kit, "slow_hot")
 
     def broken(vdd):
-        sizer = size.Sizer(kit, corners=[dataclasses.replace(base, vdd=vdd)])
+        sizer = size.Sizer(load_kit(kit), corners=[dataclasses.replace(base, vdd=vdd)])
         return sizer.close(sizer.evaluate(sizing, mismatch=False))
 
     assert broken(3.0) == []
@@ -213,8 +214,8 @@ def test_swapped_lengths_change_the_sizing(tmp_path):
     kit = "sky130"
     sizing = committed(kit)
     root = swapped_tables(tmp_path, kit, sizing)
-    normal = size.Sizer(kit).initial(sizing["devices"]["M1"]["w"], sizing["mirror_length"])
-    swapped = size.Sizer(kit, root=root).initial(sizing["devices"]["M1"]["w"], sizing["mirror_length"])
+    normal = size.Sizer(load_kit(kit)).initial(sizing["devices"]["M1"]["w"], sizing["mirror_length"])
+    swapped = size.Sizer(load_kit(kit, root)).initial(sizing["devices"]["M1"]["w"], sizing["mirror_length"])
     assert normal["devices"] != swapped["devices"]
 
 
@@ -227,15 +228,15 @@ def test_swapped_lengths_move_the_predicted_gain(tmp_path):
     root = swapped_tables(tmp_path, kit, sizing)
     corner = sweep.corner(kit, "tt")
     vin = predict.inputs(spec.load())
-    gains = [predict.deviation(vin, Chain(kit, corner, sizing, spec.load(), root=place).transfer(vin, 0.0)["i1"])[1]
+    gains = [predict.deviation(vin, Chain(load_kit(kit, place), corner, sizing, spec.load()).transfer(vin, 0.0)["i1"])[1]
              for place in (TABLES, root)]
     assert abs(gains[1] / gains[0] - 1) > 0.03
 
 
 def test_untabulated_length_and_outside_point_fail():
     with pytest.raises(TableError, match="not a tabulated length"):
-        Mos("sky130", "nfet", "tt", 10.0, 0.6, name="MX")
-    device = Mos("sky130", "nfet", "tt", 10.0, 0.5, name="MX")
+        Mos(load_kit("sky130"), "nfet", "tt", 10.0, 0.6, name="MX")
+    device = Mos(load_kit("sky130"), "nfet", "tt", 10.0, 0.5, name="MX")
     with pytest.raises(OutsideTable, match=r"MX .*VSB=3"):
         device.current(1.0, 1.0, 3.0)
     with pytest.raises(TableError, match="unknown axis VBS"):
@@ -246,12 +247,14 @@ def test_a_missing_table_names_the_file(tmp_path):
     shutil.copytree(TABLES, tmp_path / "tables")
     (tmp_path / "tables" / "sky130" / "pfet_slow_hot.npz").unlink()
     with pytest.raises(TableError, match="pfet at corner 'slow_hot'"):
-        Chain("sky130", sweep.corner("sky130", "slow_hot"), committed("sky130"), spec.load(), root=tmp_path / "tables")
+        Chain(load_kit("sky130", tmp_path / "tables"), sweep.corner("sky130", "slow_hot"), committed("sky130"), spec.load())
 
 
 def test_unknown_kit_fails():
+    with pytest.raises(TableError, match="no kit named 'nokit'"):
+        load_kit("nokit")
     with pytest.raises(spec.SpecError, match="unknown kit 'nokit'"):
-        size.Sizer("nokit")
+        spec.limits("nokit")
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -279,7 +282,7 @@ def test_bad_resistor_table_fails(tmp_path):
     (tmp_path / "sky130").mkdir()
     (tmp_path / "sky130" / "resistors.json").write_text('{"kit": "sky130", "corners": {"tt": {"res_load": {}}}}')
     with pytest.raises(TableError, match="garbled resistor table"):
-        Resistor("sky130", "res_load", "tt", length=5.0, root=tmp_path)
+        Resistor(load_kit("sky130", tmp_path), "res_load", "tt", length=5.0)
 
 
 # the netlist

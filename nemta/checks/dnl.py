@@ -13,6 +13,7 @@ from ..cells import biasdac
 from ..compare import SPREAD_BOUND, within_bound
 from ..models import noise
 from ..models.chain import SolveError
+from ..models.kit import load as load_kit
 from ..tables import sweep, table
 
 SAMPLES = 20
@@ -24,8 +25,9 @@ class DnlError(RuntimeError):
 
 
 def unit_sigma(kit, width, length, current, vds, corner=CORNER):
-    """Relative current sigma of one unit (um, um, A, V), from the table's pair coefficients."""
-    device = table.load(kit, "nfet", corner)
+    """Relative current sigma of one unit (um, um, A, V), from the table's pair coefficients; kit is a
+    loaded kit."""
+    device = kit.table("nfet", corner)
     gm_id = device.lookup("gm_id", L=length, VDS=vds, VSB=0.0, ID_W=current / width)
     area = math.sqrt(2 * width * length)
     return math.hypot(gm_id * device.avt / area, device.abeta / area)
@@ -166,7 +168,7 @@ def main(argv=None):
             voltages, _ = noise.dac_voltages(options.kit, sweep.corner(options.kit, CORNER), cell, 2 ** biasdac.BITS - 1,
                                              current, spec=spec.load())
             options.vds = float(voltages[f"U{biasdac.BITS - 1}"])
-        sigma_u = unit_sigma(options.kit, unit.w, unit.l, current, options.vds)
+        sigma_u = unit_sigma(load_kit(options.kit), unit.w, unit.l, current, options.vds)
         currents = read_currents(options.signoff)
         samples = np.array([dnl(row) for row in currents])
         rows = spread(predicted_sigma(sigma_u), samples)

@@ -6,11 +6,12 @@ import sys
 from pathlib import Path
 
 from . import bench, publish
-from .. import kits, spec as specification
+from .. import spec as specification
 from ..cells import bias, biasdac, channel, gm
 from ..circuit import Cell
 from ..models import noise
 from ..models.chain import Chain, SolveError
+from ..models.kit import load as load_kit
 from ..models.network import Network, NetworkError, grid
 from ..netlist import subcircuit
 from ..tables import sweep
@@ -117,9 +118,9 @@ def by_role(devices, roles):
     return found
 
 
-def silent(kit_name, cell, powers, prefix=""):
+def silent(kit, cell, powers, prefix=""):
     """Output noise power of the resistors whose body the kit's model leaves noiseless."""
-    kinds = {kind for kind, entry in kits.load(kit_name)["device"].items() if entry.get("body_noise") is False}
+    kinds = {kind for kind, entry in kit.description["device"].items() if entry.get("body_noise") is False}
     names = {f"{prefix}{device.name}" for device in cell.devices if device.kind in kinds}
     return sum(power for name, power in powers.items() if name in names)
 
@@ -151,47 +152,46 @@ def total_row(point, model, simulated):
 
 # the benches
 
-def run(kit_name, corner, cells, top, folder, source="iref", pattern=DEVICE):
+def run(kit, corner, cells, top, folder, source="iref", pattern=DEVICE):
     """ngspice .noise of a bench, sensed as the voltage of the node 'sense' in volts per ampere."""
-    kit = kits.load(kit_name)
-    lines = [f"* nemta noise comparison on {kit_name} at {corner.name}", *sweep.model_lines(kit, corner),
+    lines = [f"* nemta noise comparison on {kit.name} at {corner.name}", *sweep.model_lines(kit.description, corner),
              f".temp {corner.temp}", "* as in the signoff configuration, so that the filter chains, which carry no DC",
              "* current, start from a defined operating point", ".option rshunt=1e15",
              *[subcircuit(cell) for cell in cells], *top,
              ".control", "set sqrnoise", f"noise v(sense) {source} dec 20 1k 100meg 1", "setplot noise2",
              "print all > noise.txt", "echo nemta noise done", ".endc", ".end"]
     try:
-        sweep.run_deck(kit, "\n".join(lines) + "\n", folder, "noise", "nemta noise done", minutes=20)
+        sweep.run_deck(kit.description, "\n".join(lines) + "\n", folder, "noise", "nemta noise done", minutes=20)
     except sweep.SweepError as error:
         raise NoiseCheckError(str(error)) from None
     return read_sources(Path(folder) / "noise.txt", pattern)
 
 
-def tail_cell(kit_name, gm_sizing, tails=("MT2A",), name="lld_tail_mirror"):
+def tail_cell(kit, gm_sizing, tails=("MT2A",), name="lld_tail_mirror"):
     """MR with its filtered output-tail line and the tails on it, out of the sized transconductor."""
-    source = gm.cell(kit_name, gm_sizing)
+    source = gm.cell(kit.name, gm_sizing)
     ports = ["IREF", *[gm.CONNECTIONS[tail][0] for tail in tails], "VSS"]
-    cell = Cell(name, ports, kit_name)
+    cell = Cell(name, ports, kit.name)
     for device in source.devices:
         if device.name in ("MR", *tails) or device.group in ("RT2", "CT2"):
             cell.add(device.name, device.kind, device.nets, device.w, device.l, device.nf, device.group)
     return cell.check()
 
 
-def tail_voltages(kit_name, corner, gm_sizing, spec, code=0):
+def tail_voltages(kit, corner, gm_sizing, spec, code=0):
     """Every net of the sized transconductor at zero input and a code."""
-    chain = Chain(kit_name, corner, gm_sizing, spec)
-    voltages, _ = noise.gm_voltages(chain, code, spec, gm.cell(kit_name, gm_sizing))
+    chain = Chain(kit, corner, gm_sizing, spec)
+    voltages, _ = noise.gm_voltages(chain, code, spec, gm.cell(kit.name, gm_sizing))
     return voltages
 
 
-def filtered_mirror(kit_name, corner, gm_sizing, spec, folder):
+def filtered_mirror(kit, corner, gm_sizing, spec, folder):
     """The output-tail mirror alone: MR fed by an ideal reference, its filtered line, one tail with
     its drain held at its operating voltage."""
-    cell = tail_cell(kit_name, gm_sizing)
-    voltages = tail_voltages(kit_name, corner, gm_sizing, spec)
+    cell = tail_cell(kit, gm_sizing)
+    voltages = tail_voltages(kit, corner, gm_sizing, spec)
     network = Network(grid(1e3, 1e8), grounds=("VSS",), celsius=corner.temp)
-    noise.stamp(network, noise.Block(cell, voltages, {}, (), gm.source_of), kit_name, corner)
+    noise.stamp(network, noise.Block(cell, voltages, {}, (), gm.source_of), kit, corner)
     network.sense("S1", "VSS", SENSE)
     powers, groups = network.contributions()
     model = {}
@@ -199,44 +199,44 @@ def filtered_mirror(kit_name, corner, gm_sizing, spec, folder):
         model[groups[name]] = model.get(groups[name], 0.0) + power
     top = [f"iref 0 iref dc {spec['bias']['iref_ua']:g}u ac 1", f"vd drain 0 {voltages['S1']:.6g}", "hsense sense 0 vd 1",
            f"xdut iref drain 0 {cell.name}", f".nodeset v(iref)={voltages['IREF']:.4g} v(xdut.vt2)={voltages['IREF']:.4g}"]
-    total, devices = run(kit_name, corner, [cell], top, folder)
+    total, devices = run(kit, corner, [cell], top, folder)
     simulated = {}
     for device in cell.devices:
         key = f"x{device.name.lower()}"
         if key in devices:
             source = "capacitors" if device.kind == "cap_filter" else gm.source_of(device)
             simulated[source] = simulated.get(source, 0.0) + devices[key]
-    point = f"{kit_name} {corner.name}: filtered tail mirror"
+    point = f"{kit.name} {corner.name}: filtered tail mirror"
     return rows_of(point, model, simulated) + judged_rows(point, math.sqrt(sum(model.values())),
-                                                          silent(kit_name, cell, powers), math.sqrt(total))
+                                                          silent(kit, cell, powers), math.sqrt(total))
 
 
-def shared_cell(kit_name, gm_sizing, dac_cell, link_cell):
+def shared_cell(kit, gm_sizing, dac_cell, link_cell):
     """The DAC, the link and MR's output-tail line with both tails as one cell, so that the DAC
     reference reaches the sensed node along the units and along the tails."""
     ports = ["IREF", "B4", "B3", "B2", "B1", "B0", "OUT", "S1", "S2", "VDDA", "VSS"]
-    cell = Cell("lld_shared_reference", ports, kit_name)
+    cell = Cell("lld_shared_reference", ports, kit.name)
     for device in dac_cell.devices:
         cell.add(device.name, device.kind, device.nets, device.w, device.l, device.nf, device.group)
     for device in link_cell.devices:
         cell.add(device.name, device.kind, device.nets, device.w, device.l, device.nf, device.group)
-    for device in tail_cell(kit_name, gm_sizing, ("MT2A", "MT2B")).devices:
+    for device in tail_cell(kit, gm_sizing, ("MT2A", "MT2B")).devices:
         nets = tuple("IGM" if net == "IREF" else net for net in device.nets)
         cell.add(device.name, device.kind, nets, device.w, device.l, device.nf, device.group)
     return cell.check()
 
 
-def shared_source(kit_name, corner, gm_sizing, dac_cell, link_cell, spec, folder):
+def shared_source(kit, corner, gm_sizing, dac_cell, link_cell, spec, folder):
     """One source along two paths: the DAC reference at the top code reaches the sensed node through
     the units and, through the link, MR and the output tails, with the same sign."""
-    cell = shared_cell(kit_name, gm_sizing, dac_cell, link_cell)
-    chain_volts = tail_voltages(kit_name, corner, gm_sizing, spec, TOP)
+    cell = shared_cell(kit, gm_sizing, dac_cell, link_cell)
+    chain_volts = tail_voltages(kit, corner, gm_sizing, spec, TOP)
     out = chain_volts["OUT"]
-    dac_volts, _, link_volts, _, _ = noise.bias_voltages(kit_name, corner, dac_cell, link_cell, TOP, spec["bias"]["iref_ua"] * 1e-6,
+    dac_volts, _, link_volts, _, _ = noise.bias_voltages(kit, corner, dac_cell, link_cell, TOP, spec["bias"]["iref_ua"] * 1e-6,
                                                       out, chain_volts["IREF"], spec)
     voltages = dict(dac_volts)
     voltages.update({key: value for key, value in link_volts.items() if key not in dac_volts})
-    tail_nets = {net for device in tail_cell(kit_name, gm_sizing, ("MT2A", "MT2B")).devices for net in device.nets}
+    tail_nets = {net for device in tail_cell(kit, gm_sizing, ("MT2A", "MT2B")).devices for net in device.nets}
     voltages.update({("IGM" if net == "IREF" else net): chain_volts[net] for net in tail_nets - {"VSS"}})
     names = {device.name for device in dac_cell.devices}
     links = {device.name for device in link_cell.devices}
@@ -253,14 +253,14 @@ def shared_source(kit_name, corner, gm_sizing, dac_cell, link_cell, spec, folder
 
     def solve(ports):
         network = Network(grid(1e3, 1e8), grounds=("VSS", "VDDA"), celsius=corner.temp)
-        noise.stamp(network, noise.Block(cell, voltages, merge, ("logic", "driver", "dummy"), category, "", ports), kit_name,
+        noise.stamp(network, noise.Block(cell, voltages, merge, ("logic", "driver", "dummy"), category, "", ports), kit,
                     corner)
         network.sense("SENSE", "VSS", SENSE)
         powers, groups = network.contributions()
         found = {}
         for name, power in powers.items():
             found[groups[name]] = found.get(groups[name], 0.0) + power
-        return found, silent(kit_name, cell, powers)
+        return found, silent(kit, cell, powers)
 
     both, quiet = solve({"OUT": "SENSE", "S1": "SENSE", "S2": "SENSE"})
     units, _ = solve({"OUT": "SENSE", "S1": "VSS", "S2": "VSS"})
@@ -273,13 +273,13 @@ def shared_source(kit_name, corner, gm_sizing, dac_cell, link_cell, spec, folder
            f"v(xdut.vlv)={dac_volts['VCAS']:.4g} v(xdut.igm)={voltages['IGM']:.4g} v(xdut.vt2)={voltages['IGM']:.4g} "
            f"v(xdut.icopy)={voltages['ICOPY']:.4g} v(xdut.pg)={voltages['PG']:.4g}",
            f"xdut iref b4 b3 b2 b1 b0 out s1 s2 vdda 0 {cell.name}"]
-    total, devices = run(kit_name, corner, [cell], top, folder)
+    total, devices = run(kit, corner, [cell], top, folder)
     simulated = {}
     for device in cell.devices:
         key = f"x{device.name.lower()}"
         if key in devices:
             simulated[category(device)] = simulated.get(category(device), 0.0) + devices[key]
-    point = f"{kit_name} {corner.name}: DAC reference along two paths"
+    point = f"{kit.name} {corner.name}: DAC reference along two paths"
     rows = rows_of(point, both, simulated) + judged_rows(point, math.sqrt(sum(both.values())), quiet, math.sqrt(total))
     reference = "reference"
     quadrature = units[reference] + tail[reference]
@@ -315,10 +315,10 @@ def channel_sources(devices, channel):
     return found
 
 
-def channel_point(kit_name, corner, channel, gm_sizing, dac_cell, link_cell, spec, folder, code=TOP):
+def channel_point(kit, corner, channel, gm_sizing, dac_cell, link_cell, spec, folder, code=TOP):
     """The whole channel's model against ngspice .noise of its netlist at one corner and code, in the
     bench's test conditions, sensed as the laser current."""
-    network, _ = noise.channel_network(kit_name, corner, gm_sizing, dac_cell, link_cell, code, spec)
+    network, _ = noise.channel_network(kit, corner, gm_sizing, dac_cell, link_cell, code, spec)
     powers, groups = network.contributions()
     model = {}
     for name, power in powers.items():
@@ -334,17 +334,17 @@ def channel_point(kit_name, corner, channel, gm_sizing, dac_cell, link_cell, spe
            "ep sp cm drive 0 1", "en sn cm drive 0 -1", "rsp sp inp 50", "rsn sn inn 50", "rin inp inn 100", *bits,
            "hsense sense 0 vlaser 1",
            f"xdut inp inn out iref b4 b3 b2 b1 b0 vdda vddo 0 {channel.name}"]
-    total, devices = run(kit_name, corner, [*channel.children(), channel], top, folder, source="vin", pattern=BLOCK_DEVICE)
+    total, devices = run(kit, corner, [*channel.children(), channel], top, folder, source="vin", pattern=BLOCK_DEVICE)
     simulated = channel_sources(devices, channel)
     simulated.pop("capacitors", None)
-    point = f"{kit_name} {corner.name}: lld_channel, code {code}"
-    quiet = sum(silent(kit_name, part.cell, powers, prefix) for part, prefix in
+    point = f"{kit.name} {corner.name}: lld_channel, code {code}"
+    quiet = sum(silent(kit, part.cell, powers, prefix) for part, prefix in
                 ((channel.parts[0], "gm."), (channel.parts[1], "dac."), (channel.parts[2], "link.")))
     return rows_of(point, model, simulated) + judged_rows(point, math.sqrt(sum(model.values())), quiet,
                                                           math.sqrt(sum(simulated.values())))
 
 
-def extracted_dac(kit_name, signoff, dac_cell, spec, config_corners):
+def extracted_dac(kit, signoff, dac_cell, spec, config_corners):
     """The DAC model at the top code against the dac_noise runs of signoff on the extracted cell."""
     netlist = Path(signoff) / "netlists" / "lld_biasdac.spice"
     if not netlist.is_file():
@@ -357,15 +357,15 @@ def extracted_dac(kit_name, signoff, dac_cell, spec, config_corners):
             raise NoiseCheckError(f"no {path}; run signoff first")
         total, devices = read_sources(path)
         simulated = by_role(devices, roles)
-        network = noise.dac_noise(kit_name, corner, dac_cell, TOP, spec)
+        network = noise.dac_noise(kit, corner, dac_cell, TOP, spec)
         powers, groups = network.contributions()
         model = {}
         for name, power in powers.items():
             if groups[name] != "bench":
                 model[groups[name]] = model.get(groups[name], 0.0) + power
-        point = f"{kit_name} {corner.name}: extracted lld_biasdac, code {TOP}"
+        point = f"{kit.name} {corner.name}: extracted lld_biasdac, code {TOP}"
         rows += rows_of(point, model, simulated) + judged_rows(point, math.sqrt(sum(powers.values())),
-                                                               silent(kit_name, dac_cell, powers), math.sqrt(total))
+                                                               silent(kit, dac_cell, powers), math.sqrt(total))
     return rows
 
 
@@ -409,12 +409,13 @@ def main(argv=None):
         chain = json.loads((Path(options.design) / options.kit / "lld_channel.noise.json").read_text())
         link_cell = bias.cell(options.kit, chain["link"])
         work = Path(options.work) / options.kit
-        rows = filtered_mirror(options.kit, corner, gm_sizing, spec, work / "mirror")
-        rows += shared_source(options.kit, corner, gm_sizing, dac_cell, link_cell, spec, work / "shared")
+        kit = load_kit(options.kit)
+        rows = filtered_mirror(kit, corner, gm_sizing, spec, work / "mirror")
+        rows += shared_source(kit, corner, gm_sizing, dac_cell, link_cell, spec, work / "shared")
         whole = channel.cell(options.kit, gm_sizing, biasdac.load_sizing(options.kit, options.design), chain["link"])
-        rows += channel_point(options.kit, corner, whole, gm_sizing, dac_cell, link_cell, spec, work / "channel")
+        rows += channel_point(kit, corner, whole, gm_sizing, dac_cell, link_cell, spec, work / "channel")
         if options.signoff:
-            rows += extracted_dac(options.kit, options.signoff, dac_cell, spec, sweep.corners(options.kit))
+            rows += extracted_dac(kit, options.signoff, dac_cell, spec, sweep.corners(options.kit))
     except (NoiseCheckError, OSError, KeyError, ValueError, SolveError, TableError, NetworkError) as error:
         print(f"nemta.checks.noise: {error}", file=sys.stderr)
         return 1

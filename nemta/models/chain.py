@@ -1,8 +1,8 @@
 import dataclasses
+import json
 
 import numpy as np
 
-from ..tables.table import TABLES
 from .devices import Laser, Mos, Resistor
 
 
@@ -12,7 +12,6 @@ class SolveError(RuntimeError):
 
 # devices that set the levels and the replica loop; their operating point is kept per sizing
 BIAS_DEVICES = ("MR", "MNB", "MPB", "MPLV", "MRT", "MRI", "MRC", "MPQT", "MPQ2", "MQA", "MQB", "MQLA", "MQLB", "MQ2")
-_BIASES = {}
 
 
 @dataclasses.dataclass
@@ -24,19 +23,23 @@ class Options:
 
 
 def newton(residual, guess, scale, limit=0.2, iterations=80, tolerance=1e-3, delta=1e-6):
-    """Batched Newton over rows of unknowns; residual(x, strict) returns an array shaped like x."""
+    """Batched Newton over rows of unknowns; residual(x, strict) returns an array shaped like x, whose
+    last axis holds the unknowns. The point and its moves for the Jacobian go through one call, as an
+    extra leading axis."""
     x = np.array(guess, dtype=float)
     rows, count = x.shape
     for _ in range(iterations):
-        value = residual(x, False) / scale
+        moves = np.repeat(x[None], count + 1, axis=0)
+        for column in range(count):
+            moves[column + 1, :, column] += delta
+        values = residual(moves, False) / scale
+        value = values[0]
         if np.max(np.abs(value)) < tolerance:
             residual(x, True)
             return x
         jacobian = np.empty((rows, count, count))
         for column in range(count):
-            moved = x.copy()
-            moved[:, column] += delta
-            jacobian[:, :, column] = (residual(moved, False) / scale - value) / delta
+            jacobian[:, :, column] = (values[column + 1] - value) / delta
         try:
             step = np.linalg.solve(jacobian, -value[..., None])[..., 0]
         except np.linalg.LinAlgError:
@@ -65,23 +68,23 @@ def bisect(function, low, high, steps=60):
 class Chain:
     """The transconductor's DC chain at one corner, solved from the device tables."""
 
-    def __init__(self, kit_name, corner, sizing, spec, root=TABLES, mismatch=None):
-        self.kit_name, self.corner, self.sizing, self.spec, self.root = kit_name, corner, sizing, spec, root
+    def __init__(self, kit, corner, sizing, spec, mismatch=None):
+        self.kit, self.corner, self.sizing, self.spec = kit, corner, sizing, spec
         self.vdd = corner.vdd
         self.temp = corner.temp
         mismatch = mismatch or {}
         self.mos = {}
         for name, part in sizing["devices"].items():
-            device = Mos(kit_name, part["device"], corner.name, part["w"], part["l"], name=name, root=root)
+            device = Mos(kit, part["device"], corner.name, part["w"], part["l"], name=name)
             device.offset, device.factor = mismatch.get(name, (0.0, 1.0))
             self.mos[name] = device
-        self.res = {name: Resistor(kit_name, part["kind"], corner.name, length=part["length"], segments=part["segments"],
-                                   name=name, root=root)
+        self.res = {name: Resistor(kit, part["kind"], corner.name, length=part["length"], segments=part["segments"], name=name)
                     for name, part in sizing["resistors"].items()}
         self.laser = Laser(spec["laser"]["saturation_a"], spec["laser"]["emission"], spec["laser"]["series_ohm"])
         self.iref = spec["bias"]["iref_ua"] * 1e-6
         self._bias = None
-        self._stages = {}
+        # the DC chain reads only the devices, the resistors and the specification
+        self.key = (corner, json.dumps([sizing["devices"], sizing["resistors"], spec, sorted(mismatch.items())], sort_keys=True))
 
     def ohms(self, name):
         return self.res[name].ohms
@@ -95,17 +98,14 @@ class Chain:
     def bias(self):
         if self._bias is not None:
             return self._bias
-        key = self._bias_key()
-        if key not in _BIASES:
-            _BIASES[key] = self._solve_bias()
-        self._bias = _BIASES[key]
+        self._bias = self.kit.memo.get("bias chain", self._bias_key(), self._solve_bias)
         return self._bias
 
     def _bias_key(self):
         parts = tuple((name, tuple(sorted(self.sizing["devices"][name].items())), self.mos[name].offset, self.mos[name].factor)
                       for name in BIAS_DEVICES if name in self.sizing["devices"])
         level = tuple(sorted(self.sizing["resistors"]["RLV"].items()))
-        return (self.kit_name, self.corner.name, self.vdd, self.temp, str(self.root), self.iref, parts, level)
+        return (self.corner.name, self.vdd, self.temp, self.iref, parts, level)
 
     def _solve_bias(self):
         vdd = self.vdd
@@ -152,10 +152,7 @@ class Chain:
 
     def input_stage(self, vin):
         vin = np.atleast_1d(np.asarray(vin, dtype=float))
-        key = vin.tobytes()
-        if key not in self._stages:
-            self._stages[key] = self._input_stage(vin)
-        return self._stages[key]
+        return dict(self.kit.memo.get("input stage", (self.key, vin.tobytes()), lambda: self._input_stage(vin)))
 
     def _input_stage(self, vin):
         bias = self.bias()
@@ -165,7 +162,7 @@ class Chain:
         degeneration = self.ohms("RE1")
 
         def residual(x, strict):
-            sa, sb, da, db, ct, ca, cb = x.T
+            sa, sb, da, db, ct, ca, cb = np.moveaxis(x, -1, 0)
             cm = (da * half[1] + db * half[0]) / (half[0] + half[1])
             ia = self.current("MA", inp - sa, da - sa, sa, strict)
             ib = self.current("MB", inn - sb, db - sb, sb, strict)
@@ -180,7 +177,7 @@ class Chain:
             pb = self.current("MPCB", vdd - cb, vdd - cb, 0.0, strict)
             across = (da - db) / (half[0] + half[1])
             return np.stack([ia - (sa - sb) / degeneration - ta, ib + (sa - sb) / degeneration - tb,
-                             la - ia - across, lb - ib + across, ica + icb - tail, pa - ica, pb - icb], axis=1)
+                             la - ia - across, lb - ib + across, ica + icb - tail, pa - ica, pb - icb], axis=-1)
 
         vcm = bias["vcm"]
         guess = np.column_stack([np.full_like(vin, 0.7), np.full_like(vin, 0.7), np.full_like(vin, vcm),
@@ -204,7 +201,7 @@ class Chain:
             fixed = float(self.current("MT2A", gate, bias["level"], 0.0)), float(self.current("MT2B", gate, bias["level"], 0.0))
 
         def residual(x, strict):
-            s1, s2, m2d, out = x.T
+            s1, s2, m2d, out = np.moveaxis(x, -1, 0)
             i1 = self.current("M1", gate_b - s1, out - s1, s1, strict)
             i2 = self.current("M2", gate_a - s2, m2d - s2, s2, strict)
             if options.ideal_tails:
@@ -219,7 +216,7 @@ class Chain:
             else:
                 target = vdd - self.laser.drop(i1 + dac, self.temp)
             return np.stack([i1 - ta - (s1 - s2) / degeneration, i2 + (s1 - s2) / degeneration - tb, ic - i2,
-                             (out - target) * 1e-3], axis=1)
+                             (out - target) * 1e-3], axis=-1)
 
         level = bias["level"]
         guess = np.column_stack([np.full_like(gate_a, level), np.full_like(gate_a, level),
@@ -232,6 +229,11 @@ class Chain:
 
     def transfer(self, vin, dac, options=Options()):
         """Node voltages and M1 current over the input voltages, with parts of the chain made ideal."""
+        vin = np.atleast_1d(np.asarray(vin, dtype=float))
+        key = (self.key, vin.tobytes(), float(dac), dataclasses.astuple(options))
+        return dict(self.kit.memo.get("transfer", key, lambda: self._transfer(vin, dac, options)))
+
+    def _transfer(self, vin, dac, options):
         stage = self.input_stage(vin)
         gate_a, gate_b = stage["da"], stage["db"]
         if options.linear_drive:

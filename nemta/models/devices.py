@@ -2,8 +2,8 @@ import math
 
 import numpy as np
 
-from ..tables import resistors, table
-from ..tables.table import TABLES, TableError
+from ..tables import resistors
+from ..tables.table import TableError
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -55,46 +55,41 @@ class Mos:
 
     Voltages are magnitudes as in the tables (source-referred and positive for the pfet)."""
 
-    def __init__(self, kit_name, device, corner, width, length, name="", root=TABLES):
-        self.table = table.load(kit_name, device, corner, root)
-        self.kit, self.device, self.corner = kit_name, device, corner
+    def __init__(self, kit, device, corner, width, length, name=""):
+        self.kit, self.device, self.corner = kit, device, corner
+        self.table = kit.table(device, corner)
         self.width, self.length, self.name = float(width), float(length), name or device
         if not math.isfinite(self.width) or self.width <= 0:
             raise TableError(f"{self.name}: width {width} is not positive")
-        lengths = self.table.axes["L"]
-        found = np.nonzero(np.abs(lengths - self.length) < 1e-9)[0]
-        if not len(found):
-            raise TableError(f"{self.name}: L={length:g} um is not a tabulated length of {kit_name} {device} "
-                             f"({', '.join(f'{value:g}' for value in lengths)})")
-        index = int(found[0])
-        self.data = {quantity: self.table.data[quantity][index] / self.table.width for quantity in QUANTITIES}
+        try:
+            self.packed = kit.slice(device, corner, self.length)
+        except TableError as error:
+            raise TableError(f"{self.name}: {error}") from None
+        axes = self.table.axes
+        self.axes = axes["VDS"], axes["VSB"], axes["VGS"]
+        self.steps = tuple(np.diff(axis) for axis in self.axes)
 
     def where(self):
-        return f"{self.name} ({self.kit} {self.device} {self.width:g}/{self.length:g} at {self.corner})"
+        return f"{self.name} ({self.kit.name} {self.device} {self.width:g}/{self.length:g} at {self.corner})"
 
     def current(self, vgs, vds, vsb, strict=True):
         """Drain current by cubic Hermite steps along VGS, VDS and VSB with the tabulated gm, gds and
         -gmb as slopes, in log current where the current is positive. A straight blend between the
         25 mV gate steps leaves ripples of about 0.1 % in the current, which read as INL."""
         vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-        axes = self.table.axes
-        drain, drain_share = _bracket(axes["VDS"], vds, "VDS", self, strict)
-        body, body_share = _bracket(axes["VSB"], vsb, "VSB", self, strict)
-        gate, gate_share = _bracket(axes["VGS"], vgs, "VGS", self, strict)
-        data = self.data
-        gate_step = axes["VGS"][gate + 1] - axes["VGS"][gate]
-        drains = np.stack([drain, drain, drain + 1, drain + 1])
-        bodies = np.stack([body, body + 1, body, body + 1])
-        pick = lambda name, offset: data[name][drains, bodies, gate + offset]
-        value = _hermite(pick("id", 0), pick("id", 1), pick("gm", 0), pick("gm", 1), gate_step, gate_share)
-        lean = lambda name: (1 - gate_share) * pick(name, 0) + gate_share * pick(name, 1)
-        gds, gmb = lean("gds"), lean("gmb")
-        drain_step = axes["VDS"][drain + 1] - axes["VDS"][drain]
-        sides = _hermite(value[0:2], value[2:4], gds[0:2], gds[2:4], drain_step, drain_share)
+        drains, bodies, gates = self.axes
+        drain, drain_share = _bracket(drains, vds, "VDS", self, strict)
+        body, body_share = _bracket(bodies, vsb, "VSB", self, strict)
+        gate, gate_share = _bracket(gates, vgs, "VGS", self, strict)
+        drain_steps, body_steps, gate_steps = self.steps
+        rows, columns = np.stack([drain, drain, drain + 1, drain + 1]), np.stack([body, body + 1, body, body + 1])
+        low, high = self.packed[:, rows, columns, gate], self.packed[:, rows, columns, gate + 1]
+        value = _hermite(low[0], high[0], low[1], high[1], gate_steps[gate], gate_share)
+        gds = (1 - gate_share) * low[2] + gate_share * high[2]
+        gmb = (1 - gate_share) * low[3] + gate_share * high[3]
+        sides = _hermite(value[0:2], value[2:4], gds[0:2], gds[2:4], drain_steps[drain], drain_share)
         side_gmb = (1 - drain_share) * gmb[0:2] + drain_share * gmb[2:4]
-        body_step = axes["VSB"][body + 1] - axes["VSB"][body]
-        low, high, low_gmb, high_gmb = sides[0], sides[1], side_gmb[0], side_gmb[1]
-        return self.width * _hermite(low, high, -low_gmb, -high_gmb, body_step, body_share)
+        return self.width * _hermite(sides[0], sides[1], -side_gmb[0], -side_gmb[1], body_steps[body], body_share)
 
     def gm_id(self, vgs, vds, vsb):
         return self.table.lookup("gm_id", L=self.length, VDS=vds, VSB=vsb, VGS=vgs)
@@ -118,11 +113,8 @@ class Mos:
 class Resistor:
     """A resistor of parallel segments of the kit's drawn width, from the fitted resistor table."""
 
-    def __init__(self, kit_name, kind, corner, value=None, length=None, segments=1, name="", root=TABLES):
-        data = resistors.load(kit_name, root)
-        if corner not in data["corners"]:
-            raise TableError(f"the resistor table of {kit_name} has no corner {corner}")
-        entry = data["corners"][corner][kind]
+    def __init__(self, kit, kind, corner, value=None, length=None, segments=1, name=""):
+        entry = kit.passive(kind, corner)
         self.kind, self.name, self.segments = kind, name or kind, int(segments)
         self.width, self.end, self.per_um = entry["width"], entry["end"], entry["per_um"]
         if length is None:
@@ -139,14 +131,11 @@ class Resistor:
 class Capacitor:
     """A filter capacitor plate of width x length um, from the area and edge fit of the resistor table."""
 
-    def __init__(self, kit_name, corner, width, length, root=TABLES):
-        data = resistors.load(kit_name, root)
-        if corner not in data["corners"]:
-            raise TableError(f"the resistor table of {kit_name} has no corner {corner}")
-        entry = data["corners"][corner][resistors.CAPACITOR]
+    def __init__(self, kit, corner, width, length):
+        entry = kit.passive(resistors.CAPACITOR, corner)
         self.width, self.length = float(width), float(length)
         if not (math.isfinite(self.width) and math.isfinite(self.length)) or self.width <= 0 or self.length <= 0:
-            raise TableError(f"{kit_name} capacitor: {width} x {length} um is not a plate")
+            raise TableError(f"{kit.name} capacitor: {width} x {length} um is not a plate")
         self.area, self.edge = entry["area_ff_um2"], entry["edge_ff_um"]
 
     @property

@@ -5,7 +5,6 @@ import numpy as np
 
 from ..cells import gm
 from ..circuit import Cell
-from ..tables.table import TABLES
 from .chain import Chain
 from .devices import Mos
 from .network import Network, NetworkError
@@ -60,13 +59,13 @@ def ideal_lines(cell, factor=1e3):
     return copy
 
 
-def transconductor(kit_name, corner, sizing, spec, code, vin=0.0, frequencies=(SUPPLY_FREQUENCY,), cell=None,
-                   supplies=False, wiring=0.0, root=TABLES):
+def transconductor(kit, corner, sizing, spec, code, vin=0.0, frequencies=(SUPPLY_FREQUENCY,), cell=None,
+                   supplies=False, wiring=0.0):
     """The transconductor's small-signal network at an input voltage, in its bench (laser, source
     resistors, the DAC current at OUT), with every node capacitance of the tables. With supplies,
     VDDA and VDDO are nodes held by HOLD and split by path; otherwise they are grounds."""
-    cell = cell or gm.cell(kit_name, sizing)
-    chain = Chain(kit_name, corner, sizing, spec, root)
+    cell = cell or gm.cell(kit.name, sizing)
+    chain = Chain(kit, corner, sizing, spec)
     voltages, current = gm_voltages(chain, code, spec, cell, vin)
     voltages = dict(voltages)
     voltages.update({net: voltages["IREF"] for device in cell.devices if device.group in ("RT1", "RT2")
@@ -84,7 +83,7 @@ def transconductor(kit_name, corner, sizing, spec, code, vin=0.0, frequencies=(S
         for path, supply in SUPPLY_OF.items():
             network.conductance(f"{supply}:{path}", "VSS", HOLD)
     block = Block(cell, voltages, {}, (), gm.source_of, "", {})
-    stamp(network, block, kit_name, corner, root)
+    stamp(network, block, kit, corner)
     terminate(network, spec)
     from ..predict import dac_current
 
@@ -116,16 +115,16 @@ def solve(network, injections):
     return values, values @ network._weights()
 
 
-def supply_paths(kit_name, corner, sizing, spec, code, wiring, root=TABLES):
+def supply_paths(kit, corner, sizing, spec, code, wiring):
     """Supply-to-OUT transconductance at 1 MHz (S, complex), path by path: each path of PATHS alone
     with the lines held ideal, the filtered lines as the change from ideal to real lines (their
     gate-drain divider and the wiring to each supply), the totals of VDDA and VDDO, and how far
     VCM_REF follows VDDA."""
-    real_cell = gm.cell(kit_name, sizing)
+    real_cell = gm.cell(kit.name, sizing)
     found, follows = {}, None
     for name, cell in (("real", real_cell), ("ideal", ideal_lines(real_cell))):
-        network, _, _ = transconductor(kit_name, corner, sizing, spec, code, cell=cell, supplies=True,
-                                       wiring=wiring if name == "real" else 0.0, root=root)
+        network, _, _ = transconductor(kit, corner, sizing, spec, code, cell=cell, supplies=True,
+                                       wiring=wiring if name == "real" else 0.0)
         responses = {}
         for node in [f"{supply}:{path}" for path, supply in SUPPLY_OF.items()] + ["VDDA", "VDDO"]:
             values, current = solve(network, {node: HOLD})
@@ -145,19 +144,19 @@ def supply_paths(kit_name, corner, sizing, spec, code, wiring, root=TABLES):
     return paths, totals, follows
 
 
-def supply_gain(kit_name, corner, sizing, spec, code, root=TABLES):
+def supply_gain(kit, corner, sizing, spec, code):
     """The differential transconductance at 1 MHz from the pins to the laser (S)."""
-    network, _, _ = transconductor(kit_name, corner, sizing, spec, code, root=root)
+    network, _, _ = transconductor(kit, corner, sizing, spec, code)
     _, current = solve(network, drive(network))
     return abs(complex(current[0]))
 
 
-def dac_supply(kit_name, corner, cell, code, spec, root=TABLES):
+def dac_supply(kit, corner, cell, code, spec):
     """VDDA-to-OUT transconductance of the bias DAC at 1 MHz in its bench (S, complex)."""
-    block, current = dac_block(kit_name, corner, cell, code, spec["bias"]["iref_ua"] * 1e-6, spec=spec, root=root)
+    block, current = dac_block(kit, corner, cell, code, spec["bias"]["iref_ua"] * 1e-6, spec=spec)
     network = Network(np.array([SUPPLY_FREQUENCY]), grounds=("VSS", "VLAS"), celsius=corner.temp)
     network.conductance("VDDA", "VSS", HOLD)
-    stamp(network, block, kit_name, corner, root)
+    stamp(network, block, kit, corner)
     laser(network, spec, current, corner.temp)
     values, response = solve(network, {"VDDA": HOLD})
     return complex(response[0] / values[0, network.index["VDDA"]])
@@ -216,15 +215,15 @@ def settle_time(times, output, start, band=BAND):
     return float(settled - start), step
 
 
-def edge(kit_name, corner, sizing, spec, code, rising, cell=None, root=TABLES):
+def edge(kit, corner, sizing, spec, code, rising, cell=None):
     """One edge of the full-scale step, from the small-signal network at its final input voltage.
     The edge starts at 1 ns and ramps over EDGE; the last 1 % of a step is small-signal about the
     final point, where the model is linearised."""
     low, high = spec["transfer"]["input_min_mv"] * 1e-3, spec["transfer"]["input_max_mv"] * 1e-3
     final = high if rising else low
     swing = high - low if rising else low - high
-    network, chain, voltages = transconductor(kit_name, corner, sizing, spec, code, vin=final,
-                                              cell=cell, root=root)
+    network, chain, voltages = transconductor(kit, corner, sizing, spec, code, vin=final,
+                                              cell=cell)
     times = np.arange(0.0, WINDOW + STEP / 2, STEP)
     start = 1e-9
     waveform = np.clip((times - start) / EDGE, 0.0, 1.0) - 1.0
@@ -232,27 +231,24 @@ def edge(kit_name, corner, sizing, spec, code, rising, cell=None, root=TABLES):
     output = states @ network._weights()
     settle, step = settle_time(times, output, start)
     moved = lambda name: states[:, network.index[name]] if name in network.index else np.zeros(len(times))
-    tail = Mos(kit_name, sizing["devices"]["MT2A"]["device"], corner.name, sizing["devices"]["MT2A"]["w"],
-               sizing["devices"]["MT2A"]["l"], root=root)
+    tail = Mos(kit, sizing["devices"]["MT2A"]["device"], corner.name, sizing["devices"]["MT2A"]["w"],
+               sizing["devices"]["MT2A"]["l"])
     values, _, _ = small_signal(tail, voltages["VT2"], voltages["S1"], 0.0)
     kick = values["gm"] * float(np.max(np.abs(moved("VT2")))) / abs(step)
-    return Edge("rising" if rising else "falling", settle, kick, lowest_currents(kit_name, corner, sizing, voltages, moved, root),
+    return Edge("rising" if rising else "falling", settle, kick, lowest_currents(kit, corner, sizing, voltages, moved),
                 step)
 
 
-def lowest_currents(kit_name, corner, sizing, voltages, moved, root=TABLES):
+def lowest_currents(kit, corner, sizing, voltages, moved):
     """The smallest drain current of each followed device over the linear transient, as a share of
     its final current; at zero the device would cut off and the step would slew."""
-    from .. import kits
-
-    kit = kits.load(kit_name)
     found = {}
     for name in FOLLOWED:
         part = sizing["devices"][name]
         drain, gate, source, body = gm.CONNECTIONS[name]
-        sign = 1.0 if kit["device"][part["device"]]["polarity"] == "n" else -1.0
+        sign = 1.0 if kit.polarity(part["device"]) == "n" else -1.0
         volts = [voltages[net] for net in (drain, gate, source, body)]
-        device = Mos(kit_name, part["device"], corner.name, part["w"], part["l"], root=root)
+        device = Mos(kit, part["device"], corner.name, part["w"], part["l"])
         vgs, vds, vsb = (max(sign * value, 0.0) for value in (volts[1] - volts[2], volts[0] - volts[2], volts[2] - volts[3]))
         values, _, _ = small_signal(device, vgs, vds, vsb)
         current = float(device.current(vgs, vds, vsb))

@@ -3,9 +3,6 @@ import math
 
 import numpy as np
 
-from .. import kits
-from ..tables.junctions import Junction
-from ..tables.table import TABLES
 from .chain import Chain, SolveError, bisect, newton
 from .devices import BOLTZMANN, CHARGE, Capacitor, Laser, Mos, Resistor, thermal_voltage
 from .network import Network, grid, spectrum
@@ -19,34 +16,39 @@ class NoiseError(RuntimeError):
 
 
 def rising_root(function, low, high, steps=32):
-    """The first root of a function that rises through zero between low and high. The scan keeps
-    the bisection off the far end, where a device deep below threshold leaves its table."""
+    """The first root of a function that rises through zero between low and high, the function taking
+    an array. The scan keeps the bisection off the far end, where a device deep below threshold leaves
+    its table."""
     points = np.linspace(low, high, steps + 1)
-    values = [function(point) for point in points]
+    values = function(points)
     for index in range(steps):
         if values[index] <= 0 < values[index + 1]:
             return bisect(function, points[index], points[index + 1])
     raise SolveError(f"no rising root between {low:g} and {high:g}")
 
 
-def plate(kit_name, corner, width, length, root=TABLES):
+def plate(kit, corner, width, length):
     """Capacitance of one filter capacitor plate (F)."""
-    return Capacitor(kit_name, corner, width, length, root=root).farads
+    return Capacitor(kit, corner, width, length).farads
 
 
 def small_signal(device, vgs, vds, vsb):
     """gm, gds, gmb, cgg and cgd of a device at a bias point, and its drain noise at the table's
     frequencies."""
-    table, width = device.table, device.width
-    axes = dict(L=device.length, VDS=vds, VSB=vsb, VGS=vgs)
-    values = {name: width * table.lookup(f"{name}_w", **axes) for name in SMALL}
+    key = (device.device, device.corner, device.width, device.length, float(vgs), float(vds), float(vsb))
+    values, density = device.kit.memo.get("device small-signal", key, lambda: _small_signal(device, vgs, vds, vsb))
+    return dict(values), device.table.axes["F"], density.copy()
+
+
+def _small_signal(device, vgs, vds, vsb):
+    width = device.width
+    per_um, noise = device.table.small_signal(device.length, vds, vsb, vgs, tuple(f"{name}_w" for name in SMALL))
+    values = {name: width * per_um[f"{name}_w"] for name in SMALL}
     # an off device reads a few 1e-14 S either side of zero in the table
     for name in ("gm", "gds", "gmb"):
         if -1e-9 < values[name] < 0:
             values[name] = 0.0
-    frequencies = table.axes["F"]
-    density = np.array([width * table.lookup("sid_w", F=frequency, **axes) for frequency in frequencies])
-    return values, frequencies, density
+    return values, np.array([width * value for value in noise])
 
 
 @dataclasses.dataclass
@@ -74,20 +76,19 @@ class Block:
         return self.voltages[name]
 
 
-def stamp(network, block, kit_name, corner, root=TABLES):
+def stamp(network, block, kit, corner):
     """Every device of a block as small-signal elements with its noise and its junctions; a
     transistor whose drain and source are one node carries no current and keeps only its
     capacitances."""
-    kit = kits.load(kit_name)
     frequencies = network.frequencies
     for device in block.cell.devices:
         if device.group in block.skip:
             continue
         nets = [block.net(name) for name in device.nets]
         name = f"{block.prefix}{device.name}"
-        entry = kit["device"][device.kind]
+        entry = kit.entry(device.kind)
         if device.kind == "cap_filter":
-            network.capacitor(nets[0], nets[1], plate(kit_name, corner.name, device.w, device.l, root))
+            network.capacitor(nets[0], nets[1], plate(kit, corner.name, device.w, device.l))
             continue
         category = block.category(device)
         if device.kind in ("nfet", "pfet"):
@@ -97,8 +98,8 @@ def stamp(network, block, kit_name, corner, root=TABLES):
             vgs = sign * (volts[1] - volts[2])
             vds = sign * (volts[0] - volts[2])
             vsb = sign * (volts[2] - volts[3])
-            mos = Mos(kit_name, device.kind, corner.name, device.w, device.l, name=name, root=root)
-            junction = Junction(kit_name, device.kind, corner.name, root)
+            mos = Mos(kit, device.kind, corner.name, device.w, device.l, name=name)
+            junction = kit.junction(device.kind, corner.name)
             reverse = max(sign * (volts[0] - volts[3]), 0.0)
             network.capacitor(drain, body, junction.drain(device.w, device.nf, reverse))
             network.capacitor(source, body, junction.source(device.w, device.nf, max(vsb, 0.0)))
@@ -110,7 +111,7 @@ def stamp(network, block, kit_name, corner, root=TABLES):
             values, tabulated, density = small_signal(mos, max(vgs, 0.0), vds, max(vsb, 0.0))
             network.mos(name, category, drain, gate, source, body, values, spectrum(frequencies, tabulated, density))
         elif device.kind.startswith("res_"):
-            ohms = Resistor(kit_name, device.kind, corner.name, length=device.l, root=root).ohms
+            ohms = Resistor(kit, device.kind, corner.name, length=device.l).ohms
             network.resistor(name, category, nets[0], nets[1], ohms)
         else:
             raise NoiseError(f"{block.cell.name}: no small-signal form for {device.name} ({device.kind})")
@@ -130,20 +131,31 @@ def laser(network, spec, current, celsius, out="OUT", rail="VLAS"):
 
 # bias DAC
 
-def dac_voltages(kit_name, corner, cell, code, iref, out=None, spec=None, root=TABLES):
+def cell_key(cell):
+    return cell.name, tuple(cell.devices)
+
+
+def dac_voltages(kit, corner, cell, code, iref, out=None, spec=None):
     """DC voltages of every net of the bias DAC at a code, from the device tables; OUT is given, or
     set by the bench's laser carrying the DAC current. The unit copy's drain ICOPY is at VDDA, as in
     the DAC's own benches, until copy_node moves it."""
+    laser_key = tuple(sorted(spec["laser"].items())) if out is None else None
+    key = (corner, code, iref, out, laser_key, cell_key(cell))
+    voltages, current = kit.memo.get("DAC operating point", key, lambda: _dac_voltages(kit, corner, cell, code, iref, out, spec))
+    return dict(voltages), current
+
+
+def _dac_voltages(kit, corner, cell, code, iref, out, spec):
     devices = {device.name: device for device in cell.devices}
-    mos = lambda name: Mos(kit_name, devices[name].kind, corner.name, devices[name].w, devices[name].l, name=name, root=root)
+    mos = lambda name: Mos(kit, devices[name].kind, corner.name, devices[name].w, devices[name].l, name=name)
     reference, cascode, sink, shield = mos("MNREF"), mos("MNREFC"), mos("MNL"), mos("MNLS")
     mirror, copy, diode = mos("MPL"), mos("MPLO"), mos("MNLC")
-    level = sum(Resistor(kit_name, device.kind, corner.name, length=device.l, root=root).ohms
+    level = sum(Resistor(kit, device.kind, corner.name, length=device.l).ohms
                 for device in cell.devices if device.name.startswith("RL"))
     vdd = corner.vdd
 
     def residual(x, strict):
-        gate, nref, vcas, nl, nls, nlr = x.T
+        gate, nref, vcas, nl, nls, nlr = np.moveaxis(x, -1, 0)
         through = shield.current(gate - nls, nl - nls, nls, strict)
         copied = copy.current(vdd - nl, vdd - vcas, 0.0, strict)
         return np.stack([reference.current(gate, nref, 0.0, strict) - iref,
@@ -151,7 +163,7 @@ def dac_voltages(kit_name, corner, cell, code, iref, out=None, spec=None, root=T
                          sink.current(gate, nls, 0.0, strict) - through,
                          mirror.current(vdd - nl, vdd - nl, 0.0, strict) - through,
                          copied - diode.current(vcas - nlr, vcas - nlr, nlr, strict),
-                         nlr / level - copied], axis=1)
+                         nlr / level - copied], axis=-1)
 
     guess = np.array([[1.45, 0.7, 1.9, vdd - 1.2, 0.9, 0.6]])
     gate, nref, vcas, nl, nls, nlr = newton(residual, guess, 1e-6)[0]
@@ -162,8 +174,8 @@ def dac_voltages(kit_name, corner, cell, code, iref, out=None, spec=None, root=T
     bits = sorted({int(d.nets[0][1:]) for d in cell.devices if d.group == "unit"})
     units = {bit: [d for d in cell.devices if d.group == "unit" and d.nets[0] == f"U{bit}"] for bit in bits}
     cascodes = {bit: [d for d in cell.devices if d.group == "cascode" and d.nets[2] == f"U{bit}"] for bit in bits}
-    unit = Mos(kit_name, "nfet", corner.name, units[0][0].w, units[0][0].l, name="unit", root=root)
-    stage = Mos(kit_name, "nfet", corner.name, cascodes[0][0].w, cascodes[0][0].l, name="cascode", root=root)
+    unit = Mos(kit, "nfet", corner.name, units[0][0].w, units[0][0].l, name="unit")
+    stage = Mos(kit, "nfet", corner.name, cascodes[0][0].w, cascodes[0][0].l, name="cascode")
     on = [bit for bit in bits if code >> bit & 1]
     output = vdd - 1.3 if out is None else out
     for _ in range(3 if out is None else 1):
@@ -173,8 +185,8 @@ def dac_voltages(kit_name, corner, cell, code, iref, out=None, spec=None, root=T
                 voltages[f"U{bit}"] = 0.0
                 continue
             count, stages = len(units[bit]), len(cascodes[bit])
-            drain = rising_root(lambda u: float(count * unit.current(gate, u, 0.0, False)
-                                                - stages * stage.current(vcas - u, output - u, u, False)), 0.05, vcas - 0.2)
+            drain = rising_root(lambda u: count * unit.current(gate, u, 0.0, False)
+                                - stages * stage.current(vcas - u, output - u, u, False), 0.05, vcas - 0.2)
             voltages[f"U{bit}"] = drain
             total += count * float(unit.current(gate, drain, 0.0))
         if out is None:
@@ -184,36 +196,36 @@ def dac_voltages(kit_name, corner, cell, code, iref, out=None, spec=None, root=T
     for bit in bits:
         voltages[f"GC{bit}"] = vcas if bit in on else 0.0
     if "MNCP" in devices:
-        voltages.update(copy_node(kit_name, corner, cell, voltages, vdd, root))
+        voltages.update(copy_node(kit, corner, cell, voltages, vdd))
     return voltages, total if on else 0.0
 
 
-def copy_node(kit_name, corner, cell, voltages, icopy, root=TABLES):
+def copy_node(kit, corner, cell, voltages, icopy):
     """ICOPY and the copy's drain NCP, with ICOPY at icopy and the rest of the DAC as solved."""
-    unit, cascode = (Mos(kit_name, device.kind, corner.name, device.w, device.l, name=device.name, root=root)
+    unit, cascode = (Mos(kit, device.kind, corner.name, device.w, device.l, name=device.name)
                      for device in (cell.device("MNCP"), cell.device("MNCPC")))
     gate, vcas = voltages["VG"], voltages["VCAS"]
-    drain = rising_root(lambda u: float(unit.current(gate, u, 0.0, False) - cascode.current(vcas - u, icopy - u, u, False)),
+    drain = rising_root(lambda u: unit.current(gate, u, 0.0, False) - cascode.current(vcas - u, icopy - u, u, False),
                         0.05, vcas - 0.2)
     return {"ICOPY": icopy, "NCP": drain}
 
 
-def copy_current(kit_name, corner, cell, voltages, root=TABLES):
+def copy_current(kit, corner, cell, voltages):
     """Current of the DAC's unit copy at the DAC's voltages."""
     device = cell.device("MNCP")
-    unit = Mos(kit_name, device.kind, corner.name, device.w, device.l, name=device.name, root=root)
+    unit = Mos(kit, device.kind, corner.name, device.w, device.l, name=device.name)
     return float(unit.current(voltages["VG"], voltages["NCP"], 0.0))
 
 
-def bias_voltages(kit_name, corner, dac_cell, link_cell, code, iref, out, igm, spec=None, root=TABLES):
+def bias_voltages(kit, corner, dac_cell, link_cell, code, iref, out, igm, spec=None):
     """The DAC, its unit copy and the link into MR as one chain: the DAC solved once, the link fed
     with the copy's current at its drain on VDDA, and the copy's drain then moved to where the link
     holds ICOPY. Returns the DAC's voltages and current, the link's voltages, the current into MR
     and the copy's current."""
-    dac, current = dac_voltages(kit_name, corner, dac_cell, code, iref, out, spec, root)
-    copied = copy_current(kit_name, corner, dac_cell, dac, root)
-    link, flowing = link_voltages(kit_name, corner, link_cell, copied, igm, root)
-    dac.update(copy_node(kit_name, corner, dac_cell, dac, link["ICOPY"], root))
+    dac, current = dac_voltages(kit, corner, dac_cell, code, iref, out, spec)
+    copied = copy_current(kit, corner, dac_cell, dac)
+    link, flowing = link_voltages(kit, corner, link_cell, copied, igm)
+    dac.update(copy_node(kit, corner, dac_cell, dac, link["ICOPY"]))
     return dac, current, link, flowing, copied
 
 
@@ -236,24 +248,24 @@ def channel_category(device):
     return category if category == "link copy" else f"DAC {category}"
 
 
-def dac_block(kit_name, corner, cell, code, iref, out=None, spec=None, prefix="", ports=None, root=TABLES, solved=None):
+def dac_block(kit, corner, cell, code, iref, out=None, spec=None, prefix="", ports=None, solved=None):
     """The DAC as a block of the noise network, at voltages solved here or given as (voltages, current)."""
-    voltages, current = solved or dac_voltages(kit_name, corner, cell, code, iref, out, spec, root)
+    voltages, current = solved or dac_voltages(kit, corner, cell, code, iref, out, spec)
     bits = sorted({int(d.nets[0][1:]) for d in cell.devices if d.group == "unit"})
     merge = {f"GC{bit}": "VCAS" if code >> bit & 1 else "VSS" for bit in bits}
     merge.update({f"U{bit}": "VSS" for bit in bits if not code >> bit & 1})
     return Block(cell, voltages, merge, ("logic", "driver", "dummy"), dac_category, prefix, ports or {}), current
 
 
-def dac_noise(kit_name, corner, cell, code, spec, iref=None, frequencies=None, root=TABLES):
+def dac_noise(kit, corner, cell, code, spec, iref=None, frequencies=None):
     """Output current noise of the bias DAC alone in its bench (laser at OUT, ideal reference current):
     {source: A^2} and {source: category}."""
     iref = spec["bias"]["iref_ua"] * 1e-6 if iref is None else iref
     frequencies = grid(*BAND) if frequencies is None else frequencies
-    block, current = dac_block(kit_name, corner, cell, code, iref, spec=spec, root=root,
+    block, current = dac_block(kit, corner, cell, code, iref, spec=spec,
                                ports={"ICOPY": "VDDA"} if "ICOPY" in cell.ports else None)
     network = Network(frequencies, grounds=("VSS", "VDDA", "VLAS"), celsius=corner.temp)
-    stamp(network, block, kit_name, corner, root)
+    stamp(network, block, kit, corner)
     laser(network, spec, current, corner.temp)
     return network
 
@@ -278,23 +290,29 @@ def gm_voltages(chain, code, spec, cell, vin=0.0):
     return voltages, node["i1"]
 
 
-def link_voltages(kit_name, corner, cell, current, igm, root=TABLES):
+def link_voltages(kit, corner, cell, current, igm):
     """DC voltages of the cascoded PMOS mirror carrying the unit copy's current into MR, whose gate
     is at igm."""
+    key = (corner, float(current), float(igm), cell_key(cell))
+    voltages, flowing = kit.memo.get("link operating point", key, lambda: _link_voltages(kit, corner, cell, current, igm))
+    return dict(voltages), flowing
+
+
+def _link_voltages(kit, corner, cell, current, igm):
     devices = {device.name: device for device in cell.devices}
-    mos = lambda name: Mos(kit_name, devices[name].kind, corner.name, devices[name].w, devices[name].l, name=name, root=root)
+    mos = lambda name: Mos(kit, devices[name].kind, corner.name, devices[name].w, devices[name].l, name=name)
     mirror, cascode, output, output_cascode = mos("MPA"), mos("MPAC"), mos("MPB"), mos("MPBC")
-    drop = current * sum(Resistor(kit_name, device.kind, corner.name, length=device.l, root=root).ohms
+    drop = current * sum(Resistor(kit, device.kind, corner.name, length=device.l).ohms
                          for device in cell.devices if device.group == "link_res")
     vdd = corner.vdd
 
     def residual(x, strict):
-        gate, top, out = x.T
+        gate, top, out = np.moveaxis(x, -1, 0)
         low = gate - drop
         return np.stack([mirror.current(vdd - gate, vdd - top, 0.0, strict) - current,
                          cascode.current(top - low, top - gate, vdd - top, strict) - current,
                          output.current(vdd - gate, vdd - out, 0.0, strict)
-                         - output_cascode.current(out - low, out - igm, vdd - out, strict)], axis=1)
+                         - output_cascode.current(out - low, out - igm, vdd - out, strict)], axis=-1)
 
     guess = np.array([[vdd - 1.2, vdd - 0.3, vdd - 0.3]])
     gate, top, out = newton(residual, guess, 1e-6)[0]
@@ -313,17 +331,17 @@ def terminate(network, spec):
     network.conductance("INP", "INN", 1 / 100.0)
 
 
-def channel_network(kit_name, corner, gm_sizing, dac_cell, link_cell, code, spec, frequencies=None, root=TABLES, cache=None):
+def channel_network(kit, corner, gm_sizing, dac_cell, link_cell, code, spec, frequencies=None, cache=None):
     """The channel's small-signal network with every noise source, sensing the laser current. The
     transconductor's operating point does not depend on its filters, so a cache given here keeps it
     from one call to the next of the same sizing."""
     from ..cells import bias, gm
 
     frequencies = grid(*BAND) if frequencies is None else frequencies
-    gm_cell = gm.cell(kit_name, gm_sizing)
+    gm_cell = gm.cell(kit.name, gm_sizing)
     key = (corner.name, code)
     if cache is None or key not in cache:
-        chain = Chain(kit_name, corner, gm_sizing, spec, root)
+        chain = Chain(kit, corner, gm_sizing, spec)
         found = (chain, *gm_voltages(chain, code, spec, gm_cell))
         if cache is not None:
             cache[key] = found
@@ -332,9 +350,9 @@ def channel_network(kit_name, corner, gm_sizing, dac_cell, link_cell, code, spec
     gm_volts.update({net: gm_volts["IREF"] for device in gm_cell.devices if device.group in ("RT1", "RT2")
                      for net in device.nets[:2]})
     iref = spec["bias"]["iref_ua"] * 1e-6
-    dac_volts, dac_current, link_volts, _, _ = bias_voltages(kit_name, corner, dac_cell, link_cell, code, iref, gm_volts["OUT"],
-                                                          gm_volts["IREF"], spec, root)
-    dac, _ = dac_block(kit_name, corner, dac_cell, code, iref, prefix="dac.",
+    dac_volts, dac_current, link_volts, _, _ = bias_voltages(kit, corner, dac_cell, link_cell, code, iref, gm_volts["OUT"],
+                                                          gm_volts["IREF"], spec)
+    dac, _ = dac_block(kit, corner, dac_cell, code, iref, prefix="dac.",
                        ports={"IREF": "IREF", "OUT": "OUT", "ICOPY": "ICOPY", "VDDA": "VDDA", "VSS": "VSS"},
                        solved=(dac_volts, dac_current))
     dac.category = channel_category
@@ -347,7 +365,7 @@ def channel_network(kit_name, corner, gm_sizing, dac_cell, link_cell, code, spec
               {"ICOPY": "ICOPY", "IGM": "IGM", "VDDA": "VDDA", "VSS": "VSS"}),
     ]
     for block in blocks:
-        stamp(network, block, kit_name, corner, root)
+        stamp(network, block, kit, corner)
     terminate(network, spec)
     laser(network, spec, output_current + dac_current, corner.temp)
     return network, chain

@@ -94,6 +94,14 @@ def integrate(frequencies, density, low, high):
     return total
 
 
+def _accumulate(sums, weight, curve):
+    linear, logarithmic, positive = sums
+    above = curve > 0
+    positive &= above
+    linear += weight * curve
+    logarithmic += weight * np.log(np.where(above, curve, 1.0))
+
+
 class Table:
     def __init__(self, path):
         self.path = Path(path)
@@ -259,6 +267,44 @@ class Table:
             return gate
         curve = self._along_gate(quantity, brackets, frequency)
         return blend(curve[position], curve[position + 1], share)
+
+    def small_signal(self, length, vds, vsb, vgs, quantities=("gm_w", "gds_w", "gmb_w", "cgg_w", "cgd_w")):
+        """Several per-um quantities and the drain noise per um at every tabulated frequency, at one
+        bias point. Each value is the one lookup gives, from the same blends taken only at the two gate
+        steps around the point."""
+        values = {"L": float(length), "VDS": float(vds), "VSB": float(vsb), "VGS": float(vgs)}
+        brackets = [_bracket(self.axes[name], values[name], name, logarithmic=(name == "L")) for name in GRID]
+        position, share = _bracket(self.axes["VGS"], values["VGS"], "VGS")
+        gates = slice(position, position + 2)
+        frequencies = [_bracket(self.axes["F"], frequency, "F", logarithmic=True) for frequency in self.axes["F"]]
+        columns = np.array([index for index, _ in frequencies])
+        weights = np.array([weight for _, weight in frequencies])
+        curves = {name: [np.zeros(2), np.zeros(2), np.ones(2, dtype=bool)] for name in quantities}
+        noise = [np.zeros((2, len(columns))), np.zeros((2, len(columns))), np.ones((2, len(columns)), dtype=bool)]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            for offsets in np.ndindex(2, 2, 2):
+                weight = math.prod(part if offset else 1 - part for (_, part), offset in zip(brackets, offsets))
+                if weight == 0:
+                    continue
+                node = tuple(index + offset for (index, _), offset in zip(brackets, offsets))
+                for name in quantities:
+                    curve = self.data[name[:-2]][node][gates] / self.width
+                    _accumulate(curves[name], weight, curve)
+                spectrum = self.data["noise"][node][gates]
+                lower, upper = spectrum[:, columns], spectrum[:, columns + 1]
+                both = (lower > 0) & (upper > 0)
+                logarithmic = np.exp((1 - weights) * np.log(np.where(both, lower, 1)) +
+                                     weights * np.log(np.where(both, upper, 1)))
+                _accumulate(noise, weight, np.where(both, logarithmic, (1 - weights) * lower + weights * upper) / self.width)
+        found = {}
+        for name in quantities:
+            linear, logarithmic, positive = curves[name]
+            curve = np.where(positive, np.exp(logarithmic), linear)
+            found[name] = blend(curve[0], curve[1], share)
+        linear, logarithmic, positive = noise
+        curve = np.where(positive, np.exp(logarithmic), linear)
+        density = [blend(curve[0, index], curve[1, index], share) for index in range(len(columns))]
+        return found, density
 
     def spectrum(self, width, **axes):
         """Drain noise density (A^2/Hz) of a device of the given width at every tabulated frequency."""
