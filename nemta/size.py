@@ -208,11 +208,11 @@ class Sizer:
         swing = 2.6 * (span / 2 * chain.ohms("RE2") + 0.25)
         curves = [self.output_curve(chain, dac, options, swing) for options in steps]
         drive, result = curves[0]
-        spread = lambda amplitude: float(np.interp(amplitude, drive, result["i1"]) - np.interp(-amplitude, drive, result["i1"]))
+        spread = lambda amplitude: np.interp(amplitude, drive, result["i1"]) - np.interp(-amplitude, drive, result["i1"])
         if min(spread(drive[-1]), *(float(curve[1]["i1"][-1] - curve[1]["i1"][0]) for curve in curves)) < span:
             raise SizingError(f"output_pair: the output stage cannot swing {span * 1e3:g} mA within "
                               f"{swing:.2f} V of drive at {corner.name}")
-        amplitude = bisect(lambda value: spread(value) - span, 1e-3, drive[-1])
+        amplitude = float(bisect(lambda value: spread(value) - span, 1e-3, drive[-1]))
         points = predict.inputs(self.spec)
         straight = points / points[-1] * amplitude
         terms = predict.terms_of(points, [np.interp(straight, drive, result["i1"]) for drive, result in curves], span,

@@ -133,7 +133,8 @@ class BiasSizer:
         for corner in self.corners:
             drain, voltages = self.unit_drain(cell, corner)
             device = Mos(self.kit, "nfet", corner.name, width, length)
-            current = sum(float(device.current(voltages["VG"], voltages[unit.nets[0]], 0.0)) for unit in units)
+            drains = np.array([voltages[unit.nets[0]] for unit in units])
+            current = sum(float(value) for value in device.current(voltages["VG"], drains, 0.0))
             sigma = unit_sigma(self.kit, width, length, self.iref, drain, corner.name)
             found[corner.name] = {"lsb_ua": current / top * 1e6, "sigma_pct": math.sqrt(sigma ** 2 + sigma ** 2 / len(units)) * 100,
                                   "unit_sigma_pct": sigma * 100, "unit_vds_v": float(drain),

@@ -50,18 +50,35 @@ def newton(residual, guess, scale, limit=0.2, iterations=80, tolerance=1e-3, del
                      f"(largest residual {np.max(np.abs(residual(x, False))):.3g} A)")
 
 
-def bisect(function, low, high, steps=60):
-    """Root of a scalar function that changes sign between low and high."""
-    at_low, at_high = function(low), function(high)
-    if at_low * at_high > 0:
-        raise SolveError(f"no root between {low:g} and {high:g}")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        at_middle = function(middle)
-        if (at_middle > 0) == (at_low > 0):
-            low, at_low = middle, at_middle
-        else:
-            high = middle
+def bisect(function, low, high, steps=60, depth=6):
+    """Root of a function that changes sign between low and high, by halving the bracket steps times;
+    low and high may be arrays of brackets. The function takes its trial points along a last axis of
+    its own. The midpoints that depth halvings can reach go through one call, each worked out from its
+    bracket as a single halving would, so the root is the one of halving step by step."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    at_low, at_high = function(low[..., None])[..., 0], function(high[..., None])[..., 0]
+    if np.any(at_low * at_high > 0):
+        raise SolveError(f"no root between {np.min(low):g} and {np.max(high):g}")
+    done = 0
+    while done < steps:
+        levels = min(depth, steps - done)
+        lows, highs, points = low[..., None], high[..., None], []
+        for _ in range(levels):
+            middles = 0.5 * (lows + highs)
+            points.append(middles)
+            lows = np.stack([lows, middles], axis=-1).reshape(*middles.shape[:-1], -1)
+            highs = np.stack([middles, highs], axis=-1).reshape(*middles.shape[:-1], -1)
+        points = np.concatenate(points, axis=-1)
+        values = function(points)
+        # heap order: the halves of node j are nodes 2j + 1 (lower) and 2j + 2 (upper)
+        node = np.zeros(low.shape, dtype=int)
+        for _ in range(levels):
+            middle = np.take_along_axis(points, node[..., None], axis=-1)[..., 0]
+            at_middle = np.take_along_axis(values, node[..., None], axis=-1)[..., 0]
+            upper = (at_middle > 0) == (at_low > 0)
+            low, at_low, high = np.where(upper, middle, low), np.where(upper, at_middle, at_low), np.where(upper, high, middle)
+            node = 2 * node + np.where(upper, 2, 1)
+        done += levels
     return 0.5 * (low + high)
 
 
@@ -109,19 +126,19 @@ class Chain:
 
     def _solve_bias(self):
         vdd = self.vdd
-        gate = float(bisect(lambda v: float(self.current("MR", v, max(v, 0.1), 0.0)) - self.iref, 0.3, 3.2))
-        pgate = float(bisect(lambda p: float(self.current("MNB", gate, p, 0.0) - self.current("MPB", vdd - p, vdd - p, 0.0)),
+        gate = float(bisect(lambda v: self.current("MR", v, np.maximum(v, 0.1), 0.0) - self.iref, 0.3, 3.2))
+        pgate = float(bisect(lambda p: self.current("MNB", gate, p, 0.0) - self.current("MPB", vdd - p, vdd - p, 0.0),
                              max(0.15, vdd - 3.25), vdd - 0.3))
         source_gate = vdd - pgate
-        level_current = lambda v: float(self.current("MPLV", source_gate, vdd - v, 0.0))
+        level_current = lambda v: self.current("MPLV", source_gate, vdd - v, 0.0)
         level = float(bisect(lambda v: v - level_current(v) * self.ohms("RLV"), max(0.1, vdd - 3.3), vdd - 0.1))
         replica_tail = float(self.current("MRT", gate, level, 0.0))
         # the replica's cascode follows its gate on VCO, which holds VDDO at DC, as M2's does
-        drain = float(bisect(lambda v: float(self.current("MRC", vdd - v, vdd - v, v)) - replica_tail, level + 0.05,
+        drain = float(bisect(lambda v: self.current("MRC", vdd - v, vdd - v, v) - replica_tail, level + 0.05,
                              min(vdd - 0.4, 2.8)))
         replica = self.mos["MRI"]
         vcm = level + float(replica.gate_for(replica_tail / replica.factor, drain - level, level)) + replica.offset
-        return dict(gate=gate, pgate=pgate, level=level, level_current=level_current(level), replica_tail=replica_tail,
+        return dict(gate=gate, pgate=pgate, level=level, level_current=float(level_current(level)), replica_tail=replica_tail,
                     replica_drain=drain, vcm=vcm)
 
     def amplifier(self):

@@ -9,28 +9,37 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 QUANTITIES = ("id", "gm", "gds", "gmb")
+# the four VDS and VSB nodes around a point, as offsets of the lower ones
+CORNERS = np.array([[0, 0, 1, 1], [0, 1, 0, 1]])
 
 
 class OutsideTable(TableError):
     pass
 
 
-def _bracket(axis, values, name, device, strict):
-    values = np.asarray(values, dtype=float)
-    low, high = axis[0], axis[-1]
-    finite = np.isfinite(values)
+class Axis:
+    """One axis of a table with what its brackets need, worked out once."""
+
+    def __init__(self, name, values):
+        self.name, self.values = name, values
+        self.low, self.high = float(values[0]), float(values[-1])
+        self.tolerance = 1e-9 * max(abs(self.low), abs(self.high), 1.0)
+        self.steps = np.diff(values)
+        self.last = len(values) - 2
+
+
+def _bracket(axis, values, device, strict):
+    low, high = axis.low, axis.high
     if strict:
-        tolerance = 1e-9 * max(abs(low), abs(high), 1.0)
-        bad = ~finite | (values < low - tolerance) | (values > high + tolerance)
-        if bad.any():
-            worst = values[bad][0]
-            raise OutsideTable(f"{device.where()}: {name}={worst:.4g} V is outside the table ({low:g} to {high:g})")
-    elif not finite.all():
+        inside = (values >= low - axis.tolerance) & (values <= high + axis.tolerance)
+        if not inside.all():
+            worst = values[~inside][0]
+            raise OutsideTable(f"{device.where()}: {axis.name}={worst:.4g} V is outside the table ({low:g} to {high:g})")
+    elif np.isnan(values).any():
         values = np.where(np.isnan(values), low, values)
     values = np.minimum(np.maximum(values, low), high)
-    index = np.minimum(np.maximum(np.searchsorted(axis, values, side="right") - 1, 0), len(axis) - 2)
-    weight = (values - axis[index]) / (axis[index + 1] - axis[index])
-    return index, weight
+    index = np.minimum(np.maximum(axis.values.searchsorted(values, side="right") - 1, 0), axis.last)
+    return index, (values - axis.values[index]) / axis.steps[index]
 
 
 def _hermite(low, high, low_slope, high_slope, step, share):
@@ -65,9 +74,7 @@ class Mos:
             self.packed = kit.slice(device, corner, self.length)
         except TableError as error:
             raise TableError(f"{self.name}: {error}") from None
-        axes = self.table.axes
-        self.axes = axes["VDS"], axes["VSB"], axes["VGS"]
-        self.steps = tuple(np.diff(axis) for axis in self.axes)
+        self.axes = tuple(Axis(name, self.table.axes[name]) for name in ("VDS", "VSB", "VGS"))
 
     def where(self):
         return f"{self.name} ({self.kit.name} {self.device} {self.width:g}/{self.length:g} at {self.corner})"
@@ -77,19 +84,32 @@ class Mos:
         -gmb as slopes, in log current where the current is positive. A straight blend between the
         25 mV gate steps leaves ripples of about 0.1 % in the current, which read as INL."""
         vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+        # Newton's Jacobian moves one unknown at a time along the first axis, and a move that leaves
+        # this device's terminals alone is taken from the first row
+        if vgs.ndim == 2 and len(vgs) > 1:
+            moved = ~((vgs == vgs[0]).all(axis=1) & (vds == vds[0]).all(axis=1) & (vsb == vsb[0]).all(axis=1))
+            moved[0] = True
+            if not moved.all():
+                found = self._current(vgs[moved], vds[moved], vsb[moved], strict)
+                rows = np.cumsum(moved) - 1
+                rows[~moved] = 0
+                return found[rows]
+        return self._current(vgs, vds, vsb, strict)
+
+    def _current(self, vgs, vds, vsb, strict):
         drains, bodies, gates = self.axes
-        drain, drain_share = _bracket(drains, vds, "VDS", self, strict)
-        body, body_share = _bracket(bodies, vsb, "VSB", self, strict)
-        gate, gate_share = _bracket(gates, vgs, "VGS", self, strict)
-        drain_steps, body_steps, gate_steps = self.steps
-        rows, columns = np.stack([drain, drain, drain + 1, drain + 1]), np.stack([body, body + 1, body, body + 1])
+        drain, drain_share = _bracket(drains, vds, self, strict)
+        body, body_share = _bracket(bodies, vsb, self, strict)
+        gate, gate_share = _bracket(gates, vgs, self, strict)
+        corners = CORNERS.reshape((2, 4) + (1,) * drain.ndim)
+        rows, columns = drain + corners[0], body + corners[1]
         low, high = self.packed[:, rows, columns, gate], self.packed[:, rows, columns, gate + 1]
-        value = _hermite(low[0], high[0], low[1], high[1], gate_steps[gate], gate_share)
+        value = _hermite(low[0], high[0], low[1], high[1], gates.steps[gate], gate_share)
         gds = (1 - gate_share) * low[2] + gate_share * high[2]
         gmb = (1 - gate_share) * low[3] + gate_share * high[3]
-        sides = _hermite(value[0:2], value[2:4], gds[0:2], gds[2:4], drain_steps[drain], drain_share)
+        sides = _hermite(value[0:2], value[2:4], gds[0:2], gds[2:4], drains.steps[drain], drain_share)
         side_gmb = (1 - drain_share) * gmb[0:2] + drain_share * gmb[2:4]
-        return self.width * _hermite(sides[0], sides[1], -side_gmb[0], -side_gmb[1], body_steps[body], body_share)
+        return self.width * _hermite(sides[0], sides[1], -side_gmb[0], -side_gmb[1], bodies.steps[body], body_share)
 
     def gm_id(self, vgs, vds, vsb):
         return self.table.lookup("gm_id", L=self.length, VDS=vds, VSB=vsb, VGS=vgs)

@@ -15,16 +15,18 @@ class NoiseError(RuntimeError):
     pass
 
 
-def rising_root(function, low, high, steps=32):
-    """The first root of a function that rises through zero between low and high, the function taking
-    an array. The scan keeps the bisection off the far end, where a device deep below threshold leaves
-    its table."""
+def rising_roots(function, low, high, count=1, steps=32):
+    """The first root of each of count functions that rise through zero between low and high, by a
+    scan and then a bisection of every root at once. The function takes an array whose first axis
+    runs over the count and whose last axis holds the trial points. The scan keeps the bisection off
+    the far end, where a device deep below threshold leaves its table."""
     points = np.linspace(low, high, steps + 1)
-    values = function(points)
-    for index in range(steps):
-        if values[index] <= 0 < values[index + 1]:
-            return bisect(function, points[index], points[index + 1])
-    raise SolveError(f"no rising root between {low:g} and {high:g}")
+    values = function(np.broadcast_to(points, (count, steps + 1)))
+    crossing = (values[:, :-1] <= 0) & (values[:, 1:] > 0)
+    if not crossing.any(axis=1).all():
+        raise SolveError(f"no rising root between {low:g} and {high:g}")
+    first = np.argmax(crossing, axis=1)
+    return bisect(function, points[first], points[first + 1])
 
 
 def plate(kit, corner, width, length):
@@ -177,16 +179,19 @@ def _dac_voltages(kit, corner, cell, code, iref, out, spec):
     unit = Mos(kit, "nfet", corner.name, units[0][0].w, units[0][0].l, name="unit")
     stage = Mos(kit, "nfet", corner.name, cascodes[0][0].w, cascodes[0][0].l, name="cascode")
     on = [bit for bit in bits if code >> bit & 1]
+    counts, stages = (np.array([len(group[bit]) for bit in on]) for group in (units, cascodes))
+    voltages.update({f"U{bit}": 0.0 for bit in bits})
+
+    def balance(u):
+        shape = (len(on),) + (1,) * (np.ndim(u) - 1)
+        return (counts.reshape(shape) * unit.current(gate, u, 0.0, False)
+                - stages.reshape(shape) * stage.current(vcas - u, output - u, u, False))
+
     output = vdd - 1.3 if out is None else out
     for _ in range(3 if out is None else 1):
         total = 0.0
-        for bit in bits:
-            if bit not in on:
-                voltages[f"U{bit}"] = 0.0
-                continue
-            count, stages = len(units[bit]), len(cascodes[bit])
-            drain = rising_root(lambda u: count * unit.current(gate, u, 0.0, False)
-                                - stages * stage.current(vcas - u, output - u, u, False), 0.05, vcas - 0.2)
+        drains = rising_roots(balance, 0.05, vcas - 0.2, len(on)) if on else []
+        for bit, count, drain in zip(on, counts, drains):
             voltages[f"U{bit}"] = drain
             total += count * float(unit.current(gate, drain, 0.0))
         if out is None:
@@ -205,8 +210,8 @@ def copy_node(kit, corner, cell, voltages, icopy):
     unit, cascode = (Mos(kit, device.kind, corner.name, device.w, device.l, name=device.name)
                      for device in (cell.device("MNCP"), cell.device("MNCPC")))
     gate, vcas = voltages["VG"], voltages["VCAS"]
-    drain = rising_root(lambda u: unit.current(gate, u, 0.0, False) - cascode.current(vcas - u, icopy - u, u, False),
-                        0.05, vcas - 0.2)
+    drain = rising_roots(lambda u: unit.current(gate, u, 0.0, False) - cascode.current(vcas - u, icopy - u, u, False),
+                         0.05, vcas - 0.2)[0]
     return {"ICOPY": icopy, "NCP": drain}
 
 
