@@ -18,6 +18,8 @@ BAND = 0.01
 STEP = 2e-12
 EDGE = 1e-9
 WINDOW = 60e-9
+# steps of a transient taken at once where its drive has ended
+BLOCK = 128
 # supply paths of the transconductor: the devices whose VDDA or VDDO terminals each one holds
 PATHS = {
     "replica level": ("MPB", "MPLV", "MPQT", "MPQ2", "MRC"),
@@ -188,12 +190,27 @@ def transient(network, injections, times, waveform):
         inverse = np.linalg.inv(real + imaginary / step)
     except np.linalg.LinAlgError:
         raise DynamicError("the network is singular at DC (a node floats)") from None
-    history = imaginary / step
+    propagate = inverse @ (imaginary / step)
+    push = inverse @ vector
     states = np.empty((len(times), len(state)))
     states[0] = state
-    for index in range(1, len(times)):
-        state = inverse @ (history @ state + vector * waveform[index])
+    driven = np.nonzero(waveform)[0]
+    last = int(driven[-1]) if len(driven) else 0
+    for index in range(1, last + 1):
+        state = propagate @ state + push * waveform[index]
         states[index] = state
+
+    # past the last step of the drive the state only decays, so blocks of steps are taken at once
+    # from the powers of the step matrix
+    powers = [propagate]
+    for _ in range(BLOCK - 1):
+        powers.append(propagate @ powers[-1])
+    powers = np.array(powers)
+    index = last
+    while index < len(times) - 1:
+        count = min(BLOCK, len(times) - 1 - index)
+        states[index + 1:index + 1 + count] = powers[:count] @ states[index]
+        index += count
     return states
 
 
