@@ -1,4 +1,5 @@
 import argparse
+import collections
 import copy
 import dataclasses
 import json
@@ -18,7 +19,7 @@ from .cells import biasdac
 from .models.devices import Capacitor
 from .size_noise import BiasSizer, NoiseSizingError, dac_report, noise_report, prediction_record
 from .spec import SpecError, limits, load, row_limit
-from .models.kit import load as load_kit
+from .models.kit import load as load_kit, searched
 from .tables.table import TableError
 
 OUTPUT_WIDTHS = (800.0, 1200.0, 1600.0, 2400.0, 3200.0)
@@ -231,6 +232,7 @@ class Sizer:
                     found.setdefault(name, []).append((value, corner.name))
         return {name: worst_of(values) for name, values in found.items()}
 
+    @searched("R_E2 and the mirror length")
     def choose_output(self, output_width):
         """The smallest R_E2 meeting the pair's line at every corner, then the shortest mirror
         length meeting the tails' line."""
@@ -239,6 +241,7 @@ class Sizer:
         tried = []
         sizing = self.initial(output_width, self.lengths[0])
         for ohms in RE2_STEPS:
+            self.kit.memo.step()
             self.set_resistor(sizing, "RE2", ohms, current)
             try:
                 pair = self.worst(sizing, 1, codes=self.codes[:1])["output_pair"]
@@ -252,6 +255,7 @@ class Sizer:
             raise SizingError(f"output_pair: no R_E2 meets {SHARE * budget['output_pair']:.3f} % ({'; '.join(tried)})")
         tried = []
         for length in self.lengths[:4]:
+            self.kit.memo.step()
             trial = self.initial(output_width, length)
             trial["resistors"] = copy.deepcopy(sizing["resistors"])
             self.choose_level(trial)
@@ -261,10 +265,12 @@ class Sizer:
                 return trial, length
         raise SizingError(f"output_tails: no mirror length meets {SHARE * budget['output_tails']:.3f} % ({'; '.join(tried)})")
 
+    @searched("R_LV")
     def choose_level(self, sizing):
         """R_LV that keeps the output tails above their line at every corner and code."""
         line = self.spec["headroom"]["output_tail_v"] + LEVEL_MARGIN
         for _ in range(4):
+            self.kit.memo.step()
             worst = []
             for corner in self.corners:
                 level = self.chain(sizing, corner).bias()["level"]
@@ -299,6 +305,7 @@ class Sizer:
                 break
         return worst_of(found), worst_of(room, largest=False)
 
+    @searched("input pair and R_E1")
     def choose_input(self, sizing):
         """The shortest input pair, at the weakest inversion that keeps it above its VDS line, and
         with it the smallest R_E1 whose input-stage term meets its line (R_D following at a fixed
@@ -312,6 +319,7 @@ class Sizer:
                 for name in ("MA", "MB"):
                     sizing["devices"][name] = _device("nfet", width, length)
                 for step in RE1_STEPS:
+                    self.kit.memo.step()
                     ohms = round(step * INPUT_TAIL / self.input_tail, 1)
                     self.set_resistor(sizing, "RE1", ohms, self.input_tail)
                     for name in ("RDA", "RDB"):
@@ -331,6 +339,7 @@ class Sizer:
         raise SizingError(f"input_stage: no input pair and R_E1 meet {target:.3f} % and the pair's VDS line:\n    "
                           + "\n    ".join(tried))
 
+    @searched("R_D for the gain")
     def fit_gain(self, sizing, share=1.0):
         """R_D (both halves) for a share of the specified transconductance at tt, by secant steps."""
         typical = next(corner for corner in self.corners if corner.name == "tt")
@@ -338,6 +347,7 @@ class Sizer:
         vin = predict.inputs(self.spec)
 
         def gain(ohms):
+            self.kit.memo.step()
             for name in ("RDA", "RDB"):
                 self.set_resistor(sizing, name, round(ohms / 2, 2), self.input_tail)
             result = self.chain(sizing, typical).transfer(vin, 0.0)
@@ -504,62 +514,68 @@ def size(kit, spec=None, stream=None):
     sizer = Sizer(kit, spec, stream=stream)
     failures, trade, chosen = [], [], None
     target = sizer.spec["settling"]["target_ns"] * 1e-9
-    for width in OUTPUT_WIDTHS:
-        closed = []
-        for scale, load_length in INPUT_STAGES:
-            sizer.input_tail, sizer.load_length = INPUT_TAIL * scale, load_length
-            try:
-                sizing = sizer.attempt(width)
-                corners = sizer.evaluate(sizing, mismatch=False)
-            except (SolveError, SizingError) as error:
-                failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: {error}")
-                sizer.say(f"  {failures[-1]}")
-                continue
-            broken = sizer.close(corners)
-            if broken:
-                failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: {'; '.join(broken)}")
-                sizer.say(f"  {failures[-1]}")
-                continue
-            sizing["filters"] = provisional_lines(sizer)
-            try:
-                records = size_dynamic.settling(kit, sizer.corners, sizing, sizer.spec, sizer.codes[:1])
-            except size_dynamic.ATTEMPT_ERRORS as error:
-                failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: settling: {error}")
-                sizer.say(f"  {failures[-1]}")
-                continue
-            worst = max(records, key=lambda record: record.worst)
-            row = {"width_um": width, "input_scale": scale, "load_length_um": load_length, "input_tail_ua": sizer.input_tail * 1e6,
-                   "settle_ns": worst.worst * 1e9, "corner": worst.corner,
-                   "span_ma": min(result.span for entry in corners for result in entry.transfers) * 1e3,
-                   "supply_ma": supply_currents(sizer, sizing, corners)}
-            trade.append(row)
-            sizer.say(f"  settles in {row['settle_ns']:.2f} ns at {worst.corner}")
-            closed.append((worst.worst, (scale, load_length), sizing))
-            try:
-                size_dynamic.check_settling(records, target)
-            except size_dynamic.DynamicSizingError as error:
-                failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: {error}")
-                continue
-            chosen = (sizing, (scale, load_length))
-            break
-        if chosen:
-            break
-        if closed:
-            # 6 ns does not close with this width: the fastest design that meets the rest
-            _, stage, sizing = min(closed, key=lambda item: item[0])
-            chosen = (sizing, stage)
-            break
+    memo = kit.memo
+    with memo.search("output width and input stage"):
+        for width in OUTPUT_WIDTHS:
+            closed = []
+            for scale, load_length in INPUT_STAGES:
+                memo.step()
+                sizer.input_tail, sizer.load_length = INPUT_TAIL * scale, load_length
+                try:
+                    sizing = sizer.attempt(width)
+                    corners = sizer.evaluate(sizing, mismatch=False)
+                except (SolveError, SizingError) as error:
+                    failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: {error}")
+                    sizer.say(f"  {failures[-1]}")
+                    continue
+                broken = sizer.close(corners)
+                if broken:
+                    failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: {'; '.join(broken)}")
+                    sizer.say(f"  {failures[-1]}")
+                    continue
+                sizing["filters"] = provisional_lines(sizer)
+                try:
+                    records = size_dynamic.settling(kit, sizer.corners, sizing, sizer.spec, sizer.codes[:1])
+                except size_dynamic.ATTEMPT_ERRORS as error:
+                    failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: settling: {error}")
+                    sizer.say(f"  {failures[-1]}")
+                    continue
+                worst = max(records, key=lambda record: record.worst)
+                row = {"width_um": width, "input_scale": scale, "load_length_um": load_length, "input_tail_ua": sizer.input_tail * 1e6,
+                       "settle_ns": worst.worst * 1e9, "corner": worst.corner,
+                       "span_ma": min(result.span for entry in corners for result in entry.transfers) * 1e3,
+                       "supply_ma": supply_currents(sizer, sizing, corners)}
+                trade.append(row)
+                sizer.say(f"  settles in {row['settle_ns']:.2f} ns at {worst.corner}")
+                closed.append((worst.worst, (scale, load_length), sizing))
+                try:
+                    size_dynamic.check_settling(records, target)
+                except size_dynamic.DynamicSizingError as error:
+                    failures.append(f"{width:g} um, input x{scale:g} L={load_length:g}: {error}")
+                    continue
+                chosen = (sizing, (scale, load_length))
+                break
+            if chosen:
+                break
+            if closed:
+                # 6 ns does not close with this width: the fastest design that meets the rest
+                _, stage, sizing = min(closed, key=lambda item: item[0])
+                chosen = (sizing, stage)
+                break
     if not chosen:
         raise SizingError(f"{kit.name}: the chain does not close with any output width:\n  " + "\n  ".join(failures))
     sizing, (scale, load_length) = chosen
     sizer.input_tail, sizer.load_length = INPUT_TAIL * scale, load_length
-    corners = sizer.evaluate(sizing)
+    with memo.search("evaluation of the chosen sizing"):
+        corners = sizer.evaluate(sizing)
     design = Design(kit, sizing, corners, {"tried": failures, "trade": trade,
-                                                "scale": {"input_scale": scale, "load_length_um": load_length}})
+                                           "scale": {"input_scale": scale, "load_length_um": load_length}})
     design.supply = size_supply(design, sizer, stream)
     design.chain = size_bias(design, sizer, stream)
-    design.chain["link"]["span"] = copy_spread(design, sizer, design.chain["link"]["sigma_pct"]["total"])
-    design.dynamic = predict_dynamic(design, sizer)
+    with memo.search("span against the tails' reference"):
+        design.chain["link"]["span"] = copy_spread(design, sizer, design.chain["link"]["sigma_pct"]["total"])
+    with memo.search("settling and supply predictions"):
+        design.dynamic = predict_dynamic(design, sizer)
     design.seconds = time.monotonic() - started
     return design
 
@@ -773,6 +789,29 @@ def dynamic_report(design, spec):
     return lines
 
 
+def search_report(memo):
+    """Trials of every search and the results it solved and reused, single devices apart."""
+    device = "device small-signal"
+    lines = ["", "Searches: the trials of each search over all its calls, and the operating points it solved and took "
+             "again from an earlier trial", "while it was the innermost search running (single devices' small-signal "
+             "points apart)",
+             f"{'search':42} {'calls':>5} {'trials':>6} {'solved':>7} {'reused':>7} {'devices solved':>14} {'reused':>7}"]
+    rows = list(memo.searches.items())
+    rest = {"solved": collections.Counter(memo.solved), "reused": collections.Counter(memo.reused)}
+    for _, record in rows:
+        for name in ("solved", "reused"):
+            rest[name].subtract(record[name])
+    rows.append(("outside every search", {"calls": 0, "steps": 0, **rest}))
+    for name, record in rows:
+        solved, reused = record["solved"], record["reused"]
+        points = lambda counter: sum(value for kind, value in counter.items() if kind != device)
+        lines.append(f"{name:42} {record['calls'] or '-':>5} {record['steps'] or '-':>6} {points(solved):7d} "
+                     f"{points(reused):7d} {solved[device]:14d} {reused[device]:7d}")
+    lines += ["", f"{'result':42} {'solved':>7} {'reused':>7}"]
+    lines += [f"{kind:42} {solved:7d} {reused:7d}" for kind, (solved, reused) in memo.counts().items()]
+    return lines
+
+
 def report(design, command, spec):
     lines = [f"# generated by {command}; do not edit",
              f"# lld_gm on {design.kit.name}, sized from the committed tables and spec/lld_channel.toml",
@@ -826,6 +865,7 @@ def report(design, command, spec):
     lines += ["", "Capacitors (MIM, W x L in um): " + ", ".join(f"{name} {width:g} x {length:g}"
                                                             for name, (width, length) in design.sizing["capacitors"].items())]
     lines += dynamic_report(design, spec)
+    lines += search_report(design.kit.memo)
     return "\n".join(lines) + "\n"
 
 

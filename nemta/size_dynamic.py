@@ -150,6 +150,7 @@ class SupplySizer:
         """The smallest capacitor of the list whose worst measure over the corners meets the limit."""
         tried = []
         for farads in values:
+            self.kit.memo.step()
             sizing["capacitors"][name] = self.capacitor(farads)
             value, corner, code = self.worst(sizing, measure)
             tried.append(f"{farads * 1e12:g} pF: {value * scale:.2f} {unit} at {corner}")
@@ -161,24 +162,29 @@ class SupplySizer:
     def size(self, sizing, line_plates):
         """sizing carries provisional filters; returns the chosen capacitors and the output line's
         least plate count for its supply line."""
+        memo = self.kit.memo
         bound = self.spec["supply"]["vcm_follow_pct"] * 1e-2
-        level, level_tried = self.choose(sizing, "CLV", LEVEL_CAPACITORS, lambda record: record.follows, bound,
-                                         "level capacitor, VCM_REF against VDDA", 100, "%")
+        with memo.search("level capacitor"):
+            level, level_tried = self.choose(sizing, "CLV", LEVEL_CAPACITORS, lambda record: record.follows, bound,
+                                             "level capacitor, VCM_REF against VDDA", 100, "%")
         vddo = self.spec["supply"]["vddo_us"] * 1e-6
-        output, output_tried = self.choose(sizing, "CCO", OUTPUT_FILTERS, lambda record: abs(record.totals["VDDO"]), vddo,
-                                           "VCO filter capacitor, VDDO to OUT", 1e6, "uS")
+        with memo.search("VCO filter capacitor"):
+            output, output_tried = self.choose(sizing, "CCO", OUTPUT_FILTERS, lambda record: abs(record.totals["VDDO"]),
+                                               vddo, "VCO filter capacitor, VDDO to OUT", 1e6, "uS")
         limit = self.spec["supply"]["tail_lines_us"] * 1e-6
         plates, tried = line_plates, []
-        while True:
-            sizing["filters"]["output_tail"]["plates"] = plates
-            value, corner, code = self.worst(sizing, lambda record: abs(record.paths["VDDA tail lines"]))
-            tried.append(f"{plates} plates: {value * 1e6:.2f} uS at {corner}")
-            if value <= limit:
-                break
-            if plates >= MAXIMUM_LINE_PLATES:
-                raise DynamicSizingError(f"supply filtered tail lines: {MAXIMUM_LINE_PLATES} plates leave "
-                                         f"{value * 1e6:.2f} uS at {corner} against {limit * 1e6:g} uS")
-            plates = min(MAXIMUM_LINE_PLATES, math.ceil(plates * value / limit * 1.05))
+        with memo.search("output-tail line plates for the supply"):
+            while True:
+                memo.step()
+                sizing["filters"]["output_tail"]["plates"] = plates
+                value, corner, code = self.worst(sizing, lambda record: abs(record.paths["VDDA tail lines"]))
+                tried.append(f"{plates} plates: {value * 1e6:.2f} uS at {corner}")
+                if value <= limit:
+                    break
+                if plates >= MAXIMUM_LINE_PLATES:
+                    raise DynamicSizingError(f"supply filtered tail lines: {MAXIMUM_LINE_PLATES} plates leave "
+                                             f"{value * 1e6:.2f} uS at {corner} against {limit * 1e6:g} uS")
+                plates = min(MAXIMUM_LINE_PLATES, math.ceil(plates * value / limit * 1.05))
         self.say(f"  output line for its supply line: {tried[-1]}")
         return {"CLV": level, "CCO": output, "output_plates": plates,
                 "tried": {"level": level_tried, "vco": output_tried, "line": tried}}

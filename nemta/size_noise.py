@@ -8,6 +8,7 @@ from .checks.dnl import dnl, predicted_sigma, unit_sigma
 from .models import noise
 from .models.chain import SolveError
 from .models.devices import Capacitor, Mos, Resistor
+from .models.kit import searched
 from .models.network import grid
 from .spec import row_limit
 from .tables.table import TableError
@@ -141,6 +142,7 @@ class BiasSizer:
                                   "dnl_3sigma_lsb": 3 * float(np.max(predicted_sigma(sigma)))}
         return found
 
+    @searched("DAC unit")
     def choose_unit(self):
         """The smallest unit whose random DNL at three sigma meets its line at every corner, and whose
         LSB, the model's systematic error and four sigma of mismatch together, stays within the bias
@@ -152,6 +154,7 @@ class BiasSizer:
                             key=lambda size: (size[0] * size[1], size[1]))
         tried = []
         for width, length in candidates:
+            self.kit.memo.step()
             try:
                 spread = self.unit_figures(width, length)
             except (SolveError, TableError) as error:
@@ -192,6 +195,7 @@ class BiasSizer:
         powers, _ = network.contributions()
         return math.sqrt(sum(powers.values()))
 
+    @searched("DAC filter")
     def choose_dac_filter(self, unit):
         """The filter of least area whose corner stays in its window at every corner and whose capacitor
         holds the summed unit gate capacitance to its share. The DAC alone must stay within the bias
@@ -213,6 +217,7 @@ class BiasSizer:
         candidates.sort()
         tried = []
         for area, segments, plates, corners in candidates[:4]:
+            self.kit.memo.step()
             cell = self.dac_cell(self.dac_sizing(unit, segments, plates))
             found = {corner.name: self.dac_noise(cell, corner) for corner in self.corners}
             worst = max(found.items(), key=lambda item: item[1])
@@ -240,7 +245,8 @@ class BiasSizer:
         fingers = max(1, round(self.iref / current / 10.0))
         mirror = (10.0 * fingers, length, fingers)
         if drop is None:
-            drop = max(LINK_DROPS, key=lambda volts: self.link_margin(length, dac_cell, volts)[0])
+            with self.kit.memo.search("link cascode drop"):
+                drop = max(LINK_DROPS, key=lambda volts: self.link_margin(length, dac_cell, volts)[0])
         ohms = drop / self.iref
         resistor = Resistor(self.kit, "res_load", "tt", value=ohms)
         return {"parts": {"link_mirror": mirror, "link_cascode": mirror,
@@ -249,6 +255,7 @@ class BiasSizer:
     def link_margin(self, length, dac_cell, drop):
         """The least VDS of the mirror, its cascode and the copy's cascode over the corners, with
         where it is."""
+        self.kit.memo.step()
         link = self.link_sizing(length, dac_cell, drop)
         cell = bias.cell(self.kit.name, link)
         found = []
@@ -267,6 +274,7 @@ class BiasSizer:
                       (volts["ICOPY"] - copy["NCP"], corner.name, "MNCPC")]
         return min(found)
 
+    @searched("link headroom report")
     def link_report(self, link, dac_cell, gm_voltages):
         """VDS of the mirror, its cascode, the output cascode and the copy's cascode, and the current
         into MR at every corner; MR's gate from the transconductor's operating point."""
@@ -293,6 +301,7 @@ class BiasSizer:
     def worst_line(self, gm_sizing, dac_cell, link, line, budget, codes, corners=None):
         """The largest value of one budget line over the corners and codes, with where it is; the
         corner that broke last is tried first and a break returns at once."""
+        self.kit.memo.step()
         found = []
         for corner in sorted(corners or self.corners, key=lambda corner: corner.name != self.hardest):
             for code in codes:
@@ -303,12 +312,14 @@ class BiasSizer:
                     return max(found)
         return max(found)
 
+    @searched("link mirror length")
     def choose_link(self, gm_sizing, dac_cell, unit):
         """The shortest PMOS mirror whose noise stays a minor part of the bias chain's line at tt, and
         whose mismatch stays a minor part of the copy's."""
         line = self.spec["noise"]["bias_chain"] * 1e-6
         tried = []
         for length in self.pfet_lengths:
+            self.kit.memo.step()
             link = self.link_sizing(length, dac_cell)
             sources, _, _ = self.channel(gm_sizing, dac_cell, link, self.typical, 2 ** biasdac.BITS - 1)
             volts, _ = noise.link_voltages(self.kit, self.typical, bias.cell(self.kit.name, link), self.iref, 1.0)
@@ -320,6 +331,7 @@ class BiasSizer:
         raise NoiseSizingError(f"link: no PMOS mirror stays below {MINOR * line * 1e6:.2f} uA and {LINK_MISMATCH:g} of "
                                f"the copy's mismatch ({'; '.join(tried)})")
 
+    @searched("tail-line segments and input-line plates")
     def choose_lines(self, gm_sizing, dac_cell, link, least_plates=0):
         """The output line's capacitor from the kickback rule, its resistor from the bias chain's line,
         then the input line's capacitor from the input stage's line with the same resistor."""
@@ -354,6 +366,7 @@ class BiasSizer:
         # most of it, so its capacitor only has to make the line's part small: the fewest plates that
         # bring the input stage's line within SETTLED of its value with the largest capacitor.
         def input_line(plates):
+            self.kit.memo.step()
             trial["filters"] = self.lines(segments, plates, output_plates)
             _, lines, _ = self.channel(trial, dac_cell, link, self.typical, min(codes))
             return lines["input stage and loads"]
@@ -373,6 +386,7 @@ class BiasSizer:
 
     # prediction
 
+    @searched("noise prediction")
     def predict(self, gm_sizing, dac_cell, link, gains):
         """Breakdown at every corner and code; gains is {(corner, code): low-frequency transconductance}."""
         found = []
@@ -382,6 +396,7 @@ class BiasSizer:
                 found.append(Prediction(corner.name, code, sources, lines, total, gains[(corner.name, code)]))
         return found
 
+    @searched("bias chain, outside its own searches")
     def size(self, gm_sizing, gains, least_plates=0):
         self.say(f"{self.kit.name}: bias chain")
         unit = self.choose_unit()

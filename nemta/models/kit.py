@@ -1,4 +1,6 @@
 import collections
+import contextlib
+import functools
 from pathlib import Path
 
 import numpy as np
@@ -90,25 +92,62 @@ class Kit:
 
 
 class Memo:
-    """Solved results by kind and key, with how often each kind was solved and reused."""
+    """Solved results by kind and key, with how often each kind was solved and reused, and the
+    searches of the sizer: their calls, their trials and the results each solved or reused while it
+    was the innermost search running."""
 
     def __init__(self):
         self.values = {}
         self.solved = collections.Counter()
         self.reused = collections.Counter()
+        self.searches = {}
+        self.running = []
 
     def get(self, kind, key, solve):
         full = (kind, key)
         if full in self.values:
-            self.reused[kind] += 1
+            self._count(self.reused, "reused", kind)
             return self.values[full]
         value = solve()
         self.values[full] = value
-        self.solved[kind] += 1
+        self._count(self.solved, "solved", kind)
         return value
+
+    def _count(self, counter, name, kind):
+        counter[kind] += 1
+        if self.running:
+            self.running[-1][name][kind] += 1
+
+    @contextlib.contextmanager
+    def search(self, name):
+        record = self.searches.setdefault(name, {"calls": 0, "steps": 0, "solved": collections.Counter(),
+                                                 "reused": collections.Counter()})
+        record["calls"] += 1
+        self.running.append(record)
+        try:
+            yield record
+        finally:
+            self.running.pop()
+
+    def step(self):
+        """One trial of the innermost search."""
+        if not self.running:
+            raise RuntimeError("a search step outside every search")
+        self.running[-1]["steps"] += 1
 
     def counts(self):
         return {kind: (self.solved[kind], self.reused[kind]) for kind in sorted(set(self.solved) | set(self.reused))}
+
+
+def searched(name):
+    """A method of a sizer that holds a kit as a search of that name in the kit's memo."""
+    def wrap(method):
+        @functools.wraps(method)
+        def run(self, *args, **kwargs):
+            with self.kit.memo.search(name):
+                return method(self, *args, **kwargs)
+        return run
+    return wrap
 
 
 def load(name, root=TABLES):
