@@ -167,11 +167,43 @@ INL sum, worst corner           0.74 % fast_cold 0.67 % fast_cold
 INL sum at tt                   0.57 %           0.59 %
 tightest headroom               output_tail_v    output_tail_v
                                 +25 mV fast_cold +34 mV slow_cold
-sizing time, one core           496 s            606 s
 =============================== ================ ================
 
-The sizing times are those of ``make sizing``, which runs the two kits at once; most of each is the
-search over input stages for settling and the bias chain's noise searches.
+Run time
+--------
+
+The sizer loads each kit once as an object (``nemta/models/kit.py``) that holds its description,
+its device tables with every length slice, its passives and its junction fits, and it is passed
+down in place of the kit's name. Devices are evaluated over whole arrays. Newton's Jacobian moves go
+through one call, and a device whose terminals a move leaves alone is evaluated once. Bisection
+takes six halvings a call as the tree of the midpoints they can reach, so it finds the same root as
+halving one step at a time, and the DAC's five bits are solved together. The small-signal values of
+a device come from one blend at the two gate steps around its point. The linear transient takes
+the steps past the end of its drive in blocks from the powers of its step matrix.
+
+Solved operating points are kept in the kit's memo: the bias chain, the input stage, the transfer
+curves, the DAC's and the link's operating points, and each device's small-signal point. A trial
+that changes only a filter or a capacitor reuses the operating points of the trials before it. The
+end of ``lld_gm.sizing.txt`` lists every search with its calls, its trials, and the results it
+solved and reused.
+
+Every figure of both sizings is unchanged to the bit except 20 kickback and lowest-share figures
+of each kit, which the blocked transient moves by at most 4e-12 of themselves. The settling times
+are unchanged.
+
+Each kit sized alone on one core (``taskset -c 6 python3 -m nemta.size <kit>``, one NumPy thread),
+on the 8-core development machine:
+
+======================== ================== ==================
+run                      SKY130             SG13G2
+======================== ================== ==================
+before, at 6f9f2a3       288.8 s / 284.8 s  354.3 s / 351.0 s
+after, at 6dba85a        43.3 s / 42.3 s    56.3 s / 55.5 s
+======================== ================== ==================
+
+The figures are wall and user CPU time. ``make sizing`` with both kits on two cores
+(``taskset -c 5,6 make sizing``) took 52.6 s of wall time and 93.7 s of CPU time, and the netlists
+and schematics of both kits a further 2.4 s.
 
 Second simulation
 -----------------
@@ -340,5 +372,6 @@ Open items
 * Noise, filters and the DAC are sized in the second part (doc/noise.rst). Settling and supply
   rejection are not sized yet (``nemta:sizing``).
 * The common-mode loop has no stability test (``miss:cmfb_loop``).
-* Sizing takes about a minute of CPU per kit, against the plan's minute for sizing, netlists and
-  schematics together (``miss:sizing_time``).
+* SG13G2 sizing prints a NumPy overflow warning from the Hermite step in log current, before this
+  change as after it. Where the trial point lies has not been traced, and the step does not guard
+  against it.
