@@ -1,3 +1,4 @@
+import re
 import math
 
 import numpy as np
@@ -90,6 +91,14 @@ def test_command_on_synthetic_samples(tmp_path, capsys):
     text = capsys.readouterr().out
     assert report.read_text() == text
     assert "Listed misses" in text and "15 to 16" in text
+
+
+def test_command_takes_the_unit_vds_from_the_dac_model(tmp_path, capsys):
+    folder = write_samples(tmp_path / "signoff")
+    assert dnl.main(["--signoff", str(folder)]) == 0
+    text = capsys.readouterr().out
+    vds = float(re.search(r"at VDS (\d\.\d+) V", text).group(1))
+    assert 0.3 < vds < 1.5 and "Listed misses" in text
 
 
 def test_missing_folder_fails(tmp_path):

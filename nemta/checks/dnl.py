@@ -161,14 +161,15 @@ def main(argv=None):
     parser.add_argument("--report", help="also write the table to this file")
     options = parser.parse_args(argv)
     try:
+        kit = load_kit(options.kit)
         cell = biasdac.build(options.kit, biasdac.load_sizing(options.kit, options.design))
         unit = next(device for device in cell.devices if device.group == "unit" and device.nets[1] == "VG")
         current = spec.load()["bias"]["iref_ua"] * 1e-6
         if options.vds is None:
-            voltages, _ = noise.dac_voltages(options.kit, sweep.corner(options.kit, CORNER), cell, 2 ** biasdac.BITS - 1,
+            voltages, _ = noise.dac_voltages(kit, sweep.corner(options.kit, CORNER), cell, 2 ** biasdac.BITS - 1,
                                              current, spec=spec.load())
             options.vds = float(voltages[f"U{biasdac.BITS - 1}"])
-        sigma_u = unit_sigma(load_kit(options.kit), unit.w, unit.l, current, options.vds)
+        sigma_u = unit_sigma(kit, unit.w, unit.l, current, options.vds)
         currents = read_currents(options.signoff)
         samples = np.array([dnl(row) for row in currents])
         rows = spread(predicted_sigma(sigma_u), samples)
