@@ -373,5 +373,10 @@ Open items
   rejection are not sized yet (``nemta:sizing``).
 * The common-mode loop has no stability test (``miss:cmfb_loop``).
 * SG13G2 sizing prints a NumPy overflow warning from the Hermite step in log current, before this
-  change as after it. Where the trial point lies has not been traced, and the step does not guard
-  against it.
+  change as after it. It comes from the scan for the DAC copy's drain (``copy_node`` in
+  nemta/models/noise.py), which reads the copy's cascode along the body axis where it barely
+  conducts: the two table points carry 2.2e-18 A and 1.5e-17 A, their body transconductance over
+  the current is about 1e4 per volt, and over the 0.8 V body step the exponent overflows. The
+  cascode's current is then infinite, the scan's value minus infinity, and the scan takes that
+  point as below zero; whether the point's true value is below zero has not been checked. The step
+  does not guard against it.
