@@ -184,8 +184,12 @@ the steps past the end of its drive in blocks from the powers of its step matrix
 Solved operating points are kept in the kit's memo: the bias chain, the input stage, the transfer
 curves, the DAC's and the link's operating points, and each device's small-signal point. A trial
 that changes only a filter or a capacitor reuses the operating points of the trials before it. The
-end of ``lld_gm.sizing.txt`` lists every search with its calls, its trials, and the results it
-solved and reused.
+end of ``lld_gm.sizing.txt`` lists every search with its calls and its trials. The results each
+search solved and reused are written to ``lld_gm.search.txt`` in the build folder and are not
+committed: a point is reused only where its key is the same float to the bit, and the split of the
+SKY130 sizing moved (650 solved, 1070 reused in the output-width search when the sizing was first
+committed; 636 and 1084 in every later run on the same code), which ``make stale`` failed on in the CI
+run of 064593c. Calls and trials follow from the searches alone.
 
 Every figure of both sizings is unchanged to the bit except 20 kickback and lowest-share figures
 of each kit, which the blocked transient moves by at most 4e-12 of themselves. The settling times
