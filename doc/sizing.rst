@@ -187,9 +187,12 @@ that changes only a filter or a capacitor reuses the operating points of the tri
 end of ``lld_gm.sizing.txt`` lists every search with its calls and its trials. The results each
 search solved and reused are written to ``lld_gm.search.txt`` in the build folder and are not
 committed: a point is reused only where its key is the same float to the bit, and the split of the
-SKY130 sizing moved (650 solved, 1070 reused in the output-width search when the sizing was first
-committed; 636 and 1084 in every later run on the same code), which ``make stale`` failed on in the CI
-run of 064593c. Calls and trials follow from the searches alone.
+SKY130 sizing moves with the host's processor: 650 solved and 1070 reused in the output-width
+search on an AMD EPYC host, on which NumPy finds X86_V3 (AVX2) and not AVX512_ICL, and 636 and
+1084 on a host on which NumPy finds AVX512_ICL, on the same code (the device small-signal points 916
+and 37,243 against 904 and 37,255). The committed split of 650 and 1070 came from a run like the first,
+and ``make stale`` failed on the split in the CI run of 064593c. Calls and trials follow from the
+searches alone.
 
 Every figure of both sizings is unchanged to the bit except 20 kickback and lowest-share figures
 of each kit, which the blocked transient moves by at most 4e-12 of themselves. The settling times
