@@ -190,13 +190,19 @@ committed: a point is reused only where its key is the same float to the bit, an
 SKY130 sizing moves with the host's processor: 650 solved and 1070 reused in the output-width
 search on an AMD EPYC host, on which NumPy finds X86_V3 (AVX2) and not AVX512_ICL, and 636 and
 1084 on a host on which NumPy finds AVX512_ICL, on the same code (the device small-signal points 916
-and 37,243 against 904 and 37,255). The committed split of 650 and 1070 came from a run like the first,
-and ``make stale`` failed on the split in the CI run of 064593c. Calls and trials follow from the
+and 37,243 against 904 and 37,255). The split committed before 493b822, 650 and 1070, came from a run like
+the first, and ``make stale`` failed on the split in the CI run of 064593c. Calls and trials follow from the
 searches alone.
 
-Every figure of both sizings is unchanged to the bit except 20 kickback and lowest-share figures
-of each kit, which the blocked transient moves by at most 4e-12 of themselves. The settling times
-are unchanged.
+On the host that made it, every figure of both sizings came out unchanged to the bit except 20
+kickback and lowest-share figures of each kit, which the blocked transient moves by at most 4e-12
+of themselves. The settling times are unchanged. The committed sizing of 493b822, made on the AMD
+EPYC host, differs from that of 6f9f2a3 in the same 20 figures a kit, by at most 5.8e-12 (SKY130)
+and 1.3e-12 (SG13G2) of themselves. The last bits also move with the host and its NumPy: ``make
+design`` on the AMD EPYC host with NumPy 2.4.6 after a restart moved about 950 numbers of each
+kit's ``lld_gm.sizing.json`` by at most 4.9e-9 of themselves, and DNL figures of about 2e-15 LSB
+by as much as themselves; ``make stale`` compares JSON numbers within 1e-7 and passed on them, and
+those JSON files were not committed again.
 
 Each kit sized alone on one core (``taskset -c 6 python3 -m nemta.size <kit>``, one NumPy thread),
 on the 8-core development machine:

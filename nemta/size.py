@@ -793,9 +793,9 @@ def search_report(memo):
     """Calls and trials of every search, for the committed report. They follow from the search's
     structure alone and are the same on every machine."""
     lines = ["", "Searches: the calls of each search and its trials over all the calls (the operating points each",
-             f"solved and reused are in lld_gm.search.txt of the build folder)",
+             "solved and reused are in lld_gm.search.txt of the build folder)",
              f"{'search':42} {'calls':>5} {'trials':>6}"]
-    lines += [f"{name:42} {record['calls']:5d} {record['steps']:6d}" for name, record in memo.searches.items()]
+    lines += [f"{name:42} {record['calls']:5d} {record['steps'] or '-':>6}" for name, record in memo.searches.items()]
     return lines
 
 
