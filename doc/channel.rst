@@ -16,6 +16,11 @@ DAC      lld_biasdac  IREF B4 B3 B2 B1 B0 OUT ICOPY VDDA VSS
 BIAS     lld_bias     ICOPY IGM VDDA VSS
 ======== ============ ==========================================================================
 
+The laser anode goes to a board rail of its own (VLAS in the benches), never to VDDO or VDDA. The
+psrr row covers VDDA and VDDO only. Ripple on the laser rail reaches the laser current through the
+output conductance at OUT, which no row holds, and with the anode on VDDO the channel fails the psrr
+row.
+
 Bias chain
 ----------
 

@@ -6,7 +6,9 @@ that turns +-400 mV into a 5 mA unipolar modulation current, and a DC laser bias
 binary-weighted current DAC with a mirror gain of ten. The tool builds gm/ID, noise and mismatch
 tables from batch ngspice sweeps, sizes the channel, predicts gain, INL, noise and DNL, writes
 xschem schematics and ngspice benches, and generates the layout (Magic device generators on
-SKY130, SG13_dev PCells on SG13G2, placed and wired with klayout.db).
+SKY130, SG13_dev PCells on SG13G2, placed and wired with klayout.db). The laser anode goes to a
+board rail of its own, never to VDDO or VDDA, because the supply-rejection row covers only those two
+supplies (see [doc/channel.rst](doc/channel.rst)).
 
 What stands today is the channel `lld_channel` of both kits as readable xschem schematics, its
 transfer and bias-DAC rows held by `signoff` on the schematic, read from transients that start with
