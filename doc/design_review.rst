@@ -3,7 +3,8 @@ Design review
 
 Each finding of the plan's review is listed with its failing case, its severity, the fix and the
 test or run that covers it. Where the test is not written yet, the planned one is named and the
-item stands on signoff/pending. Findings R1 to R4 come from the second review of the plan.
+item stands on signoff/pending. Findings R1 to R4 come from the second review of the plan, and LA1
+from a report on the channel's connections.
 
 .. list-table::
    :header-rows: 1
@@ -124,11 +125,6 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - high
      - Cause: in HSPICE compatibility mode, which the SKY130 models need, ngspice solves every point of a DC sweep as an operating point from the initial guess, and from there only gmin stepping brings the transconductor's two loops into regulation. The false points hold the tail lines VT1 and VT2 near 1e12 V, where the res_xhigh_po model's resistance is negative. The transfer and the DAC's codes are read at the ends of settled plateaus of a transient that starts with a power-up from 0 V. The operating points that hold the plateaus to the DC solution use node damping. The circuit is unchanged, and a power-up bench holds the laser current after power-up to the DC operating point within 1 %.
      - powerup and powerup_corners at every corner, both codes and 20 samples (the samples 6, 16, 18 and 19 that fell at code 31 among them); inl, inl_corners, dnl, dnl_corners, channel_settled and transfer_settled on the SKY130 schematic; halved_degeneration fails inl_corners at every corner. tests/test_powerup.py, test_transfer.py and test_dac_channel.py hold the bench scripts by hand. Before and after figures are in doc/channel.rst, DC solutions and power-up
-   * - LA1
-     - With the laser anode on VDDO, ripple reaches the laser current through OUT's output conductance and fails psrr.
-     - low
-     - The anode goes to a rail of its own (doc/channel.rst, README).
-     - None: no row holds the laser rail.
    * - R1
      - A channel 20 % low in gain, or of the wrong sign, or a bias mirror with a gain of 8, passes every ratio-based row.
      - high
@@ -149,6 +145,11 @@ item stands on signoff/pending. Findings R1 to R4 come from the second review of
      - medium
      - The bound is sample sigma within 0.55 to 1.50 times the predicted sigma.
      - planned: unit test of the prediction check with cases just past each end and unequal values in both orders. A draw of 200,000 sets of 20 samples gave 32.4 % and 6.6 % for the two senses
+   * - LA1
+     - With the laser anode on VDDO, ripple reaches the laser current through OUT's output conductance and fails psrr.
+     - low
+     - The anode goes to a rail of its own (doc/channel.rst, README).
+     - None: no row holds the laser rail.
 
 Further findings of the bias DAC
 --------------------------------

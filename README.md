@@ -7,8 +7,7 @@ binary-weighted current DAC with a mirror gain of ten. The tool builds gm/ID, no
 tables from batch ngspice sweeps, sizes the channel, predicts gain, INL, noise and DNL, writes
 xschem schematics and ngspice benches, and generates the layout (Magic device generators on
 SKY130, SG13_dev PCells on SG13G2, placed and wired with klayout.db). The laser anode goes to a
-board rail of its own, never to VDDO or VDDA: ripple on the anode's rail reaches the laser current
-through the output conductance at OUT, and the psrr row holds VDDA and VDDO only (see
+board rail of its own, never to VDDO or VDDA, and no row holds that rail (see
 [doc/channel.rst](doc/channel.rst)).
 
 What stands today is the channel `lld_channel` of both kits as readable xschem schematics, its
